@@ -1,0 +1,35 @@
+# outphase-hold build and checks. `make test` is the command that CI runs.
+
+PYTHON ?= python3
+CONFIG := signoff/outphase_hold.toml
+
+.PHONY: all rtl check pytest signoff pending test spectrum clean
+
+all: rtl
+
+# SEQUENCER IMAGE FOR D_COSIM
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# TESTS
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: rtl pytest signoff pending
+
+# MAIN JOB: spectrum at the typical corner, with its plot
+spectrum: rtl
+	signoff sim $(CONFIG) spectrum --corner tt
+
+clean:
+	rm -rf build
