@@ -222,7 +222,6 @@ if e5 gt op_error
   let op_error = e5
 end
 let op_error_mv = 1000*op_error
-print v(outp) v(outn) v(vip) v(vin) v(cmfb)
 echo "op_error_mv = $&op_error_mv"
 if op_error_mv gt 10
   echo "error: the operating point misses the settled transient by over 10 mV"

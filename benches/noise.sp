@@ -150,7 +150,6 @@ if e5 gt op_error
   let op_error = e5
 end
 let op_error_mv = 1000*op_error
-print v(outp) v(outn) v(vip) v(vin) v(cmfb)
 echo "op_error_mv = $&op_error_mv"
 if op_error_mv gt 10
   echo "error: the operating point misses the settled transient by over 10 mV"
@@ -158,9 +157,10 @@ if op_error_mv gt 10
 end
 
 * NOISE
-* Hold noise from 10 kHz to 1 GHz, well past the closed-loop bandwidth, as the next stage
-* sees it. The sampled kT/C of the track phase adds 2kT/Cs differentially, with the nominal
-* Cs of 1 pF, at the simulation temperature.
+* Output noise of the whole hold configuration (OTA, bias, switches, CMFB in one phase) from
+* 10 kHz to 1 GHz, well past the closed-loop bandwidth, as the next stage sees the held value.
+* It is an estimate. The sampled kT/C of the track phase adds 2kT/Cs differentially, with the
+* nominal Cs of 1 pF, at the simulation temperature.
 let kelvin = v(tempc) + 273.15
 save all
 noise v(nref) vnref dec 20 10k 1g

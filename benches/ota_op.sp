@@ -1,5 +1,6 @@
 OTA operating point in hold at both ends of the output swing
 
+* SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 VCMS vcm_src 0 {vcm}
 RCM vcm_src vcm 100
@@ -8,6 +9,7 @@ RHA ha_src ha 50
 VHB hb_src 0 0
 RHB hb_src hb 50
 
+* CORE
 XBIAS vbp vbcp vbcn vbn vcmi vbd vdd 0 bias
 XDUT vip vin outp outn cmfb vbp vbcp vbcn vbn vdd 0 ota
 XCMFB outp outn vcm vbn cmfb ha hb vdd 0 cmfb
@@ -15,17 +17,16 @@ CLP outp 0 1p
 CLN outn 0 1p
 
 * HELD CHARGE AT DC
-* Every capacitor is open at DC, so noiseless resistors stand in for the held charge. Across
-* the sampling capacitor and to a mirrored level they put the output at VCM plus or minus
-* the swing and the top plate at VCMI. The CMFB node gets the level its sense capacitors
-* hold, VBN plus the output common mode less VCM.
+* Every capacitor is open at DC, so noiseless high resistors to mirrored levels stand in for
+* the held charge. Each OTA input sits the held voltage of its sampling capacitor below the
+* output it is fed back from, which puts the outputs at VCM plus or minus the swing and the
+* inputs near VCMI. The CMFB node gets the level its sense capacitors hold, VBN plus the
+* output common mode less VCM.
 VSWING swing 0 0.25
-RFP outp vin 1e8 noisy=0
+EGP gp 0 vol='v(outp) - (v(vcm) + v(swing) - v(vcmi))'
 RGP vin gp 1e8 noisy=0
-EGP gp 0 vol='2*v(vcmi) - v(vcm) - v(swing)'
-RFN outn vip 1e8 noisy=0
+EGN gn 0 vol='v(outn) - (v(vcm) - v(swing) - v(vcmi))'
 RGN vip gn 1e8 noisy=0
-EGN gn 0 vol='2*v(vcmi) - v(vcm) + v(swing)'
 RCMFB cmfb cmref 1e8 noisy=0
 ECMFB cmref 0 vol='v(vbn) + (v(outp) + v(outn))/2 - v(vcm)'
 

@@ -6,4 +6,4 @@ The trim delay needs a current close to VDD/R. A resistor from VDD into the diod
 
 ## Fix
 
-An lvt NMOS pair compares the replica node with a resistive VDD/2, and drives a PMOS that feeds the replica resistor from VDD. Its gate is the mirror gate for the output, so no extra diode is needed, and a 0.3 pF Miller capacitor across the PMOS keeps the loop stable. The current into the diode is 25.1, 21.9 and 29.3 uA at tt, ss_cold and ff_hot, which follows VDD/R within 2%.
+An lvt NMOS pair compares the replica node with a resistive VDD/2, and drives a PMOS that feeds the replica resistor from VDD. Its gate is the mirror gate for the output, so no extra diode is needed, and a 0.3 pF Miller capacitor across the PMOS keeps the loop stable. The current into the diode is 25.1, 21.9 and 29.3 uA at tt, ss_cold and ff_hot, and the current times the replica resistance over VDD stays within 1% of 2.0 at the three corners.
