@@ -1,0 +1,48 @@
+whole circuit sampling a full-scale 9.0625 MHz sine at the mid trim code, both paths running
+* The record starts at CLK edge 12 after reset (670 ns), once the output common mode has settled.
+.include $ROOT/cells/sequencer_cosim.spice
+.include $ROOT/cells/wires.spice
+.include $ROOT/cells/outphase_hold.spice
+
+.param fin = {29/64*20e6}
+
+Vdd vdd 0 {vdd}
+Vclk clk_src 0 pulse(0 {vdd} 20n 0.5n 0.5n 24.5n 50n)
+Rclk clk_src clk 50
+Vrst rstn_src 0 pwl(0 0 32n 0 32.5n {vdd})
+Rrst rstn_src rstn 1k
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 100
+* 1 Vpp differential: 0.25 V peak on each side
+Vinp inp_src 0 sin({vcm} 0.25 {fin} 0 0 0)
+Vinn inn_src 0 sin({vcm} -0.25 {fin} 0 0 0)
+Rinp inp_src inp 100
+Rinn inn_src inn 100
+* tester pins: normal operation, code 16
+Vten test_en 0 0
+Vm0 mode0 0 0
+Vm1 mode1 0 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 {vdd}
+CLP outp 0 1p
+CLN outn 0 1p
+
+XDUT vdd 0 clk vcm inp inn outp outn t0 t1 t2 t3 t4 rstn test_en mode0 mode1 phase capture outphase_hold
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(clk) v(rstn) v(outp) v(outn) v(phase) v(capture) v(mode0) v(mode1) v(test_en) v(t0) v(t1) v(t2) v(t3) v(t4)
+tran 20p 3880n 0 50p
+* 64 slots from edge 12: the last sample is at 70 + 75*50 + 48 = 3868 ns
+wrdata function.dat v(clk) v(rstn) v(outp) v(outn) v(phase) v(capture) v(mode0) v(mode1) v(test_en) v(t0) v(t1) v(t2) v(t3) v(t4)
+let cm = (v(outp) + v(outn))/2
+meas tran out_cm_v avg cm from=670n to=3868n
+echo "out_cm_v = $&out_cm_v"
+.endc
+.end
