@@ -30,6 +30,8 @@ test: rtl pytest signoff pending
 # MAIN JOB: spectrum at the typical corner, with its plot
 spectrum: rtl
 	signoff sim $(CONFIG) spectrum --corner tt
+	cp build/signoff/outphase_hold.sim.spectrum/spec/spectrum/tt/spectrum.png build/spectrum_tt.png
+	@echo "wrote build/spectrum_tt.png"
 
 clean:
 	rm -rf build
