@@ -25,10 +25,22 @@ XDUT vdd 0 clk vcm inp inn outp outn low low low low t4 rstn low low low phase c
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(outp) v(outn)
+save v(vdd) i(vdd) v(outp) v(outn) v(xdut.vcmi)
 tran 50p 1.32u 0 100p
 meas tran idd avg i(vdd) from=320n to=1320n
 let power_mw = -1000*idd*v(vdd)[0]
 echo "power_mw = $&power_mw"
+
+* VCMI AFTER RESET
+* The first tracking phases after reset kick VCMI up. It is read from 0.5 us after reset on.
+meas tran vcmi_mean avg v(xdut.vcmi) from=530n to=1320n
+meas tran vcmi_low min v(xdut.vcmi) from=530n to=1320n
+meas tran vcmi_high max v(xdut.vcmi) from=530n to=1320n
+let vcmi_mean_mv = 1000*vcmi_mean
+let vcmi_low_mv = 1000*vcmi_low
+let vcmi_high_mv = 1000*vcmi_high
+echo "vcmi_mean_mv = $&vcmi_mean_mv"
+echo "vcmi_low_mv = $&vcmi_low_mv"
+echo "vcmi_high_mv = $&vcmi_high_mv"
 .endc
 .end

@@ -38,8 +38,10 @@ xvout VBD vgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=1
 xdiode VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of the trim delay's mirror
 
 * INPUT COMMON MODE
-xrtop VDD VCMI VSS sky130_fd_pr__res_high_po_0p35 l=247  $ divider to 0.42 V at 1.8 V, 0.32 MOhm in all, 57 kOhm seen from VCMI
-xrbot VCMI VSS VSS sky130_fd_pr__res_high_po_0p35 l=74.6  $ 0.233 of the divider
-xdecap VDD VCMI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=24  $ about 11 pF, inverted at every corner
+* The first tracking phases after reset pull the bottom plates of Cs up from ground and push about
+* 2 pC into VCMI. The divider is kept at 10 kOhm so VCMI recovers within 0.5 us.
+xrtop VDD VCMI VSS sky130_fd_pr__res_high_po_0p35 l=41.9  $ divider to 0.42 V at 1.8 V, 56 kOhm in all, 32 uA
+xrbot VCMI VSS VSS sky130_fd_pr__res_high_po_0p35 l=12.1  $ 0.234 of the divider with 1 um of contacts per resistor
+xdecap VDD VCMI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=24  $ about 11 pF, inverted at every corner, holds the per-cycle kicks of S2 to a few mV
 
 .ends bias
