@@ -80,6 +80,8 @@ the bench or test that now covers it. A second review of the plan added R1.
      - At 1.9 V with VCMI at 0.3 V, a held top plate falls to -0.15 V at the hand-over while
        S4's gate is at VDD, so S4 sees 2.05 V across its oxide for several ns near every signal
        peak, and no row would notice.
-     - VCMI raised to 0.42 V, within the tail headroom at ss_cold; the settling bench prints the
-       largest gate-to-plate voltage of S2 and S4.
+     - VCMI raised to 0.42 V, within the tail headroom at ss_cold, from a divider of about
+       10 kOhm so that it recovers from the first tracking phases after reset. The settling
+       bench prints the largest gate-to-plate voltage of S2 and S4, which reached 1.947 V at
+       ff_hot and -40 C (schematic), so the margin to 1.95 V is thin.
      - settling bench at every corner and both temperatures (switch_oxide)
