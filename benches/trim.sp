@@ -27,16 +27,19 @@ XFLIP iap ian ibp ibn tap tan tbp tbn vcmi vcmi vcm vcm vcmi pae pbe ha hab hb h
 .control
 set num_threads=1
 save v(pae) v(pbe) v(vdd)
-option trtol=1
+* Tight reltol, because at the default the fixed path-A delay moves by up to 6 ps from cycle to
+* cycle at ss_cold, which is as large as one trim step.
+option trtol=1 reltol=1e-5
 tran 20p 3340n 0 100p
 let vh = v(vdd)[0]/2
 let skew = vector(32)
 let c = 0
 while c < 32
   let n = c + 2
-  meas tran tpa when v(pae)=$&vh fall=$&n
-  meas tran tpb when v(pbe)=$&vh fall=$&n
-  let skew[c] = (tpb - tpa - 50n)*1e12
+* A measure is kept to seven digits, so each skew is taken as one 50 ns interval rather than
+* as two instants, which past 1 us would be rounded to whole picoseconds.
+  meas tran tab trig v(pae) val=$&vh fall=$&n targ v(pbe) val=$&vh fall=$&n
+  let skew[c] = (tab - 50n)*1e12
   let c = c + 1
 end
 print skew
