@@ -117,6 +117,17 @@ class SampleTable:
     def concatenate(self, other):
         return SampleTable(*(np.concatenate([getattr(self, name), getattr(other, name)]) for name in COLUMNS))
 
+    def append(self, later, periods):
+        """Join a record taken later from its own reset.
+
+        Its CLK indices move past this table's last by a multiple of periods, so an input
+        that repeats every periods keeps its phase on the joined count.
+        """
+        last = int(self.clk_index[-1]) if len(self) else -1
+        shift = periods * (last // periods + 1)
+        moved = SampleTable(later.clk_index + shift, later.path, later.capture, later.mode, later.code, later.value)
+        return self.concatenate(moved)
+
 
 # CSV FORMAT
 

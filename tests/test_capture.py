@@ -80,6 +80,15 @@ def test_split_breaks_at_gaps():
     assert [int(c.clk_index[0]) for c in captures][:2] == [4, 9]
 
 
+def test_append_keeps_input_phase():
+    first = SampleTable.build(np.arange(70), "A", np.zeros(70))
+    later = SampleTable.build(np.arange(10, 20), "B", np.arange(10.0), mode="both", code=17)
+    joined = first.append(later, 64)
+    assert list(joined.clk_index[70:]) == list(range(138, 148))
+    assert list(joined.code[70:]) == [17] * 10
+    assert list(SampleTable.build([], "A", []).append(later, 64).clk_index) == list(range(10, 20))
+
+
 def test_table_rejects_bad_columns():
     with pytest.raises(CaptureError, match="length"):
         SampleTable(np.arange(3), np.array(["A"] * 3), np.ones(3), np.array(["a"] * 3), np.ones(2), np.ones(3))

@@ -1,0 +1,48 @@
+whole circuit from reset with the tester pins of the spectrum bench
+* benches/spectrum.py fills in the placeholders and runs the result. Every deck it makes
+* holds the same netlist in the same order, so one seed gives every deck the same mismatch draw.
+.include $header
+.include $netlist
+.include $sequencer
+.include $root/cells/wires.spice
+.include $root/cells/outphase_hold.spice
+
+.param fin = {29/64*20e6}
+
+Vdd vdd 0 {vdd}
+Vclk clk_src 0 pulse(0 {vdd} 20n 0.5n 0.5n 24.5n 50n)
+Rclk clk_src clk 50
+Vrst rstn_src 0 pwl(0 0 32n 0 32.5n {vdd})
+Rrst rstn_src rstn 1k
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 100
+* 1 Vpp differential: 0.25 V peak on each side
+Vinp inp_src 0 sin({vcm} 0.25 {fin} 0 0 0)
+Vinn inn_src 0 sin({vcm} -0.25 {fin} 0 0 0)
+Rinp inp_src inp 100
+Rinn inn_src inn 100
+CLP outp 0 1p
+CLN outn 0 1p
+
+* TESTER PINS
+Vten test_en 0 {vdd}
+Vm0 mode0 0 pwl($mode0)
+Vm1 mode1 0 pwl($mode1)
+Vt0 t0 0 pwl($t0)
+Vt1 t1 0 pwl($t1)
+Vt2 t2 0 pwl($t2)
+Vt3 t3 0 pwl($t3)
+Vt4 t4 0 pwl($t4)
+
+XDUT vdd 0 clk vcm inp inn outp outn t0 t1 t2 t3 t4 rstn test_en mode0 mode1 phase capture outphase_hold
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(clk) v(rstn) v(outp) v(outn) v(phase) v(capture) v(mode0) v(mode1) v(test_en) v(t0) v(t1) v(t2) v(t3) v(t4)
+tran 20p $stop 0 50p
+wrdata $output v(clk) v(rstn) v(outp) v(outn) v(phase) v(capture) v(mode0) v(mode1) v(test_en) v(t0) v(t1) v(t2) v(t3) v(t4)
+.endc
+.end
