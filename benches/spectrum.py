@@ -34,7 +34,7 @@ FIRST_EDGE = 70e-9  # s, CLK index 0, the first rising edge after RSTN rises
 PIN_DELAY = 5e-9  # s after the rising edge
 RESET_CHANGE = 1
 BOTH_RISE = 9  # periods from a pin change to the first captured sample
-SINGLE_RISE = 14
+SINGLE_RISE = 14  # one path, at its later parity
 SPARE = 2  # periods added to every step
 
 
