@@ -121,7 +121,8 @@ def plot(values, figures, path):
     axes.set_title(f"alias {figures.alias_spur_dbc:.1f} dBc, SFDR {figures.sfdr_db:.1f} dB, "
                    f"SNDR {figures.sndr_db:.1f} dB")
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Software": "outphase_hold.spectrum",
+                                   "Description": "output spectrum of a 64-sample record"})
     plt.close(figure)
 
 

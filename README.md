@@ -40,7 +40,35 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 
 Every figure below comes from the transistor-level schematic with estimated wire loads, simulated by `signoff sim signoff/outphase_hold.toml BENCH --corner CORNER` in ngspice, unless it says otherwise. No block is drawn yet, so nothing here is extracted.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Alias spur after trim, worst of mismatch seeds 1 to 3 | at most -60 dBc | -75.7 | -76.7 | -75.3 | spectrum |
+| Alias spur after trim, no mismatch | | -84.1 | -78.6 | -79.3 | spectrum |
+| SFDR without the alias and fs/2 tones, no mismatch | at least 60 dB | 86.6 | 79.0 | 81.9 | spectrum |
+| SNDR after trim, no mismatch | | 81.9 | 74.4 | 77.2 | spectrum |
+| Code chosen by the procedure, no mismatch | | 16 | 15 | 16 | spectrum |
+| SNDR at code 16, both paths (function) | at least 40 dB | 82.4 | 73.3 | 77.1 | function |
+| Hold settling to 1 mV, worst of -40 and 85 C | at most 22 ns | 14.5 | 17.6 | 13.2 | settling |
+| Trim range below code 16 | at least 60 ps | 86.7 | 78.8 | 84.1 | trim |
+| Trim range above code 16 | at least 60 ps | 96.3 | 84.8 | 95.1 | trim |
+| Largest and smallest trim step | 0 to 10 ps | 4.22 to 6.56 | 4.14 to 5.77 | 3.90 to 6.48 | trim |
+| Differential output noise, 85 C (estimate from .noise plus kT/C) | at most 300 uVrms | | 265 | | noise |
+| Power, full-scale 9 MHz input | at most 3 mW | 1.36 | | | power |
+| Phase margin, differential | at least 60 deg | 80.3 | 78.7 | 80.7 | loop |
+| Phase margin, common mode | at least 45 deg | 87.1 | 82.1 | 88.5 | loop |
+| Start-up after a 1 us supply ramp | at most 5 us | 0.50 | 0.64 | 0.34 | startup |
+| Smallest OTA margin over saturation in hold | at least 50 mV | 115 | 113 | 84.8 | ota_op |
+| Largest bootstrap-switch oxide voltage | at most 1.95 V | 1.83 | 1.76 | 1.92 | bootstrap |
+| Largest S2 and S4 oxide voltage, worst of -40 and 85 C | at most 1.95 V | 1.83 | 1.74 | 1.947 | settling |
+| Sequencer testbench failures, unknowns after reset | 0 | 0, 0 | | | logic |
+| Sequencer flow: setup and hold slack (slow and fast, 5% derate), violations | at least 0 ns, 0 | 16.2, 0.102, 0 | | | flow |
+| Model against transistors, code four steps from its optimum | within 3 dB | not built | | | model |
+
+The table comes from one `signoff run signoff/outphase_hold.toml` on this machine (SIGNOFF OPEN, every row met but model_agreement, whose model is not built). The settling and S2/S4 oxide columns give the worse of -40 and 85 C at each corner's process and supply. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code, and at its neighbour where the residual skew asks for it. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3).
+
+![Output spectrum after trim at tt](doc/spectrum_tt.png)
+
+The spectrum above is the tt run of that bench without mismatch (alias spur in bin 3, HD3 in bin 23).
 
 The rows not yet met, and the parts not built yet, are listed in signoff/pending.
 
@@ -62,7 +90,9 @@ The tests, as CI runs them (Python tests, then `signoff run signoff/outphase_hol
 
 ## Run time
 
-RUN_TIME
+The whole circuit, with the sequencer in d_cosim, runs at about 1.75 CPU minutes per simulated microsecond at tt in ngspice on one thread. The timed run was the function bench, a 3.88 us transient, which took 6 min 48 s of CPU and 6 min 54 s of wall time at tt (`time signoff sim signoff/outphase_hold.toml function --corner tt`, with other simulations sharing the machine). At that rate a 3.6 us transient takes about 6.3 min. The spectrum bench simulates 6.7 us of captures and one or two 3.9 us transients in mode both, 18 to 26 CPU minutes at each corner and seed.
+
+A whole `signoff run signoff/outphase_hold.toml` took 56 min of wall time and 362 CPU minutes on this machine's 8 cores, most of it in the twelve spectrum runs. That misses the 30 minutes CI aims at, and stays within its 120 minutes. CI_RUN_TIME
 
 ## Documents
 
