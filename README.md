@@ -38,7 +38,7 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 
 ## Results
 
-Every figure below comes from the transistor-level schematic with estimated wire loads, simulated by `signoff sim signoff/outphase_hold.toml BENCH --corner CORNER` in ngspice, unless it says otherwise. No block is drawn yet, so nothing here is extracted.
+Every figure below comes from the transistor-level schematic with estimated wire loads, simulated in ngspice. No block is drawn yet, so nothing here is extracted.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
