@@ -58,7 +58,9 @@ the bench or test that now covers it. A second review of the plan added R1.
        circuit, so a trim search per spectrum point would exceed 120 min on two cores.
      - Rate measured first; single-path captures chained in one transient; model compared with
        transistors at tt only.
-     - timed whole-circuit run and CI wall time, recorded in the README
+     - timed whole-circuit run and CI wall time, recorded in the README. The rate came out at
+       about 1.75 CPU min per us at tt, and a whole signoff run took 362 CPU min, twice the
+       180 CPU min budget, because each spectrum run needs 11 to 15 us of the whole circuit.
    * - DR7
      - moderate
      - A full boost of 0.9 VDD puts 2.1 V across S1's oxide at each track start.
