@@ -6,13 +6,17 @@ VCMS vcm_src 0 {vcm}
 RCM vcm_src vcm 100
 VHA ha_src 0 {vdd}
 RHA ha_src ha 50
+VHAB hab_src 0 0
+RHAB hab_src hab 50
 VHB hb_src 0 0
 RHB hb_src hb 50
+VHBB hbb_src 0 {vdd}
+RHBB hbb_src hbb 50
 
 * CORE
 XBIAS vbp vbcp vbcn vbn vcmi vbd vdd 0 bias
 XDUT vip vin outp outn cmfb vbp vbcp vbcn vbn vdd 0 ota
-XCMFB outp outn vcm vbn cmfb ha hb vdd 0 cmfb
+XCMFB outp outn vcm vbn cmfb ha hab hb hbb 0 vdd 0 vdd 0 cmfb
 CLP outp 0 1p
 CLN outn 0 1p
 

@@ -9,13 +9,17 @@ VHAN han 0 pulse(1 0 49.5n 0.5n 0.5n 50n 100n)
 VHBN hbn 0 pulse(0 1 50.1n 0.5n 0.5n 48.8n 100n)
 BHA ha_src 0 v=v(vdd)*v(han)
 RHA ha_src ha 50
+BHAB hab_src 0 v=v(vdd)*(1 - v(han))
+RHAB hab_src hab 50
 BHB hb_src 0 v=v(vdd)*v(hbn)
 RHB hb_src hb 50
+BHBB hbb_src 0 v=v(vdd)*(1 - v(hbn))
+RHBB hbb_src hbb 50
 
 * CORE
 XBIAS vbp vbcp vbcn vbn vcmi vbd vdd 0 bias
 XOTA vcmi vcmi outp outn cmfb vbp vbcp vbcn vbn vdd 0 ota
-XCMFB outp outn vcm vbn cmfb ha hb vdd 0 cmfb
+XCMFB outp outn vcm vbn cmfb ha hab hb hbb 0 vdd 0 vdd 0 cmfb
 CLP outp 0 1p
 CLN outn 0 1p
 

@@ -20,9 +20,9 @@ Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 100
 
 XBIAS vbp vbcp vbcn vbn vcmi vbd vdd 0 bias
-XCG clk rstn en en t0 t1 t2 t3 t4 vbd pa pab pae ha hab pb pbb pbe hb hbb phase vdd 0 clockgen
+XCG clk rstn en en t0 t1 t2 t3 t4 vbd pa pab pae ha hab pb pbb pbe hb hbb hr hrb rs phase vdd 0 clockgen
 XSMP vcm vcm iap ian ibp ibn tap tan tbp tbn pa pab pb pbb vdd 0 sampler
-XFLIP iap ian ibp ibn tap tan tbp tbn vcmi vcmi vcm vcm vcmi pae pbe ha hab hb hbb vdd 0 flip_switches
+XFLIP iap ian ibp ibn tap tan tbp tbn vcmi vcmi vcm vcm vcmi pae pbe ha hab hb hbb 0 vdd 0 flip_switches
 
 .control
 set num_threads=1

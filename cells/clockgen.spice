@@ -59,7 +59,7 @@ XQB Q QB VDD VSS cg_inv
 .ends cg_dffn
 
 * PHASE GENERATOR
-.subckt clockgen CLK RSTN ENA ENB T0 T1 T2 T3 T4 VBD PA PAB PAE HA HAB PB PBB PBE HB HBB PHASE VDD VSS
+.subckt clockgen CLK RSTN ENA ENB T0 T1 T2 T3 T4 VBD PA PAB PAE HA HAB PB PBB PBE HB HBB HR HRB RS PHASE VDD VSS
 
 * clock input buffer, shared by both paths
 XCK1 CLK CKN VDD VSS cg_inv wn=1 wp=2
@@ -108,8 +108,8 @@ XHAG PAB HBBD HAOR HAN VDD VSS cg_nand3
 XHAI HAN HAI VDD VSS cg_inv wn=1 wp=2
 XHAB HAI HAB VDD VSS cg_inv wn=2 wp=4
 XHA HAB HA VDD VSS cg_inv wn=4 wp=8
-XHAD1 HAB HAD1 VDD VSS cg_inv
-XHAD2 HAD1 HABD VDD VSS cg_inv
+XHAD1 HAB HAD1 VDD VSS cg_dly
+XHAD2 HAD1 HABD VDD VSS cg_dly
 
 * PATH B PHASES
 XPBEG TA HBBD ENBR PBEN VDD VSS cg_nand3
@@ -127,6 +127,13 @@ XHBG PBB HABD HBOR HBN VDD VSS cg_nand3
 XHBI HBN HBI VDD VSS cg_inv wn=1 wp=2
 XHBB HBI HBB VDD VSS cg_inv wn=2 wp=4
 XHB HBB HB VDD VSS cg_inv wn=4 wp=8
-XHBD1 HBB HBD1 VDD VSS cg_inv
-XHBD2 HBD1 HBBD VDD VSS cg_inv
+XHBD1 HBB HBD1 VDD VSS cg_dly
+XHBD2 HBD1 HBBD VDD VSS cg_dly
+
+* OUTPUT AND INPUT RESETS
+* HR is high while neither path holds and during reset, RS during reset alone
+XHRG HAB HBB HRN VDD VSS cg_nand2
+XHR HRN RSTN HR VDD VSS cg_nand2 wn=2 wp=2
+XHRB HR HRB VDD VSS cg_inv wn=1 wp=2
+XRS RSTN RS VDD VSS cg_inv
 .ends clockgen

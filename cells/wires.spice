@@ -30,7 +30,7 @@ CVCMI VCMI VSS 40f
 
 * CLOCK GENERATOR
 * phase lines run about 100 um across the switch array, roughly 20 fF each
-.subckt wires_clockgen PA PAB PAE HA HAB PB PBB PBE HB HBB VSS
+.subckt wires_clockgen PA PAB PAE HA HAB PB PBB PBE HB HBB HR HRB VSS
 CPA PA VSS 20f
 CPAB PAB VSS 20f
 CPAE PAE VSS 20f
@@ -41,4 +41,6 @@ CPBB PBB VSS 20f
 CPBE PBE VSS 20f
 CHB HB VSS 25f
 CHBB HBB VSS 20f
+CHR HR VSS 10f
+CHRB HRB VSS 10f
 .ends wires_clockgen
