@@ -25,42 +25,123 @@ XDUT vdd 0 clk vcm inp inn outp outn low low low low t4 rstn low low low phase c
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.ha) v(xdut.hb) v(xdut.pae) v(xdut.pbe) v(xdut.vip) v(xdut.vin) v(xdut.vcmi)
+save v(outp) v(outn) v(inp) v(inn) v(vdd) v(xdut.vip) v(xdut.vin) v(xdut.vcmi)
+save v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.iap) v(xdut.ian) v(xdut.ibp) v(xdut.ibn)
+save v(xdut.ha) v(xdut.hb) v(xdut.pae) v(xdut.pbe) v(xdut.hr)
+save v(xdut.xsmp.xs1ap.g) v(xdut.xsmp.xs1an.g) v(xdut.xsmp.xs1bp.g) v(xdut.xsmp.xs1bn.g)
+save v(xdut.xflip.xs3ap.g) v(xdut.xflip.xs3an.g) v(xdut.xflip.xs3bp.g) v(xdut.xflip.xs3bn.g)
 tran 20p 720n 0 50p
 let vd = v(outp) - v(outn)
-* two holds late in the run, one of each path: edges 12 and 13 after reset
-let settle_ns = 0
-foreach tk 620n 670n
-  let t0 = $tk
-  let tend = t0 + 49.5n
-  meas tran vfinal find vd at=$&tend
-  let window = (time ge t0) * (time le tend)
-  let outside = window * (abs(vd - vfinal) gt 1m)
-  let ts_ns = (vecmax(time*outside) - t0)*1e9
-  if ts_ns gt settle_ns
-    let settle_ns = ts_ns
-  end
-end
+let vh = v(vdd)[0]/2
+
+* HOLD SETTLING
+* Two holds late in the run, one of each path: CLK edges 12 and 13 after reset. Each is timed
+* from its CLK edge and from the rise of its own hold phase. An output that never leaves the
+* 1 mV band fails, as does a step short of 0.95 V.
 meas tran vbefore find vd at=619n
 meas tran vafter find vd at=669n
 let step_size_v = abs(vafter - vbefore)
-let late = time ge 420n
-* top-plate switches: largest gate-to-channel voltage of S2 and S4 once the output common mode has settled
-let s4a = vecmax(late*abs(v(xdut.ha) - v(xdut.tap)))
-let s4b = vecmax(late*abs(v(xdut.ha) - v(xdut.tan)))
-let s4c = vecmax(late*abs(v(xdut.hb) - v(xdut.tbp)))
-let s4d = vecmax(late*abs(v(xdut.hb) - v(xdut.tbn)))
-let s2a = vecmax(late*abs(v(xdut.pae) - v(xdut.tap)))
-let s2b = vecmax(late*abs(v(xdut.pbe) - v(xdut.tbp)))
-let switch_oxide_max_v = 0
-foreach name s4a s4b s4c s4d s2a s2b
-  let this = $name
-  if this gt switch_oxide_max_v
-    let switch_oxide_max_v = this
+echo "step_size_v = $&step_size_v"
+if step_size_v lt 0.95
+  echo "error: the output step is $&step_size_v V, short of the 1 V step"
+  quit 1
+end
+let settle_ns = 0
+let settle_from_hold_ns = 0
+foreach tk 620n 670n
+  let t0 = $tk
+  let tend = t0 + 49.5n
+  let tprobe = t0 + 5n
+  meas tran vfinal find vd at=$&tend
+  meas tran ha_probe find v(xdut.ha) at=$&tprobe
+  if ha_probe gt vh
+    meas tran thold when v(xdut.ha)=$&vh rise=1 from=$&t0
+  else
+    meas tran thold when v(xdut.hb)=$&vh rise=1 from=$&t0
+  end
+  meas tran tstart when v(xdut.hr)=$&vh rise=1 from=$&t0
+  meas tran tstop when v(xdut.hr)=$&vh fall=1 from=$&tstart
+  let reset_ns = (tstop - tstart)*1e9
+  let hold_delay_ns = (thold - t0)*1e9
+  echo "reset_ns = $&reset_ns"
+  echo "hold_delay_ns = $&hold_delay_ns"
+  let window = (time ge t0) * (time le tend)
+  let outside = window * (abs(vd - vfinal) gt 1m)
+  let last_outside = vecmax(time*outside)
+  if last_outside lt t0
+    echo "error: the output never left the 1 mV band after the edge at $tk"
+    quit 1
+  end
+  let ts_ns = (last_outside - t0)*1e9
+  let th_ns = (last_outside - thold)*1e9
+  if ts_ns gt settle_ns
+    let settle_ns = ts_ns
+  end
+  if th_ns gt settle_from_hold_ns
+    let settle_from_hold_ns = th_ns
   end
 end
 echo "settle_ns = $&settle_ns"
-echo "step_size_v = $&step_size_v"
+echo "settle_from_hold_ns = $&settle_from_hold_ns"
+
+* OXIDE STRESS FROM RESET RELEASE
+* Top-plate switches S2 and S4, then the bootstrapped S1 and S3, gate to each channel terminal
+let run = time ge 32.5n
+let switch_oxide_max_v = 0
+let s4_ap = vecmax(run*abs(v(xdut.ha) - v(xdut.tap)))
+let s4_ap_input = vecmax(run*abs(v(xdut.ha) - v(xdut.vin)))
+let s2_ap = vecmax(run*abs(v(xdut.pae) - v(xdut.tap)))
+let s4_an = vecmax(run*abs(v(xdut.ha) - v(xdut.tan)))
+let s4_an_input = vecmax(run*abs(v(xdut.ha) - v(xdut.vip)))
+let s2_an = vecmax(run*abs(v(xdut.pae) - v(xdut.tan)))
+let s2_a_vcmi = vecmax(run*abs(v(xdut.pae) - v(xdut.vcmi)))
+let s4_bp = vecmax(run*abs(v(xdut.hb) - v(xdut.tbp)))
+let s4_bp_input = vecmax(run*abs(v(xdut.hb) - v(xdut.vin)))
+let s2_bp = vecmax(run*abs(v(xdut.pbe) - v(xdut.tbp)))
+let s4_bn = vecmax(run*abs(v(xdut.hb) - v(xdut.tbn)))
+let s4_bn_input = vecmax(run*abs(v(xdut.hb) - v(xdut.vip)))
+let s2_bn = vecmax(run*abs(v(xdut.pbe) - v(xdut.tbn)))
+let s2_b_vcmi = vecmax(run*abs(v(xdut.pbe) - v(xdut.vcmi)))
+foreach value s4_ap s4_ap_input s2_ap s4_an s4_an_input s2_an s2_a_vcmi s4_bp s4_bp_input s2_bp s4_bn s4_bn_input s2_bn s2_b_vcmi
+  if $value gt switch_oxide_max_v
+    let switch_oxide_max_v = $value
+  end
+end
+let s1_oxide_max_v = 0
+let s3_oxide_max_v = 0
+let s1_ap = vecmax(run*abs(v(xdut.xsmp.xs1ap.g) - v(inp)))
+let s1_ap_plate = vecmax(run*abs(v(xdut.xsmp.xs1ap.g) - v(xdut.iap)))
+let s3_ap = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(outp)))
+let s3_ap_plate = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(xdut.iap)))
+let s1_an = vecmax(run*abs(v(xdut.xsmp.xs1an.g) - v(inn)))
+let s1_an_plate = vecmax(run*abs(v(xdut.xsmp.xs1an.g) - v(xdut.ian)))
+let s3_an = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(outn)))
+let s3_an_plate = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(xdut.ian)))
+let s1_bp = vecmax(run*abs(v(xdut.xsmp.xs1bp.g) - v(inp)))
+let s1_bp_plate = vecmax(run*abs(v(xdut.xsmp.xs1bp.g) - v(xdut.ibp)))
+let s3_bp = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(outp)))
+let s3_bp_plate = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(xdut.ibp)))
+let s1_bn = vecmax(run*abs(v(xdut.xsmp.xs1bn.g) - v(inn)))
+let s1_bn_plate = vecmax(run*abs(v(xdut.xsmp.xs1bn.g) - v(xdut.ibn)))
+let s3_bn = vecmax(run*abs(v(xdut.xflip.xs3bn.g) - v(outn)))
+let s3_bn_plate = vecmax(run*abs(v(xdut.xflip.xs3bn.g) - v(xdut.ibn)))
+foreach value s1_ap s1_ap_plate s1_an s1_an_plate s1_bp s1_bp_plate s1_bn s1_bn_plate
+  if $value gt s1_oxide_max_v
+    let s1_oxide_max_v = $value
+  end
+end
+foreach value s3_ap s3_ap_plate s3_an s3_an_plate s3_bp s3_bp_plate s3_bn s3_bn_plate
+  if $value gt s3_oxide_max_v
+    let s3_oxide_max_v = $value
+  end
+end
+let boost_oxide_max_v = s1_oxide_max_v
+if s3_oxide_max_v gt boost_oxide_max_v
+  let boost_oxide_max_v = s3_oxide_max_v
+end
 echo "switch_oxide_max_v = $&switch_oxide_max_v"
+echo "s1_oxide_max_v = $&s1_oxide_max_v"
+echo "s3_oxide_max_v = $&s3_oxide_max_v"
+echo "boost_oxide_max_v = $&boost_oxide_max_v"
 .endc
 .end
