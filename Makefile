@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/outphase_hold.toml
 
-.PHONY: all rtl check pytest signoff pending test spectrum clean
+.PHONY: all rtl check pytest signoff pending test spectrum crossings crossing-runs mismatch-record clean
 
 all: rtl
 
@@ -32,6 +32,41 @@ spectrum: rtl
 	signoff sim $(CONFIG) spectrum --corner tt
 	cp build/signoff/outphase_hold.sim.spectrum/spec/spectrum/tt/spectrum.png build/spectrum_tt.png
 	@echo "wrote build/spectrum_tt.png"
+
+# CROSSINGS: block benches at the crossing corners, run once outside CI
+CROSSINGS ?= ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSING_BENCHES ?= bootstrap ota_op loop trim startup settling noise
+CROSSING_JOBS ?= 2
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
+CROSSING_COMMAND := make crossings$(if $(filter command line,$(origin CROSSINGS)), CROSSINGS='$(CROSSINGS)')$(if $(filter command line,$(origin CROSSING_BENCHES)), CROSSING_BENCHES='$(CROSSING_BENCHES)')
+
+crossings: rtl
+	rm -rf build/crossings
+	$(MAKE) -j$(CROSSING_JOBS) crossing-runs
+	$(PYTHON) scripts/crossings_table.py --runs build/crossings --config crossings/crossings.toml \
+		--corners $(CROSSINGS) --benches $(CROSSING_BENCHES) \
+		--command "$(CROSSING_COMMAND)" --out doc/crossings.md
+
+crossing-runs: $(CROSSING_LOGS)
+
+# signoff's exit status is left to the log, which the table script reads in full.
+build/crossings/%.log:
+	mkdir -p $(@D)
+	signoff sim crossings/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 \
+		--out build/crossings/$* > $@ 2>&1 || true
+
+# MISMATCH RECORD: spectrum at tt with 10 mismatch samples, run once outside CI
+MISMATCH_SAMPLES ?= 10
+MISMATCH_JOBS ?= 2
+
+mismatch-record: rtl
+	rm -rf build/mismatch_tt
+	mkdir -p build/mismatch_tt
+	signoff sim $(CONFIG) spectrum --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
+		--out build/mismatch_tt/spectrum > build/mismatch_tt/spectrum.log 2>&1 || true
+	$(PYTHON) scripts/mismatch_table.py --run build/mismatch_tt/spectrum --log build/mismatch_tt/spectrum.log \
+		--samples $(MISMATCH_SAMPLES) --command "make mismatch-record$(if $(filter command line,$(origin MISMATCH_SAMPLES)), MISMATCH_SAMPLES=$(MISMATCH_SAMPLES))" \
+		--out doc/mismatch_tt.md
 
 clean:
 	rm -rf build

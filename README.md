@@ -88,6 +88,13 @@ The tests, as CI runs them (Python tests, then `signoff run signoff/outphase_hol
 
 `.ci/run` installs what the checks use and calls `make test`.
 
+Two records are made once, outside CI. The first runs the block benches (bootstrap, ota_op, loop, trim, startup, settling and noise) at the crossing corners, which crossings/crossings.toml adds to the specification's corners, and writes doc/crossings.md. The second runs the spectrum bench at tt with 10 mismatch samples and writes doc/mismatch_tt.md:
+
+    make crossings
+    make mismatch-record
+
+Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS). CROSSINGS and CROSSING_BENCHES narrow the crossings run, and the document then names the narrower command.
+
 ## Run time
 
 The whole circuit, with the sequencer in d_cosim, runs at about 1.75 CPU minutes per simulated microsecond at tt in ngspice on one thread. The timed run was the function bench, a 3.88 us transient on the design as it stood before the VCMI divider change, which took 6 min 48 s of CPU and 6 min 54 s of wall time at tt (`time signoff sim signoff/outphase_hold.toml function --corner tt`, with other simulations sharing the machine). At that rate a 3.6 us transient takes about 6.3 min. The spectrum bench simulates 6.7 us of captures and one or two 3.9 us transients in mode both, 18 to 26 CPU minutes at each corner and seed.
@@ -97,5 +104,6 @@ A whole `signoff run signoff/outphase_hold.toml` took 56 min of wall time and 36
 ## Documents
 
 - doc/sequencer.md, the sequencer's modes and timing
+- doc/crossings.md, the block benches at the crossing corners (generated)
 - doc/design_review.rst, the review of the plan and what covers each finding
 - doc/notes/, one note for each design failure met, with its cause and fix
