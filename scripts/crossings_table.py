@@ -133,6 +133,11 @@ def local_point(point, corner):
     return point.removeprefix(corner).strip() or "-"
 
 
+def words(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " * (len(names) > 1) + names[-1]
+
+
 def cell(text):
     return str(text).replace("|", r"\|")
 
@@ -156,6 +161,9 @@ def render(runs, figures, command, revision, script):
         "capacitors at high supply and 85 C, for the most oxide stress and leakage with the least bias current. The "
         "common-mode reference vcm is half the supply at every crossing. Rows with their own temperatures (settling, "
         "noise) keep them, so those benches run at the crossing's process, passives and supply at the row's temperatures.",
+        "",
+        f"This run covers {words(dict.fromkeys(run.bench for run in runs))} "
+        f"at {words(dict.fromkeys(run.corner for run in runs))}.",
         "",
         "## Conditions",
         "",
