@@ -153,14 +153,15 @@ def render(runs, figures, command, revision, script):
         "Its figures are copied as `signoff sim` printed them from ngspice runs"
         + (", and every one of them comes from the schematic." if schematic else ", on the netlists that signoff names below."),
         "",
-        "The specification's ranges allow supply and temperature, and transistors and passives, to cross in ways that "
-        "its three corners do not cover. We run the block benches once at those crossings before the corners count as "
-        "closed. The slow and cold crossing is the specification's own ss_cold corner. The fast and hot crossing keeps "
-        "the low supply. The passives crossings hold slow transistors with low resistors and capacitors at low supply "
-        "and -40 C, for the least headroom with the most bias current, and fast transistors with high resistors and "
-        "capacitors at high supply and 85 C, for the most oxide stress and leakage with the least bias current. The "
-        "common-mode reference vcm is half the supply at every crossing. Rows with their own temperatures (settling, "
-        "noise) keep them, so those benches run at the crossing's process, passives and supply at the row's temperatures.",
+        "The specification's supply and temperature ranges, and its transistor and passive corners, can cross in ways "
+        "that its three corners do not cover. We run each block's shortest bench once at these crossings, outside CI, "
+        "before the corners count as closed. The slow and cold crossing is the specification's own ss_cold corner. The "
+        "fast and hot crossing is the fast corner at the low end of the supply. In the passives crossings, slow "
+        "transistors meet low resistors and capacitors at low supply and -40 C, for the least headroom with the most "
+        "bias current, and fast transistors meet high resistors and capacitors at high supply and 85 C, for the most "
+        "oxide stress and leakage with the least bias current. The common-mode reference vcm is half the supply at "
+        "every crossing. Rows that set their own temperatures (settling, noise) keep them, so those benches run at the "
+        "crossing's process, passives and supply and at the row's temperatures.",
         "",
         f"This run covers {words(dict.fromkeys(run.bench for run in runs))} "
         f"at {words(dict.fromkeys(run.corner for run in runs))}.",
