@@ -99,6 +99,8 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 
 The whole circuit, with the sequencer in d_cosim, runs at about 1.75 CPU minutes per simulated microsecond at tt in ngspice on one thread. The timed run was the function bench, a 3.88 us transient on the design as it stood before the VCMI divider change, which took 6 min 48 s of CPU and 6 min 54 s of wall time at tt (`time signoff sim signoff/outphase_hold.toml function --corner tt`, with other simulations sharing the machine). At that rate a 3.6 us transient takes about 6.3 min. The spectrum bench simulates 6.7 us of captures and one or two 3.9 us transients in mode both, 18 to 26 CPU minutes at each corner and seed.
 
+At tt on one thread, bootstrap took 2 s, ota_op 1 s and trim 8.1 min of CPU (`time signoff sim signoff/outphase_hold.toml trim --corner tt`, 487 s of wall time with other simulations sharing the machine). A whole `make crossings` (28 runs, two at a time) is expected to take 40 to 60 min of wall time, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), 200 to 290 CPU minutes.
+
 A whole `signoff run signoff/outphase_hold.toml` took 56 min of wall time and 362 CPU minutes on this machine's 8 cores, most of it in the twelve spectrum runs. That misses the 30 minutes CI aims at, and stays within its 120 minutes. The whole CI run (`.ci/run` on a clean clone of commit 6a4a111 with an empty HOME, installs, Python tests, `signoff run` and the pending list) took 52.6 min of wall time and 341 CPU minutes, ended SIGNOFF OPEN, and gave the same figures.
 
 ## Documents
