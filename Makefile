@@ -1,9 +1,10 @@
 # outphase-hold build and checks. `make test` is the command that CI runs.
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/outphase_hold.toml
 
-.PHONY: all rtl check pytest signoff pending test spectrum clean
+.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum clean
 
 all: rtl
 
@@ -13,6 +14,11 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# SAMPLER LAYOUT (PYTHON_EXE must have the klayout module)
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/sampler.py build/layout/sampler.gds
 
 # TESTS
 pytest:
