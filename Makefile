@@ -20,6 +20,10 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/sampler.py build/layout/sampler.gds
 
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/sampler.gds doc/sampler_layout.png \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q
