@@ -50,7 +50,7 @@ def cuts(cell, layer, size, x1, y1, x2, y2, pitch):
 # DEVICE HELPERS
 
 def mos(cell, x, width, kind):
-    """Single-finger device, diffusion from y=0 to y=width, gate contact on top."""
+    # one finger, diffusion from y=0 up to y=width, gate contact above it
     box(cell, DIFF, x, 0, x + 0.73, width)
     box(cell, NSDM if kind == "n" else PSDM, x - 0.125, -0.125, x + 0.855, width + 0.125)
     box(cell, POLY, x + 0.29, -0.13, x + 0.44, width + 0.35)
@@ -72,7 +72,7 @@ def mos(cell, x, width, kind):
 
 
 def ring(cell, x1, y1, x2, y2, kind, width=0.41):
-    """Tap ring whose inner edge is the given box."""
+    # the box given is the ring's inner edge
     for rect in ((x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
                  (x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)):
         box(cell, TAP, *rect)
@@ -90,23 +90,21 @@ def ring(cell, x1, y1, x2, y2, kind, width=0.41):
     cuts(cell, LICON, 0.17, x2 + inset, y1 + 0.3, x2 + width - inset, y2 - 0.3, 0.5)
     if kind == "n":
         box(cell, NWELL, x1 - width - 0.18, y1 - width - 0.18, x2 + width + 0.18, y2 + width + 0.18)
-    return (x1 - width / 2, y1 - width / 2)
 
 
 def mim(cell, x1, y1, x2, y2, pitch):
-    """MIM capacitor on the capm box: met3 bottom plate around it, met4 top plate through via3."""
+    # met3 bottom plate around the capm box, met4 top plate through via3
     box(cell, CAPM, x1, y1, x2, y2)
     box(cell, MET3, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
     box(cell, MET4, x1, y1, x2, y2)
     cuts(cell, VIA3, 0.2, x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3, pitch)
 
 
-def strap(cell, x, y1, y2, track_y=None):
-    """Vertical met1 strap, with a via1 onto the met2 track it ends on."""
-    if track_y is not None:
-        end = track_y - 0.16 if track_y < y1 else track_y + 0.16
-        y1, y2 = (end, y2) if track_y < y1 else (y1, end)
-        box(cell, VIA1, x - 0.075, track_y - 0.075, x + 0.075, track_y + 0.075)
+def strap(cell, x, y1, y2, track_y):
+    # vertical met1 from a contact to its net's met2 track
+    end = track_y - 0.16 if track_y < y1 else track_y + 0.16
+    y1, y2 = (end, y2) if track_y < y1 else (y1, end)
+    box(cell, VIA1, x - 0.075, track_y - 0.075, x + 0.075, track_y + 0.075)
     box(cell, MET1, x - STRAP_WIDTH / 2, y1, x + STRAP_WIDTH / 2, y2)
 
 
@@ -133,29 +131,28 @@ channel_b = ["G", "Y", "VDD", "TRACKB", "TRACK"]
 a_bottom = 26.0
 track_a = {net: a_bottom + i * TRACK_PITCH for i, net in enumerate(channel_a)}
 row_y = track_a["NOFF"] + 1.5
-row = db.DTrans(0, row_y)
 
 # device row, from the outer edge inwards
 ROW_START = -24.5
 x = ROW_START
 devices = {}
 wells = []
-for group, kind, members in (
-        ("VDD", "n", [("XMYUP", 1, "p", "Y", "TRACK", "VDD")]),
-        ("BT", "n", [("XMTOP", 2, "p", "BT", "G", "VDD"), ("XMPASS", 4, "p", "G", "Y", "BT")]),
-        ("VSS", None, [("XMOFF", 2, "n", "NOFF", "TRACKB", "VSS"), ("XMOFFC", 2, "n", "G", "VDD", "NOFF"),
+for group, nwell, members in (
+        ("VDD", True, [("XMYUP", 1, "p", "Y", "TRACK", "VDD")]),
+        ("BT", True, [("XMTOP", 2, "p", "BT", "G", "VDD"), ("XMPASS", 4, "p", "G", "Y", "BT")]),
+        ("VSS", False, [("XMOFF", 2, "n", "NOFF", "TRACKB", "VSS"), ("XMOFFC", 2, "n", "G", "VDD", "NOFF"),
                        ("XMBOT", 2, "n", "BB", "TRACKB", "VSS"), ("XMYSTART", 1, "n", "Y", "TRACK", "BB"),
                        ("XMYHOLD", 1, "n", "Y", "G", "BB"), ("XMIN", 4, "n", "BB", "G", "IN"),
                        ("XMSW", 10, "n", "OUT", "G", "IN")])):
     start = x
-    if kind == "n":
+    if nwell:
         x += 0.41 + 0.4 + 0.4
     for name, width, polarity, drain, gate, source in members:
         x += 0.4
         pins = mos(quadrant, x, width, polarity)
         devices[name] = (pins, drain, gate, source)
         x += 0.73 + 0.4
-    if kind == "n":
+    if nwell:
         x += 0.4
         tallest = max(w for _, w, *_ in members)
         wells.append((group, start + 0.41 + 0.4, x, tallest))
@@ -253,7 +250,7 @@ for net, lx in LINE_X.items():
 # PORT LABELS
 labels = [
     ("INP", MET2, 0.0, track_a["IN"]), ("INN", MET2, 0.0, -track_a["IN"]),
-    ("VDD", MET3, LINE_X["VDD"], 0.0), ("VSS", MET3, LINE_X["VSS"], 0.0),
+    ("VDD", MET3, LINE_X["VDD"], 12.0), ("VSS", MET3, LINE_X["VSS"], -12.0),
     ("PA", MET3, LINE_X["TRACK"], 0.0), ("PAB", MET3, LINE_X["TRACKB"], 0.0),
     ("PB", MET3, -LINE_X["TRACK"], 0.0), ("PBB", MET3, -LINE_X["TRACKB"], 0.0),
 ]
