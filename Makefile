@@ -1,9 +1,10 @@
 # outphase-hold build and checks. `make test` is the command that CI runs.
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/outphase_hold.toml
 
-.PHONY: all rtl check pytest signoff pending test spectrum crossings crossing-runs mismatch-record clean
+.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum crossings crossing-runs mismatch-record clean
 
 all: rtl
 
@@ -13,6 +14,15 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# SAMPLER LAYOUT (PYTHON_EXE must have the klayout module)
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/sampler.py build/layout/sampler.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/sampler.gds doc/sampler_layout.png \
+		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # TESTS
 pytest:
