@@ -28,8 +28,11 @@ layout-plot: layout
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
-	signoff run $(CONFIG)
+# Both configurations always run; the target fails if either verdict does.
+signoff: rtl layout
+	signoff run signoff/sampler.toml; sampler=$$?; \
+	signoff run $(CONFIG); whole=$$?; \
+	test $$sampler -eq 0 -a $$whole -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -38,7 +41,7 @@ pending:
 test: rtl pytest signoff pending
 
 # MAIN JOB: spectrum at the typical corner, with its plot
-spectrum: rtl
+spectrum: rtl layout
 	signoff sim $(CONFIG) spectrum --corner tt
 	cp build/signoff/outphase_hold.sim.spectrum/spec/spectrum/tt/spectrum.png build/spectrum_tt.png
 	@echo "wrote build/spectrum_tt.png"
@@ -50,7 +53,7 @@ CROSSING_JOBS ?= 2
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 CROSSING_COMMAND := make crossings$(if $(filter command line,$(origin CROSSINGS)), CROSSINGS='$(CROSSINGS)')$(if $(filter command line,$(origin CROSSING_BENCHES)), CROSSING_BENCHES='$(CROSSING_BENCHES)')
 
-crossings: rtl
+crossings: rtl layout
 	rm -rf build/crossings
 	$(MAKE) -j$(CROSSING_JOBS) crossing-runs
 	$(PYTHON) scripts/crossings_table.py --runs build/crossings --config crossings/crossings.toml \
@@ -69,7 +72,7 @@ build/crossings/%.log:
 MISMATCH_SAMPLES ?= 10
 MISMATCH_JOBS ?= 2
 
-mismatch-record: rtl
+mismatch-record: rtl layout
 	rm -rf build/mismatch_tt
 	mkdir -p build/mismatch_tt
 	signoff sim $(CONFIG) spectrum --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \

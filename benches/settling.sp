@@ -1,6 +1,8 @@
 hold settling after a 1 V differential step between the paths
-* The input steps by 1 V differential at every falling CLK edge, so each path holds the opposite
-* full-scale level of the other and every hold starts with a 1 V step at the output.
+* The input steps by 1 V differential 5 ns after every rising CLK edge, once the sampling path
+* has opened, so each path holds the opposite full-scale level of the other and every hold starts
+* with a 1 V step at the output. The step's own feedthrough to the holding path, through the
+* drawn sampler's input and plate wiring, then falls inside the step response it belongs to.
 .include $ROOT/cells/sequencer_cosim.spice
 .include $ROOT/cells/wires.spice
 .include $ROOT/cells/outphase_hold.spice
@@ -12,8 +14,8 @@ Vrst rstn_src 0 pwl(0 0 32n 0 32.5n {vdd})
 Rrst rstn_src rstn 1k
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 100
-Vinp inp_src 0 pulse({vcm-0.25} {vcm+0.25} 45n 0.5n 0.5n 49.5n 100n)
-Vinn inn_src 0 pulse({vcm+0.25} {vcm-0.25} 45n 0.5n 0.5n 49.5n 100n)
+Vinp inp_src 0 pulse({vcm-0.25} {vcm+0.25} 25n 0.5n 0.5n 49.5n 100n)
+Vinn inn_src 0 pulse({vcm+0.25} {vcm-0.25} 25n 0.5n 0.5n 49.5n 100n)
 Rinp inp_src inp 100
 Rinn inn_src inn 100
 Vlow low 0 0
@@ -23,12 +25,28 @@ CLN outn 0 1p
 
 XDUT vdd 0 clk vcm inp inn outp outn low low low low t4 rstn low low low phase capture outphase_hold
 
+* S1 GATE PROBES
+* signoff renames the inner nets of a drawn cell only where the deck instantiates that cell
+* itself, and here the sampler sits inside the top level. Each S1 gate is therefore read under
+* both names, the schematic's (xs1ap.g) and the extracted one's (xs1ap_g). The name that does
+* not exist becomes a node held at 0 V by its 1 TOhm probe, and the control block checks that
+* the sum of the two was boosted above VDD.
+RPSAP xdut.xsmp.xs1ap.g 0 1e12 noisy=0
+RPEAP xdut.xsmp.xs1ap_g 0 1e12 noisy=0
+RPSAN xdut.xsmp.xs1an.g 0 1e12 noisy=0
+RPEAN xdut.xsmp.xs1an_g 0 1e12 noisy=0
+RPSBP xdut.xsmp.xs1bp.g 0 1e12 noisy=0
+RPEBP xdut.xsmp.xs1bp_g 0 1e12 noisy=0
+RPSBN xdut.xsmp.xs1bn.g 0 1e12 noisy=0
+RPEBN xdut.xsmp.xs1bn_g 0 1e12 noisy=0
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vdd) v(xdut.vip) v(xdut.vin) v(xdut.vcmi)
 save v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.iap) v(xdut.ian) v(xdut.ibp) v(xdut.ibn)
 save v(xdut.ha) v(xdut.hb) v(xdut.pae) v(xdut.pbe) v(xdut.hr)
 save v(xdut.xsmp.xs1ap.g) v(xdut.xsmp.xs1an.g) v(xdut.xsmp.xs1bp.g) v(xdut.xsmp.xs1bn.g)
+save v(xdut.xsmp.xs1ap_g) v(xdut.xsmp.xs1an_g) v(xdut.xsmp.xs1bp_g) v(xdut.xsmp.xs1bn_g)
 save v(xdut.xflip.xs3ap.g) v(xdut.xflip.xs3an.g) v(xdut.xflip.xs3bp.g) v(xdut.xflip.xs3bn.g)
 tran 20p 720n 0 50p
 let vd = v(outp) - v(outn)
@@ -109,20 +127,40 @@ foreach value s4_ap s4_ap_input s2_ap s4_an s4_an_input s2_an s2_a_vcmi s4_bp s4
 end
 let s1_oxide_max_v = 0
 let s3_oxide_max_v = 0
-let s1_ap = vecmax(run*abs(v(xdut.xsmp.xs1ap.g) - v(inp)))
-let s1_ap_plate = vecmax(run*abs(v(xdut.xsmp.xs1ap.g) - v(xdut.iap)))
+let gate = v(xdut.xsmp.xs1ap.g) + v(xdut.xsmp.xs1ap_g)
+if vecmax(gate) lt v(vdd)[0] + 0.3
+  echo "error: the gate of S1 ap was not found or never boosted"
+  quit 1
+end
+let s1_ap = vecmax(run*abs(gate - v(inp)))
+let s1_ap_plate = vecmax(run*abs(gate - v(xdut.iap)))
 let s3_ap = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(outp)))
 let s3_ap_plate = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(xdut.iap)))
-let s1_an = vecmax(run*abs(v(xdut.xsmp.xs1an.g) - v(inn)))
-let s1_an_plate = vecmax(run*abs(v(xdut.xsmp.xs1an.g) - v(xdut.ian)))
+let gate = v(xdut.xsmp.xs1an.g) + v(xdut.xsmp.xs1an_g)
+if vecmax(gate) lt v(vdd)[0] + 0.3
+  echo "error: the gate of S1 an was not found or never boosted"
+  quit 1
+end
+let s1_an = vecmax(run*abs(gate - v(inn)))
+let s1_an_plate = vecmax(run*abs(gate - v(xdut.ian)))
 let s3_an = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(outn)))
 let s3_an_plate = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(xdut.ian)))
-let s1_bp = vecmax(run*abs(v(xdut.xsmp.xs1bp.g) - v(inp)))
-let s1_bp_plate = vecmax(run*abs(v(xdut.xsmp.xs1bp.g) - v(xdut.ibp)))
+let gate = v(xdut.xsmp.xs1bp.g) + v(xdut.xsmp.xs1bp_g)
+if vecmax(gate) lt v(vdd)[0] + 0.3
+  echo "error: the gate of S1 bp was not found or never boosted"
+  quit 1
+end
+let s1_bp = vecmax(run*abs(gate - v(inp)))
+let s1_bp_plate = vecmax(run*abs(gate - v(xdut.ibp)))
 let s3_bp = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(outp)))
 let s3_bp_plate = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(xdut.ibp)))
-let s1_bn = vecmax(run*abs(v(xdut.xsmp.xs1bn.g) - v(inn)))
-let s1_bn_plate = vecmax(run*abs(v(xdut.xsmp.xs1bn.g) - v(xdut.ibn)))
+let gate = v(xdut.xsmp.xs1bn.g) + v(xdut.xsmp.xs1bn_g)
+if vecmax(gate) lt v(vdd)[0] + 0.3
+  echo "error: the gate of S1 bn was not found or never boosted"
+  quit 1
+end
+let s1_bn = vecmax(run*abs(gate - v(inn)))
+let s1_bn_plate = vecmax(run*abs(gate - v(xdut.ibn)))
 let s3_bn = vecmax(run*abs(v(xdut.xflip.xs3bn.g) - v(outn)))
 let s3_bn_plate = vecmax(run*abs(v(xdut.xflip.xs3bn.g) - v(xdut.ibn)))
 foreach value s1_ap s1_ap_plate s1_an s1_an_plate s1_bp s1_bp_plate s1_bn s1_bn_plate

@@ -1,12 +1,17 @@
-* Estimated wire loads of the blocks that are not drawn yet, one subcircuit for each block.
+* Estimated wire loads of the blocks that are not drawn, one subcircuit for each block.
 * Plain capacitors to ground, as an extraction would give them. A block loses its instance here
 * once its layout is extracted.
 
-* SAMPLER
-* input wires run about 150 um to both paths; input plates and top plates are short met3 and met4 stubs
-.subckt wires_sampler INP INN IAP IAN IBP IBN TAP TAN TBP TBN VSS
-CINP INP VSS 30f
-CINN INN VSS 30f
+* FLIP SWITCHES AND OTA
+* OTA inputs are short; outputs also run to the output pins and the common-mode sense. The
+* plates of the drawn sampler reach the flip switches through short met3 and met4 stubs.
+.subckt wires_ota VIP VIN OUTP OUTN CMFB VCMI IAP IAN IBP IBN TAP TAN TBP TBN VSS
+CVIP VIP VSS 8f
+CVIN VIN VSS 8f
+COUTP OUTP VSS 40f
+COUTN OUTN VSS 40f
+CCMFB CMFB VSS 10f
+CVCMI VCMI VSS 40f
 CIAP IAP VSS 8f
 CIAN IAN VSS 8f
 CIBP IBP VSS 8f
@@ -15,17 +20,6 @@ CTAP TAP VSS 6f
 CTAN TAN VSS 6f
 CTBP TBP VSS 6f
 CTBN TBN VSS 6f
-.ends wires_sampler
-
-* FLIP SWITCHES AND OTA
-* OTA inputs are short; outputs also run to the output pins and the common-mode sense
-.subckt wires_ota VIP VIN OUTP OUTN CMFB VCMI VSS
-CVIP VIP VSS 8f
-CVIN VIN VSS 8f
-COUTP OUTP VSS 40f
-COUTN OUTN VSS 40f
-CCMFB CMFB VSS 10f
-CVCMI VCMI VSS 40f
 .ends wires_ota
 
 * CLOCK GENERATOR
