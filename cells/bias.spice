@@ -21,7 +21,7 @@ xcnsrc VBCN mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=2 ad=2.03 as=2.03 p
 xcndiode VBCN VBCN cfold VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode replica at the cascodes' current density
 xcnfold cfold VBCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ in triode, sets the folding nodes near 0.33 V and follows the sinks over temperature
 xcpsink VBCP gate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ one xm1 unit, 6 uA
-xcpdiode VBCP VBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ narrow, leaves the PMOS sources over 0.1 V above saturation
+xcpdiode VBCP VBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ splits the headroom between the PMOS sources and cascodes, both about 75 mV over saturation at ff, 1.7 V, 85 C
 
 * TRIM DELAY CURRENT
 xrd1 VDD half VSS sky130_fd_pr__res_high_po_0p35 l=269.3  $ divider to VDD/2, 0.54 MOhm in all
