@@ -128,7 +128,7 @@ end
 let s1_oxide_max_v = 0
 let s3_oxide_max_v = 0
 let gate = v(xdut.xsmp.xs1ap.g) + v(xdut.xsmp.xs1ap_g)
-if vecmax(gate) lt v(vdd)[0] + 0.3
+if vecmax(gate) lt v(vdd)[0] + 0.1
   echo "error: the gate of S1 ap was not found or never boosted"
   quit 1
 end
@@ -137,7 +137,7 @@ let s1_ap_plate = vecmax(run*abs(gate - v(xdut.iap)))
 let s3_ap = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(outp)))
 let s3_ap_plate = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(xdut.iap)))
 let gate = v(xdut.xsmp.xs1an.g) + v(xdut.xsmp.xs1an_g)
-if vecmax(gate) lt v(vdd)[0] + 0.3
+if vecmax(gate) lt v(vdd)[0] + 0.1
   echo "error: the gate of S1 an was not found or never boosted"
   quit 1
 end
@@ -146,7 +146,7 @@ let s1_an_plate = vecmax(run*abs(gate - v(xdut.ian)))
 let s3_an = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(outn)))
 let s3_an_plate = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(xdut.ian)))
 let gate = v(xdut.xsmp.xs1bp.g) + v(xdut.xsmp.xs1bp_g)
-if vecmax(gate) lt v(vdd)[0] + 0.3
+if vecmax(gate) lt v(vdd)[0] + 0.1
   echo "error: the gate of S1 bp was not found or never boosted"
   quit 1
 end
@@ -155,7 +155,7 @@ let s1_bp_plate = vecmax(run*abs(gate - v(xdut.ibp)))
 let s3_bp = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(outp)))
 let s3_bp_plate = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(xdut.ibp)))
 let gate = v(xdut.xsmp.xs1bn.g) + v(xdut.xsmp.xs1bn_g)
-if vecmax(gate) lt v(vdd)[0] + 0.3
+if vecmax(gate) lt v(vdd)[0] + 0.1
   echo "error: the gate of S1 bn was not found or never boosted"
   quit 1
 end

@@ -108,8 +108,8 @@ XHAG PAB HBBD HAOR HAN VDD VSS cg_nand3
 XHAI HAN HAI VDD VSS cg_inv wn=1 wp=2
 XHAB HAI HAB VDD VSS cg_inv wn=2 wp=4
 XHA HAB HA VDD VSS cg_inv wn=4 wp=8
-XHAD1 HAB HAD1 VDD VSS cg_dly
-XHAD2 HAD1 HABD VDD VSS cg_dly
+XHAD1 HAB HAD1 VDD VSS cg_inv
+XHAD2 HAD1 HABD VDD VSS cg_inv
 
 * PATH B PHASES
 XPBEG TA HBBD ENBR PBEN VDD VSS cg_nand3
@@ -127,8 +127,8 @@ XHBG PBB HABD HBOR HBN VDD VSS cg_nand3
 XHBI HBN HBI VDD VSS cg_inv wn=1 wp=2
 XHBB HBI HBB VDD VSS cg_inv wn=2 wp=4
 XHB HBB HB VDD VSS cg_inv wn=4 wp=8
-XHBD1 HBB HBD1 VDD VSS cg_dly
-XHBD2 HBD1 HBBD VDD VSS cg_dly
+XHBD1 HBB HBD1 VDD VSS cg_inv
+XHBD2 HBD1 HBBD VDD VSS cg_inv
 
 * OUTPUT AND INPUT RESETS
 * HR is high while neither path holds and during reset, RS during reset alone

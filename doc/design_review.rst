@@ -87,3 +87,75 @@ the bench or test that now covers it. A second review of the plan added R1.
        bench prints the largest gate-to-plate voltage of S2 and S4, which reached 1.947 V at
        ff_hot and -40 C (schematic), so the margin to 1.95 V is thin.
      - settling bench at every corner and both temperatures (switch_oxide)
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was reviewed from its netlists, benches, logic, flow and configuration,
+one clean-clone CI run and the tt waveforms of the function bench. Its findings on the circuits
+and benches are below. Figures are from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2
+     - serious
+     - S4 reached 1.947 V gate to top plate at ff_hot and -40 C, judged only from 420 ns. Judged
+       from reset release the schematic gave 2.21 V at tt, in the first holds after reset, where
+       the reset state left the outputs at 1.51 V and the OTA inputs near ground.
+     - The outputs are tied to VCM while neither path holds (HR, 0.2 to 0.35 ns), so an input
+       plate steps by little more than its own sample about VCM. During reset the OTA inputs go to VCMI and the
+       CMFB node to VBN, so reset leaves every capacitor with its balanced charge.
+     - settling bench, every corner at -40 and 85 C, judged from reset release (switch_oxide);
+       doc/notes/analog_handover_reset.md
+   * - R3
+     - moderate
+     - The oxide of the bootstrapped S3 was never judged, and a bound by reading gave 1.97 V.
+     - The settling bench prints the largest gate-to-source and gate-to-drain voltage of all
+       four S1 and all four S3 in the whole circuit.
+     - settling bench, every corner at -40 and 85 C (boost_switch_oxide, at most 1.95 V)
+   * - R4
+     - serious
+     - A flat output gave settle_ns = 0, which met 22 ns.
+     - The bench fails on a step under 0.95 V and on an output that never leaves the 1 mV band,
+       and times each hold from its hold phase as well as from CLK. The input now steps 5 ns
+       after the sampling edge, so the feedthrough of the step through the drawn sampler's
+       wiring (1.3 mV at tt) falls inside the step response it belongs to.
+     - settling bench (settling, settle_from_hold_ns printed)
+   * - R5
+     - serious
+     - loop.sp and noise.sp copied S1 to S4 and Cs inline, so the extracted sampler never reached
+       the loop and noise rows.
+     - Both decks include benches/hold_setup.inc, which instantiates sampler and flip_switches and
+       checks the operating point against the settled transient. The function and spectrum decks
+       share one stimulus include.
+     - loop and noise benches at every corner, on the extracted sampler
+   * - R6
+     - moderate
+     - The procedure stopped after one neighbour code, so an offset of two steps would be accepted
+       with a step of skew left.
+     - The procedure keeps stepping while the residual exceeds half a step and shrinks, within a
+       bounded number of captures, and raises an error otherwise.
+     - procedure tests with synthetic cases of each outcome; spectrum bench
+   * - R7
+     - moderate
+     - The spectrum decks ran at the default reltol while the procedure decides at half a step,
+       and the trim bench had seen 5 to 6 ps of integration error at that tolerance.
+     - One tt spectrum rerun at reltol 1e-4, compared with the default.
+     - doc/notes/spectrum_tolerance.md
+   * - R8
+     - moderate
+     - m= on kit devices leaves mult at 1, so 12 to 120 parallel copies got one unit's mismatch.
+     - Every kit device with m= carries the same mult=.
+     - spectrum and mismatch record with fixed seeds
+   * - R9
+     - moderate
+     - The CMFB made its own HAB and HBB with minimum inverters, 40 to 80 ps late at ss_cold.
+     - cmfb takes HAB and HBB from the clock generator.
+     - loop and settling benches at every corner

@@ -18,17 +18,21 @@ Two causes add up.
 
 ## Fix
 
-- The clock generator makes HR, high while neither path holds (0.6 ns at ff_hot to 1 ns at ss_cold) and during reset. In the cmfb block it closes lvt transmission gates from each output to VCM, so every input plate steps by its own sample about VCM only. The hand-over gap was widened with two slow inverters in each hold-delay chain to make room for it.
+- The clock generator makes HR, high while neither path holds and during reset. In the cmfb block it closes lvt transmission gates from each output to VCM. Between the holds it lasts 0.2 ns at ff_hot to 0.35 ns at ss_cold, which brings the outputs most of the way to VCM, so an input plate steps by little more than its own sample about VCM.
 - During reset (RS, the complement of RSTN) the OTA inputs are tied to VCMI in flip_switches and the CMFB node to VBN in cmfb. With the outputs at VCM at the same time, every capacitor of path B and the CMFB sense capacitors leave reset with their balanced charge.
+
+## A wider gap cost linearity
+
+We first widened the gap between the holds to about 1 ns (two slow inverters in each hold-delay chain), so that HR could bring the outputs all the way to VCM. The function bench at tt then lost 7 dB of HD3 (-79 dBc against -86.5 dBc before the change). The same wider gap on the first cut, without any reset, gave -83 dBc, and the reset with the original gap gave -88.5 dBc. The OTA runs open loop with floating inputs during the gap, and the longer that lasts, the more signal-dependent charge its folding nodes couple into the input node that the next hold's capacitor joins. The gap is therefore kept at its original length (`signoff sim signoff/outphase_hold.toml function --corner tt --schematic`, three variants in scratch copies).
 
 ## Results
 
-Settling bench on the schematic with estimated wire loads, oxide judged from reset release, worst of -40 and 85 C (`signoff sim signoff/outphase_hold.toml settling --corner CORNER`):
+Settling bench with the extracted sampler, oxide judged from reset release, worst of -40 and 85 C (`signoff sim signoff/outphase_hold.toml settling --corner CORNER`):
 
-| Corner | S2 and S4 (V) | S1 (V) | S3 (V) | Settling (ns) |
-|---|---|---|---|---|
-| tt | 1.622 | 1.512 | 1.371 | 13.4 |
-| ss_cold | 1.570 | 1.482 | 1.342 | 16.2 |
-| ff_hot | 1.684 | 1.528 | 1.385 | 12.1 |
+| Corner | S2 and S4 (V) | S1 and S3 (V) | Settling (ns) |
+|---|---|---|---|
+| tt | 1.758 | 1.373 | 14.0 |
+| ss_cold | 1.700 | 1.345 | 16.9 |
+| ff_hot | 1.810 | 1.386 | 12.6 |
 
-Settling improved at every corner because the OTA slews over half the step.
+Settling improved at every corner because the OTA slews over less of the step. S1 sees less stress on the extracted sampler than on the schematic (1.29 V against 1.51 V at tt), because the wiring of its boosted gate lowers the boost.
