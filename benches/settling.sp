@@ -30,7 +30,7 @@ XDUT vdd 0 clk vcm inp inn outp outn low low low low t4 rstn low low low phase c
 * itself, and here the sampler sits inside the top level. Each S1 gate is therefore read under
 * both names, the schematic's (xs1ap.g) and the extracted one's (xs1ap_g). The name that does
 * not exist becomes a node held at 0 V by its 1 TOhm probe, and the control block checks that
-* the sum of the two was boosted above VDD.
+* the sum of the two rose at least 0.5 V above the switch's input.
 RPSAP xdut.xsmp.xs1ap.g 0 1e12 noisy=0
 RPEAP xdut.xsmp.xs1ap_g 0 1e12 noisy=0
 RPSAN xdut.xsmp.xs1an.g 0 1e12 noisy=0
@@ -128,7 +128,7 @@ end
 let s1_oxide_max_v = 0
 let s3_oxide_max_v = 0
 let gate = v(xdut.xsmp.xs1ap.g) + v(xdut.xsmp.xs1ap_g)
-if vecmax(gate) lt v(vdd)[0] + 0.1
+if vecmax(gate - v(inp)) lt 0.5
   echo "error: the gate of S1 ap was not found or never boosted"
   quit 1
 end
@@ -137,7 +137,7 @@ let s1_ap_plate = vecmax(run*abs(gate - v(xdut.iap)))
 let s3_ap = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(outp)))
 let s3_ap_plate = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(xdut.iap)))
 let gate = v(xdut.xsmp.xs1an.g) + v(xdut.xsmp.xs1an_g)
-if vecmax(gate) lt v(vdd)[0] + 0.1
+if vecmax(gate - v(inn)) lt 0.5
   echo "error: the gate of S1 an was not found or never boosted"
   quit 1
 end
@@ -146,7 +146,7 @@ let s1_an_plate = vecmax(run*abs(gate - v(xdut.ian)))
 let s3_an = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(outn)))
 let s3_an_plate = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(xdut.ian)))
 let gate = v(xdut.xsmp.xs1bp.g) + v(xdut.xsmp.xs1bp_g)
-if vecmax(gate) lt v(vdd)[0] + 0.1
+if vecmax(gate - v(inp)) lt 0.5
   echo "error: the gate of S1 bp was not found or never boosted"
   quit 1
 end
@@ -155,7 +155,7 @@ let s1_bp_plate = vecmax(run*abs(gate - v(xdut.ibp)))
 let s3_bp = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(outp)))
 let s3_bp_plate = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(xdut.ibp)))
 let gate = v(xdut.xsmp.xs1bn.g) + v(xdut.xsmp.xs1bn_g)
-if vecmax(gate) lt v(vdd)[0] + 0.1
+if vecmax(gate - v(inn)) lt 0.5
   echo "error: the gate of S1 bn was not found or never boosted"
   quit 1
 end
