@@ -10,9 +10,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from crossings_table import main  # noqa: E402
 
 
-def write_table(tmp_path, corners, benches, runs=CASE / "runs"):
+def write_table(tmp_path, corners, benches, runs=CASE / "runs", config=CASE / "config.toml"):
     out = tmp_path / "crossings.md"
-    status = main(["--runs", str(runs), "--config", str(CASE / "config.toml"), "--corners", *corners,
+    status = main(["--runs", str(runs), "--config", str(config), "--corners", *corners,
                    "--benches", *benches, "--command", "make crossings", "--commit", "0123abc", "--out", str(out)])
     return status, out.read_text() if out.exists() else None
 
@@ -28,6 +28,14 @@ def test_met_rows(tmp_path):
     assert "| bootstrap | - | boost_v | 1.2196 | none | printed, no row |" in text
     assert "| bootstrap | - | ron_ohm | 160.92 | at most 300 | bootstrap_resistance met" in text
     assert "signoff printed no failed run and no missed row." in text
+
+
+def test_drawn_block_is_not_called_schematic(tmp_path):
+    status, text = write_table(tmp_path, ["ff_hot_low"], ["bootstrap"], config=CASE / "config_drawn.toml")
+    assert status == 0
+    assert "every one of them comes from the schematic" not in text
+    assert "The drawn sampler is simulated from its extracted layout" in text
+    assert "bootstrap_oxide met on the schematic" in text
 
 
 def test_failed_point_and_row(tmp_path):

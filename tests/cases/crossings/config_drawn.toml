@@ -1,0 +1,5 @@
+include = "tests/cases/crossings/config.toml"
+
+[[cell]]
+name = "sampler"
+layout = "build/layout/sampler.gds"
