@@ -28,10 +28,12 @@ the bench or test that now covers it. A second review of the plan added R1.
        fitted from their own first sample carry 10.3 ns of false skew per sample of start offset;
        an out-of-range skew is clamped silently to code 0 or 31.
      - Phase wrapped into (-pi, pi]; every capture fitted on absolute CLK indices from reset; an
-       out-of-range code raises an error; residual check on the capture in both modes, with one
-       more capture at the neighbouring code when it exceeds half a step.
+       out-of-range code raises an error; residual check on the capture in both modes, stepping
+       to the neighbouring code while the residual exceeds half a step and shrinks, with at most
+       three more captures.
      - procedure tests: both sides of the wrap, shifted capture starts, out-of-range skew, curved
-       trim law, missing and garbled captures
+       trim law, two steps in mode both, a residual that changes sign, grows or outlasts the
+       bound, missing and garbled captures
    * - DR3
      - serious
      - A VCMI of 0.55 V leaves a PMOS input pair no tail headroom at ss_cold, and gives S2 and

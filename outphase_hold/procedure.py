@@ -14,6 +14,7 @@ from .sinefit import fit_sine, wrap_phase
 
 MAX_RESIDUAL_RATIO = 0.1  # fit residual rms against amplitude
 MIN_AMPLITUDE = 1e-6  # V
+MAX_STEP_CAPTURES = 3  # mode-both captures after the one at the interpolated code
 
 
 @dataclass(frozen=True)
@@ -44,7 +45,7 @@ class ResidualCheck:
     gain_error: float
     offset_a: float  # V
     offset_b: float  # V
-    neighbour_code: int | None  # the code to capture next, when the residual exceeds half a step
+    neighbour_code: int | None  # the code toward smaller residual, when the residual exceeds half a step
 
     @property
     def needs_neighbour(self):
@@ -54,18 +55,20 @@ class ResidualCheck:
 @dataclass(frozen=True)
 class ProcedureReport:
     trim: TrimResult
-    check: ResidualCheck | None
-    neighbour: ResidualCheck | None
+    checks: tuple  # ResidualCheck of each mode-both capture, from the interpolated code on
+    capture_needed: int | None  # mode-both code still to capture
     final_code: int | None
 
     @property
-    def capture_needed(self):
-        """Mode-both code still to capture, or None."""
-        if self.check is None:
-            return self.trim.code
-        if self.check.needs_neighbour and self.neighbour is None:
-            return self.check.neighbour_code
-        return None
+    def check(self):
+        """Residual check at the interpolated code, or None before that capture."""
+        return self.checks[0] if self.checks else None
+
+    @property
+    def final_check(self):
+        if self.final_code is None:
+            return None
+        return next(check for check in self.checks if check.code == self.final_code)
 
 
 # PATH FITS
@@ -168,7 +171,7 @@ def trim_code(capture_a, capture_low, capture_high, fin=FIN, period=PERIOD):
 # RESIDUAL CHECK
 
 def residual_check(capture_both, step, fin=FIN, period=PERIOD):
-    """Skew left in a capture in mode both, and the neighbouring code to try if it exceeds half a step."""
+    """Skew left in a capture in mode both, and the neighbouring code toward zero if it exceeds half a step."""
     name = "mode-both capture"
     _checked(capture_both, name)
     _expect_mode(capture_both, "both", name)
@@ -195,40 +198,58 @@ def residual_check(capture_both, step, fin=FIN, period=PERIOD):
                          offset_a=fit_a.offset, offset_b=fit_b.offset, neighbour_code=neighbour)
 
 
-def choose_code(check, neighbour):
-    """Code of the smaller residual skew, from checks at two neighbouring codes."""
-    if check is None or neighbour is None:
-        raise ProcedureError("choosing a code needs residual checks at two codes")
-    if abs(check.code - neighbour.code) != 1:
-        raise ProcedureError(f"codes {check.code} and {neighbour.code} are not neighbours")
-    if check.neighbour_code is not None and neighbour.code != check.neighbour_code:
-        raise ProcedureError(f"the residual at code {check.code} asks for code {check.neighbour_code}, "
-                             f"not {neighbour.code}")
-    if abs(neighbour.residual_skew) < abs(check.residual_skew):
-        return neighbour.code
-    return check.code
+def choose_code(checks):
+    """Code of the least residual skew among checks at a run of neighbouring codes."""
+    checks = list(checks)
+    if not checks or any(check is None for check in checks):
+        raise ProcedureError("choosing a code needs a residual check at every code")
+    codes = [check.code for check in checks]
+    moves = {later - earlier for earlier, later in zip(codes, codes[1:])}
+    if moves not in (set(), {1}, {-1}):
+        raise ProcedureError(f"codes {', '.join(map(str, codes))} are not a run of neighbours")
+    return min(checks, key=lambda check: abs(check.residual_skew)).code
 
 
 # WHOLE PROCEDURE
+
+def _next_code(checks):
+    """Code of the next mode-both capture, or None once the last check settles the code.
+
+    The walk stops when the residual is within half a step, or when it changes sign, since
+    the zero then lies between the last two codes and no other code does better.
+    """
+    last = checks[-1]
+    if not last.needs_neighbour:
+        return None
+    if len(checks) > 1:
+        before = checks[-2]
+        if math.copysign(1, last.residual_skew) != math.copysign(1, before.residual_skew):
+            return None
+        if abs(last.residual_skew) >= abs(before.residual_skew):
+            raise ProcedureError(f"residual skew goes from {before.residual_skew * 1e12:.2f} ps at code "
+                                 f"{before.code} to {last.residual_skew * 1e12:.2f} ps at code {last.code}, "
+                                 "so it grows instead of shrinking")
+    if len(checks) > MAX_STEP_CAPTURES:
+        raise ProcedureError(f"residual skew of {last.residual_skew * 1e12:.2f} ps at code {last.code} still "
+                             f"exceeds half a step after {MAX_STEP_CAPTURES} captures past code {checks[0].code}")
+    return last.neighbour_code
+
 
 def run_procedure(captures, fin=FIN, period=PERIOD, code_low=CODE_LOW, code_high=CODE_HIGH):
     """Procedure over a list of captures, each at one mode and code (see split_captures)."""
     trim = trim_code(find_capture(captures, "a", CODE_MID), find_capture(captures, "b", code_low),
                      find_capture(captures, "b", code_high), fin, period)
 
-    both = {capture.code[0]: capture for capture in captures if capture.mode[0] == "both"}
-    if trim.code not in both:
-        return ProcedureReport(trim, None, None, None)
-    find_capture(captures, "both", trim.code)
-    check = residual_check(both[trim.code], trim.step, fin, period)
-    if not check.needs_neighbour:
-        return ProcedureReport(trim, check, None, check.code)
-    if check.neighbour_code not in both:
-        return ProcedureReport(trim, check, None, None)
+    both = {capture.code[0] for capture in captures if capture.mode[0] == "both"}
+    checks = []
+    code = trim.code
+    while code is not None:
+        if code not in both:
+            return ProcedureReport(trim, tuple(checks), code, None)
+        checks.append(residual_check(find_capture(captures, "both", code), trim.step, fin, period))
+        code = _next_code(checks)
 
-    find_capture(captures, "both", check.neighbour_code)
-    neighbour = residual_check(both[check.neighbour_code], trim.step, fin, period)
-    return ProcedureReport(trim, check, neighbour, choose_code(check, neighbour))
+    return ProcedureReport(trim, tuple(checks), None, choose_code(checks))
 
 
 def report_figures(report):
@@ -246,10 +267,11 @@ def report_figures(report):
         figures.append(("residual_gain_error", report.check.gain_error))
         if report.check.needs_neighbour:
             figures.append(("neighbour_code", report.check.neighbour_code))
-    if report.neighbour is not None:
-        figures.append(("neighbour_residual_skew_ps", report.neighbour.residual_skew * 1e12))
+    for check in report.checks[1:]:
+        figures.append((f"residual_skew_code{check.code}_ps", check.residual_skew * 1e12))
     if report.final_code is not None:
         figures.append(("final_code", report.final_code))
+        figures.append(("final_residual_skew_ps", report.final_check.residual_skew * 1e12))
     return figures
 
 

@@ -22,18 +22,27 @@ def case_files(folder):
 
 # PROCEDURE CAPTURES
 
-def skew_at(case, code):
-    """Skew of B against A in s at a code, from the case's trim law."""
+def skew_at(case, code, mode="b"):
+    """Skew of B against A in s at a code, from the case's trim law.
+
+    In mode both the law may move by both_offset_ps and take its own both_step_ps, as when the
+    hand-over between the paths adds skew that single-path captures don't see.
+    """
     offset = code - CODE_MID
-    picoseconds = (case["skew_mid_ps"] + case["step_ps"] * offset
+    step = case["step_ps"]
+    shift = 0.0
+    if mode == "both":
+        step = case.get("both_step_ps", step)
+        shift = case.get("both_offset_ps", 0.0)
+    picoseconds = (case["skew_mid_ps"] + shift + step * offset
                    + case.get("curvature_ps", 0.0) * offset ** 2)
     return picoseconds * 1e-12
 
 
-def path_values(case, path, clk_index, code):
+def path_values(case, path, clk_index, code, mode="b"):
     fin = case.get("fin_hz", FIN)
     period = case.get("period_s", PERIOD)
-    delay = skew_at(case, code) if path == "B" else 0.0
+    delay = skew_at(case, code, mode) if path == "B" else 0.0
     gain = case.get("gain_a" if path == "A" else "gain_b", 1.0)
     offset = case.get("offset_a_v" if path == "A" else "offset_b_v", 0.0)
     phase = math.radians(case["phase_a_deg"])
@@ -46,7 +55,8 @@ def capture(case, mode, code, start, count):
     clk_index = np.arange(start, start + count)
     is_a = clk_index % 2 == case["a_parity"]
     path = np.where(is_a, "A", "B")
-    value = np.where(is_a, path_values(case, "A", clk_index, code), path_values(case, "B", clk_index, code))
+    value = np.where(is_a, path_values(case, "A", clk_index, code, mode),
+                     path_values(case, "B", clk_index, code, mode))
     if mode == "a":
         value = np.where(is_a, value, STALE_V)
     elif mode == "b":
@@ -67,8 +77,11 @@ def single_captures(case, code_low=8, code_high=24):
             capture(case, "b", code_high, starts["high"], length)]
 
 
-def both_capture(case, code, start_key="both"):
-    return capture(case, "both", code, case["starts"][start_key], case.get("both_length", 64))
+def both_capture(case, code, number=0):
+    """The case's mode-both capture number 0 (at the interpolated code), 1, 2 and so on."""
+    starts = case["starts"]
+    start = starts["both"] if number == 0 else starts["steps"][number - 1]
+    return capture(case, "both", code, start, case.get("both_length", 64))
 
 
 # SPECTRUM RECORDS

@@ -99,12 +99,39 @@ def test_procedure_asks_for_the_neighbour(tmp_path, capsys):
     assert figures(output.out)["neighbour_code"] == 20
     assert "code 20 is needed" in output.err
 
-    captures.append(both_capture(case, 20, "neighbour"))
+    captures.append(both_capture(case, 20, 1))
     write_tester_file(tmp_path / "third.csv", captures)
     assert procedure_main([str(tmp_path / "third.csv")]) == 0
     result = figures(capsys.readouterr().out)
     assert result["residual_skew_ps"] == pytest.approx(-7.2, abs=0.01)
     assert result["final_code"] == 20
+
+
+def test_procedure_steps_twice(tmp_path, capsys):
+    case = load_case(CASES / "procedure" / "walk_two_steps.toml")
+    captures = single_captures(case) + [both_capture(case, 13), both_capture(case, 12, 1)]
+    write_tester_file(tmp_path / "second.csv", captures)
+    assert procedure_main([str(tmp_path / "second.csv")]) == 3
+    output = capsys.readouterr()
+    assert figures(output.out)["residual_skew_code12_ps"] == pytest.approx(6.0, abs=0.01)
+    assert "code 11 is needed" in output.err
+
+    captures.append(both_capture(case, 11, 2))
+    write_tester_file(tmp_path / "third.csv", captures)
+    assert procedure_main([str(tmp_path / "third.csv")]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["residual_skew_ps"] == pytest.approx(12.5, abs=0.01)
+    assert result["final_code"] == 11
+    assert result["final_residual_skew_ps"] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_procedure_fails_when_the_residual_grows(tmp_path, capsys):
+    case = load_case(CASES / "procedure" / "walk_grows.toml")
+    captures = single_captures(case) + [both_capture(case, 13), both_capture(case, 12, 1)]
+    write_tester_file(tmp_path / "captures.csv", captures)
+    assert procedure_main([str(tmp_path / "captures.csv")]) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "grows" in output.err
 
 
 def test_procedure_fails_out_of_range(tmp_path, capsys):

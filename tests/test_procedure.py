@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ import outphase_hold.errors as errors
 from outphase_hold import (CaptureError, ProcedureError, SampleTable, SkewRangeError, choose_code, fit_path,
                            fit_sine, residual_check, run_procedure, trim_code)
 from outphase_hold.constants import FIN
+from outphase_hold.procedure import MAX_STEP_CAPTURES
 from synthetic import both_capture, capture, case_files, load_case, single_captures
 
 CASES = case_files("procedure")
@@ -14,14 +16,15 @@ VALID = [path for path in CASES if "error" not in load_case(path)["expect"]]
 FAILING = [path for path in CASES if "error" in load_case(path)["expect"]]
 
 
-def run_tester(case):
-    """Procedure as a tester runs it: single-path captures, mode both at the code, then the neighbour if asked."""
+def run_tester(case, taken=None):
+    """Procedure as a tester runs it: single-path captures, then mode both at each code it asks for."""
+    taken = [] if taken is None else taken
     captures = single_captures(case)
     report = run_procedure(captures)
-    captures.append(both_capture(case, report.trim.code))
-    report = run_procedure(captures)
-    if report.capture_needed is not None:
-        captures.append(both_capture(case, report.capture_needed, "neighbour"))
+    while report.capture_needed is not None:
+        assert report.capture_needed not in taken, f"code {report.capture_needed} asked for twice"
+        captures.append(both_capture(case, report.capture_needed, len(taken)))
+        taken.append(report.capture_needed)
         report = run_procedure(captures)
     return report
 
@@ -33,7 +36,8 @@ def test_case(path):
     case = load_case(path)
     expect = case["expect"]
     tolerance = expect.get("tolerance_ps", 0.01)
-    report = run_tester(case)
+    taken = []
+    report = run_tester(case, taken)
     trim, check = report.trim, report.check
 
     assert trim.skew_low * 1e12 == pytest.approx(expect["skew_low_ps"], abs=tolerance)
@@ -42,11 +46,17 @@ def test_case(path):
     assert trim.crossing == pytest.approx(expect["crossing"], abs=max(1e-3, tolerance / 6.5))
     assert trim.code == expect["code"]
     assert check.residual_skew * 1e12 == pytest.approx(expect["residual_skew_ps"], abs=tolerance)
-    assert check.neighbour_code == expect.get("neighbour_code")
-    if "neighbour_residual_skew_ps" in expect:
-        assert report.neighbour.residual_skew * 1e12 == pytest.approx(expect["neighbour_residual_skew_ps"],
-                                                                      abs=tolerance)
+
+    steps = expect.get("step", [])
+    assert taken == [expect["code"]] + [step["code"] for step in steps]
+    assert [item.code for item in report.checks] == taken
+    for step, later in zip(steps, report.checks[1:]):
+        assert later.residual_skew * 1e12 == pytest.approx(step["residual_skew_ps"], abs=tolerance)
+    assert check.neighbour_code == (steps[0]["code"] if steps else None)
+    assert report.capture_needed is None
     assert report.final_code == expect["final_code"]
+    best = min(abs(value) for value in [expect["residual_skew_ps"]] + [step["residual_skew_ps"] for step in steps])
+    assert abs(report.final_check.residual_skew) * 1e12 == pytest.approx(best, abs=tolerance)
 
     gain_tolerance = expect.get("gain_tolerance", 1e-6)
     assert trim.gain_error == pytest.approx(expect.get("gain_error", 0.0), abs=gain_tolerance)
@@ -62,10 +72,20 @@ def test_case(path):
 def test_case_fails(path):
     case = load_case(path)
     expect = case["expect"]
-    with pytest.raises(getattr(errors, expect["error"])):
-        run_tester(case)
+    taken = []
+    match = re.escape(expect["error_match"]) if "error_match" in expect else None
+    with pytest.raises(getattr(errors, expect["error"]), match=match):
+        run_tester(case, taken)
     if "code" in expect:
         assert run_procedure(single_captures(case)).trim.code == expect["code"]
+    if "both_codes" in expect:
+        assert taken == expect["both_codes"]
+
+
+def test_step_bound():
+    assert MAX_STEP_CAPTURES == 3
+    case = load_case(next(path for path in CASES if path.stem == "walk_bound"))
+    assert len(case["expect"]["both_codes"]) == MAX_STEP_CAPTURES + 1
 
 
 def test_out_of_range_is_not_clamped():
@@ -121,18 +141,37 @@ def test_choose_code_both_orders():
     at_16 = residual_check(capture(case, "both", 16, 0, 64), 6.5e-12)
     at_15 = residual_check(capture(case, "both", 15, 100, 64), 6.5e-12)
     assert at_16.neighbour_code == 15
-    assert choose_code(at_16, at_15) == 15
+    assert choose_code([at_16, at_15]) == 15
+    assert choose_code([at_15, at_16]) == 15
 
     case["skew_mid_ps"] = 2.0
     at_16 = residual_check(capture(case, "both", 16, 0, 64), 6.5e-12)
     at_15 = residual_check(capture(case, "both", 15, 100, 64), 6.5e-12)
     assert at_16.neighbour_code is None
-    assert choose_code(at_16, at_15) == 16
-    assert choose_code(at_15, at_16) == 16
+    assert choose_code([at_16, at_15]) == 16
+    assert choose_code([at_15, at_16]) == 16
 
-    at_13 = residual_check(capture(case, "both", 13, 200, 64), 6.5e-12)
+    case["skew_mid_ps"] = 11.0
+    walk = [residual_check(capture(case, "both", code, 100 * number, 64), 6.5e-12)
+            for number, code in enumerate((16, 15, 14))]
+    assert [round(check.residual_skew * 1e12, 2) for check in walk] == [11.0, 4.5, -2.0]
+    assert choose_code(walk) == 14
+    assert choose_code(walk[::-1]) == 14
+    assert choose_code(walk[:2]) == 15
+
+
+def test_choose_code_needs_a_run_of_neighbours():
+    case = {"phase_a_deg": 0.0, "a_parity": 1, "skew_mid_ps": 2.0, "step_ps": 6.5}
+    at_16, at_15, at_13 = (residual_check(capture(case, "both", code, 100 * number, 64), 6.5e-12)
+                           for number, code in enumerate((16, 15, 13)))
+    with pytest.raises(ProcedureError, match="not a run of neighbours"):
+        choose_code([at_16, at_13])
+    with pytest.raises(ProcedureError, match="not a run of neighbours"):
+        choose_code([at_16, at_15, at_16])
     with pytest.raises(ProcedureError):
-        choose_code(at_16, at_13)
+        choose_code([])
+    with pytest.raises(ProcedureError):
+        choose_code([at_16, None])
 
 
 # BAD CAPTURES

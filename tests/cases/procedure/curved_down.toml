@@ -11,7 +11,7 @@ a = 1000
 low = 1101
 high = 1200
 both = 1333
-neighbour = 1500
+steps = [1500]
 
 [expect]
 skew_low_ps = -30.8
@@ -20,6 +20,8 @@ step_ps = 6.5
 crossing = 12.7385
 code = 13
 residual_skew_ps = 7.2
-neighbour_code = 12
-neighbour_residual_skew_ps = 0.0
 final_code = 12
+
+[[expect.step]]
+code = 12
+residual_skew_ps = 0.0

@@ -11,7 +11,7 @@ a = 5
 low = 70
 high = 139
 both = 300
-neighbour = 451
+steps = [451]
 
 [expect]
 skew_low_ps = -73.2
@@ -20,6 +20,8 @@ step_ps = 6.5
 crossing = 19.2615
 code = 19
 residual_skew_ps = -7.2
-neighbour_code = 20
-neighbour_residual_skew_ps = 0.0
 final_code = 20
+
+[[expect.step]]
+code = 20
+residual_skew_ps = 0.0

@@ -64,7 +64,7 @@ Every figure below comes from the transistor-level schematic with estimated wire
 | Sequencer flow: setup and hold slack (slow and fast, 5% derate), violations | at least 0 ns, 0 | 16.2, 0.102, 0 | | | flow |
 | Model against transistors, code four steps from its optimum | within 3 dB | not built | | | model |
 
-The table comes from one `signoff run signoff/outphase_hold.toml` on this machine (SIGNOFF OPEN, every row met but model_agreement, whose model is not built). The settling and S2/S4 oxide columns give the worse of -40 and 85 C at each corner's process and supply. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code, and at its neighbour where the residual skew asks for it. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3).
+The table comes from one `signoff run signoff/outphase_hold.toml` on this machine (SIGNOFF OPEN, every row met but model_agreement, whose model is not built). The settling and S2/S4 oxide columns give the worse of -40 and 85 C at each corner's process and supply. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code, and at neighbouring codes while the residual skew asks for them. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3).
 
 ![Output spectrum after trim at tt](doc/spectrum_tt.png)
 
