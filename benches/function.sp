@@ -5,19 +5,8 @@ whole circuit sampling a full-scale 9.0625 MHz sine at the mid trim code, both p
 .include $ROOT/cells/outphase_hold.spice
 
 .param fin = {29/64*20e6}
+.include $ROOT/benches/whole_stimulus.inc
 
-Vdd vdd 0 {vdd}
-Vclk clk_src 0 pulse(0 {vdd} 20n 0.5n 0.5n 24.5n 50n)
-Rclk clk_src clk 50
-Vrst rstn_src 0 pwl(0 0 32n 0 32.5n {vdd})
-Rrst rstn_src rstn 1k
-Vcm vcm_src 0 {vcm}
-Rcm vcm_src vcm 100
-* 1 Vpp differential: 0.25 V peak on each side
-Vinp inp_src 0 sin({vcm} 0.25 {fin} 0 0 0)
-Vinn inn_src 0 sin({vcm} -0.25 {fin} 0 0 0)
-Rinp inp_src inp 100
-Rinn inn_src inn 100
 * tester pins: normal operation, code 16
 Vten test_en 0 0
 Vm0 mode0 0 0
@@ -27,8 +16,6 @@ Vt1 t1 0 0
 Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 {vdd}
-CLP outp 0 1p
-CLN outn 0 1p
 
 XDUT vdd 0 clk vcm inp inn outp outn t0 t1 t2 t3 t4 rstn test_en mode0 mode1 phase capture outphase_hold
 
