@@ -29,13 +29,14 @@ FATAL = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted", re.I
 # Pins change 5 ns after rising CLK edge k. The sequencer switches paths at edge k + 3 and counts
 # settled samples from edge k + 5, so capture rises at edge k + 9 with both paths, and at edge
 # k + 13 or k + 14 with one path, depending on its parity. A mode requested at reset release
-# takes effect as if the pins had changed after edge 1.
+# takes effect as if the pins had changed after edge 1. The schedule has no spare periods,
+# because these counts are clock cycles of the sequencer at every corner, and a capture that
+# comes out short fails the procedure's sample count.
 FIRST_EDGE = 70e-9  # s, CLK index 0, the first rising edge after RSTN rises
 PIN_DELAY = 5e-9  # s after the rising edge
 RESET_CHANGE = 1
 BOTH_RISE = 9  # periods from a pin change to the first captured sample
 SINGLE_RISE = 14  # one path, at its later parity
-SPARE = 2  # periods added to every step
 
 
 def edge_time(index):
@@ -44,15 +45,15 @@ def edge_time(index):
 
 def captures_schedule():
     """Pin steps (edge, mode, code) and the last edge sampled, for 16 samples of each path capture."""
-    single = SINGLE_RISE + 2 * (MIN_PATH_SAMPLES - 1) + 1 + SPARE
+    single = SINGLE_RISE + 2 * (MIN_PATH_SAMPLES - 1) + 1
     b_low = RESET_CHANGE + single
     b_high = b_low + single
-    last = b_high + SETTLING_SAMPLES + 1 + 2 * (MIN_PATH_SAMPLES - 1) + SPARE
+    last = b_high + SETTLING_SAMPLES + 1 + 2 * (MIN_PATH_SAMPLES - 1)
     return [(None, "a", CODE_MID), (b_low, "b", CODE_LOW), (b_high, "b", CODE_HIGH)], last
 
 
 def both_schedule(code):
-    return [(None, "both", code)], RESET_CHANGE + BOTH_RISE + SPECTRUM_COUNT - 1 + SPARE
+    return [(None, "both", code)], RESET_CHANGE + BOTH_RISE + SPECTRUM_COUNT - 1
 
 
 # DECKS

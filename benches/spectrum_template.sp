@@ -22,6 +22,9 @@ Vt4 t4 0 pwl($t4)
 
 XDUT vdd 0 clk vcm inp inn outp outn t0 t1 t2 t3 t4 rstn test_en mode0 mode1 phase capture outphase_hold
 
+* KLU gives the same waveforms as the default sparse solver in less time
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from outphase_hold import SampleTable, SpectrumError, analyze, bin_powers, coherent_bin, residual_check
-from outphase_hold.constants import FIN, PERIOD
+from outphase_hold.constants import FIN, FUNCTION_COUNT, FUNCTION_FIN, PERIOD
 from outphase_hold.spectrum import record
 from synthetic import capture, case_files, load_case, spectrum_record
 
@@ -18,7 +18,7 @@ def test_case(path):
     case = load_case(path)
     expect = case["expect"]
     figures = analyze(spectrum_record(case), case["fin_bin"], case["count"])
-    assert figures.alias_bin == 3
+    assert figures.alias_bin == expect.get("alias_bin", 3)
     assert figures.alias_spur_dbc == pytest.approx(expect["alias_spur_dbc"], abs=0.01)
     assert figures.sfdr_db == pytest.approx(expect["sfdr_db"], abs=0.01)
     assert figures.sndr_db == pytest.approx(expect["sndr_db"], abs=0.01)
@@ -42,8 +42,11 @@ def test_parseval():
 
 def test_coherent_bin():
     assert coherent_bin(FIN, 1 / PERIOD, 64) == 29
+    assert coherent_bin(FUNCTION_FIN, 1 / PERIOD, FUNCTION_COUNT) == 15
     with pytest.raises(SpectrumError, match="not coherent"):
         coherent_bin(9e6, 1 / PERIOD, 64)
+    with pytest.raises(SpectrumError, match="not coherent"):
+        coherent_bin(FIN, 1 / PERIOD, FUNCTION_COUNT)
 
 
 # SKEW SIGN
