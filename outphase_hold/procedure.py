@@ -267,6 +267,8 @@ def report_figures(report):
         figures.append(("residual_gain_error", report.check.gain_error))
         if report.check.needs_neighbour:
             figures.append(("neighbour_code", report.check.neighbour_code))
+    if len(report.checks) > 1:
+        figures.append(("neighbour_residual_skew_ps", report.checks[1].residual_skew * 1e12))
     for check in report.checks[1:]:
         figures.append((f"residual_skew_code{check.code}_ps", check.residual_skew * 1e12))
     if report.final_code is not None:

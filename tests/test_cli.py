@@ -113,7 +113,10 @@ def test_procedure_steps_twice(tmp_path, capsys):
     write_tester_file(tmp_path / "second.csv", captures)
     assert procedure_main([str(tmp_path / "second.csv")]) == 3
     output = capsys.readouterr()
-    assert figures(output.out)["residual_skew_code12_ps"] == pytest.approx(6.0, abs=0.01)
+    result = figures(output.out)
+    assert result["neighbour_code"] == 12
+    assert result["neighbour_residual_skew_ps"] == pytest.approx(6.0, abs=0.01)
+    assert result["residual_skew_code12_ps"] == pytest.approx(6.0, abs=0.01)
     assert "code 11 is needed" in output.err
 
     captures.append(both_capture(case, 11, 2))
@@ -122,6 +125,7 @@ def test_procedure_steps_twice(tmp_path, capsys):
     result = figures(capsys.readouterr().out)
     assert result["residual_skew_ps"] == pytest.approx(12.5, abs=0.01)
     assert result["final_code"] == 11
+    assert result["residual_skew_code11_ps"] == pytest.approx(-0.5, abs=0.01)
     assert result["final_residual_skew_ps"] == pytest.approx(-0.5, abs=0.01)
 
 
