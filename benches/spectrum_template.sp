@@ -22,8 +22,10 @@ Vt4 t4 0 pwl($t4)
 
 XDUT vdd 0 clk vcm inp inn outp outn t0 t1 t2 t3 t4 rstn test_en mode0 mode1 phase capture outphase_hold
 
-* KLU gives the same waveforms as the default sparse solver in less time
-.options klu
+* At the default reltol the output samples carry about 100 uV of integration error. reltol 1e-4
+* with steps of up to 200 ps comes within a few uV of 1e-4 with 50 ps, and KLU runs it faster
+* than the sparse solver with the same waveforms.
+.options klu reltol=1e-4
 
 .control
 set num_threads=1
@@ -31,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(clk) v(rstn) v(outp) v(outn) v(phase) v(capture) v(mode0) v(mode1) v(test_en) v(t0) v(t1) v(t2) v(t3) v(t4)
-tran 20p $stop 0 50p
+tran 20p $stop 0 200p
 wrdata $output v(clk) v(rstn) v(outp) v(outn) v(phase) v(capture) v(mode0) v(mode1) v(test_en) v(t0) v(t1) v(t2) v(t3) v(t4)
 .endc
 .end
