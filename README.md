@@ -99,6 +99,17 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 
 The whole circuit, with the sequencer in d_cosim, runs at about 1.75 CPU minutes per simulated microsecond at tt in ngspice on one thread. The timed run was the function bench, a 3.88 us transient on the design as it stood before the VCMI divider change, which took 6 min 48 s of CPU and 6 min 54 s of wall time at tt (`time signoff sim signoff/outphase_hold.toml function --corner tt`, with other simulations sharing the machine). At that rate a 3.6 us transient takes about 6.3 min. The spectrum bench simulates 6.7 us of captures and one or two 3.9 us transients in mode both, 18 to 26 CPU minutes at each corner and seed.
 
+The spectrum and function benches were made cheaper after the whole run below. Their decks now use KLU, reltol 1e-4 and steps of up to 200 ps (note "Integration tolerance of the spectrum decks"), the capture schedule has no spare periods, and the function bench records 32 samples at 15/32 of the clock instead of 64 at 29/64. At tt without mismatch, on the schematic, on one thread each (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`):
+
+| Bench | Commit | Simulated | CPU time | Figures |
+|---|---|---|---|---|
+| spectrum, before | 0eef7bb | 6.72 us of captures, one 3.87 us deck in mode both | 20.9 min (13.7 + 7.2) | code 16, residual skew 2.73 ps, alias spur -81.5 dBc, SFDR 79.6 dB, SNDR 76.2 dB |
+| spectrum, after | d3a25dc | 6.42 us of captures, two 3.77 us decks in mode both | 17.0 min (6.8 + 5.3 + 4.9) | code 15, then 16 with residual skew 1.90 ps, alias spur -85.4 dBc, SFDR 91.7 dB, SNDR 84.4 dB |
+| function, before | 0eef7bb | 3.88 us, 64 samples | 8.5 min | SNDR 77.2 dB |
+| function, after | d3a25dc | 2.28 us, 32 samples | 3.0 min | SNDR 84.2 dB |
+
+The tighter tolerance moved the code, so the after run needed a second deck in mode both. Each deck costs about 70% of what it did, and the captures about half. The results table above and the whole run below predate these changes.
+
 At tt on one thread, bootstrap took 2 s, ota_op 1 s and trim 8.1 min of CPU (`time signoff sim signoff/outphase_hold.toml trim --corner tt`, 487 s of wall time with other simulations sharing the machine). A whole `make crossings` (28 runs, two at a time) is expected to take 40 to 60 min of wall time, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), 200 to 290 CPU minutes.
 
 A whole `signoff run signoff/outphase_hold.toml` took 56 min of wall time and 362 CPU minutes on this machine's 8 cores, most of it in the twelve spectrum runs. That misses the 30 minutes CI aims at, and stays within its 120 minutes. The whole CI run (`.ci/run` on a clean clone of commit 6a4a111 with an empty HOME, installs, Python tests, `signoff run` and the pending list) took 52.6 min of wall time and 341 CPU minutes, ended SIGNOFF OPEN, and gave the same figures.
