@@ -99,7 +99,7 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 
 The whole circuit, with the sequencer in d_cosim, runs at about 1.75 CPU minutes per simulated microsecond at tt in ngspice on one thread. The timed run was the function bench, a 3.88 us transient on the design as it stood before the VCMI divider change, which took 6 min 48 s of CPU and 6 min 54 s of wall time at tt (`time signoff sim signoff/outphase_hold.toml function --corner tt`, with other simulations sharing the machine). At that rate a 3.6 us transient takes about 6.3 min. The spectrum bench simulates 6.7 us of captures and one or two 3.9 us transients in mode both, 18 to 26 CPU minutes at each corner and seed.
 
-The spectrum and function benches were made cheaper after the whole run below. Their decks now use KLU, reltol 1e-4 and steps of up to 200 ps (note "Integration tolerance of the spectrum decks"), the capture schedule has no spare periods, and the function bench records 32 samples at 15/32 of the clock instead of 64 at 29/64. At tt without mismatch, on the schematic, on one thread each (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`):
+The spectrum and function benches were made cheaper after the whole run below. Their decks now use KLU, reltol 1e-4 and steps of up to 200 ps (note "Integration tolerance of the spectrum decks"), the capture schedule has no spare periods, and the function bench records 32 samples at 15/32 of the clock instead of 64 at 29/64. Each pair below compares the benches as they were (before) with the new ones (after) on one circuit, at tt without mismatch and on one thread each (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`). The first pair ran on the schematic with estimated wire loads. The second ran on the extracted sampler (capacitance only) and the schematic of the other blocks.
 
 | Bench | Commit | Simulated | CPU time | Figures |
 |---|---|---|---|---|
@@ -107,8 +107,12 @@ The spectrum and function benches were made cheaper after the whole run below. T
 | spectrum, after | d3a25dc | 6.42 us of captures, two 3.77 us decks in mode both | 17.0 min (6.8 + 5.3 + 4.9) | code 15, then 16 with residual skew 1.90 ps, alias spur -85.4 dBc, SFDR 91.7 dB, SNDR 84.4 dB |
 | function, before | 0eef7bb | 3.88 us, 64 samples | 8.5 min | SNDR 77.2 dB |
 | function, after | d3a25dc | 2.28 us, 32 samples | 3.0 min | SNDR 84.2 dB |
+| spectrum, before | 01ab027 | 6.72 us of captures, one 3.87 us deck in mode both | 19.0 min (12.0 + 7.0) | code 16, residual skew 1.97 ps, alias spur -85.1 dBc, SFDR 83.5 dB, SNDR 80.8 dB |
+| spectrum, after | 577fe7e | 6.42 us of captures, two 3.77 us decks in mode both | 15.3 min (6.6 + 4.3 + 4.4) | code 15, then 16 with residual skew 1.86 ps, alias spur -85.5 dBc, SFDR 81.2 dB, SNDR 79.8 dB |
+| function, before | 01ab027 | 3.88 us, 64 samples | 7.3 min | SNDR 80.8 dB |
+| function, after | 577fe7e | 2.28 us, 32 samples | 2.7 min | SNDR 79.5 dB |
 
-The tighter tolerance moved the code, so the after run needed a second deck in mode both. Each deck costs about 70% of what it did, and the captures about half. The results table above and the whole run below predate these changes.
+The tighter tolerance moved the code from 16 to 15 in both pairs, so the after runs needed a second deck in mode both. Each deck now costs 60 to 75% of what it did, and the captures about half. The results table above and the whole run below predate these changes.
 
 At tt on one thread, bootstrap took 2 s, ota_op 1 s and trim 8.1 min of CPU (`time signoff sim signoff/outphase_hold.toml trim --corner tt`, 487 s of wall time with other simulations sharing the machine). A whole `make crossings` (28 runs, two at a time) is expected to take 40 to 60 min of wall time, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), 200 to 290 CPU minutes.
 
