@@ -8,21 +8,7 @@ whole circuit from reset with the tester pins of the spectrum bench
 .include $root/cells/outphase_hold.spice
 
 .param fin = {29/64*20e6}
-
-Vdd vdd 0 {vdd}
-Vclk clk_src 0 pulse(0 {vdd} 20n 0.5n 0.5n 24.5n 50n)
-Rclk clk_src clk 50
-Vrst rstn_src 0 pwl(0 0 32n 0 32.5n {vdd})
-Rrst rstn_src rstn 1k
-Vcm vcm_src 0 {vcm}
-Rcm vcm_src vcm 100
-* 1 Vpp differential: 0.25 V peak on each side
-Vinp inp_src 0 sin({vcm} 0.25 {fin} 0 0 0)
-Vinn inn_src 0 sin({vcm} -0.25 {fin} 0 0 0)
-Rinp inp_src inp 100
-Rinn inn_src inn 100
-CLP outp 0 1p
-CLN outn 0 1p
+.include $root/benches/whole_stimulus.inc
 
 * TESTER PINS
 Vten test_en 0 {vdd}
@@ -36,13 +22,18 @@ Vt4 t4 0 pwl($t4)
 
 XDUT vdd 0 clk vcm inp inn outp outn t0 t1 t2 t3 t4 rstn test_en mode0 mode1 phase capture outphase_hold
 
+* At the default reltol the output samples carry about 100 uV of integration error. reltol 1e-4
+* with steps of up to 200 ps comes within a few uV of 1e-4 with 50 ps, and KLU runs it faster
+* than the sparse solver with the same waveforms.
+.options klu reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(clk) v(rstn) v(outp) v(outn) v(phase) v(capture) v(mode0) v(mode1) v(test_en) v(t0) v(t1) v(t2) v(t3) v(t4)
-tran 20p $stop 0 50p
+tran 20p $stop 0 200p
 wrdata $output v(clk) v(rstn) v(outp) v(outn) v(phase) v(capture) v(mode0) v(mode1) v(test_en) v(t0) v(t1) v(t2) v(t3) v(t4)
 .endc
 .end

@@ -64,7 +64,7 @@ Every figure below comes from the transistor-level schematic with estimated wire
 | Sequencer flow: setup and hold slack (slow and fast, 5% derate), violations | at least 0 ns, 0 | 16.2, 0.102, 0 | | | flow |
 | Model against transistors, code four steps from its optimum | within 3 dB | not built | | | model |
 
-The table comes from one `signoff run signoff/outphase_hold.toml` on this machine (SIGNOFF OPEN, every row met but model_agreement, whose model is not built). The settling and S2/S4 oxide columns give the worse of -40 and 85 C at each corner's process and supply. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code, and at its neighbour where the residual skew asks for it. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3).
+The table comes from one `signoff run signoff/outphase_hold.toml` on this machine (SIGNOFF OPEN, every row met but model_agreement, whose model is not built). The settling and S2/S4 oxide columns give the worse of -40 and 85 C at each corner's process and supply. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code, and at neighbouring codes while the residual skew asks for them. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3).
 
 ![Output spectrum after trim at tt](doc/spectrum_tt.png)
 
@@ -98,6 +98,21 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 ## Run time
 
 The whole circuit, with the sequencer in d_cosim, runs at about 1.75 CPU minutes per simulated microsecond at tt in ngspice on one thread. The timed run was the function bench, a 3.88 us transient on the design as it stood before the VCMI divider change, which took 6 min 48 s of CPU and 6 min 54 s of wall time at tt (`time signoff sim signoff/outphase_hold.toml function --corner tt`, with other simulations sharing the machine). At that rate a 3.6 us transient takes about 6.3 min. The spectrum bench simulates 6.7 us of captures and one or two 3.9 us transients in mode both, 18 to 26 CPU minutes at each corner and seed.
+
+The spectrum and function benches were made cheaper after the whole run below. Their decks now use KLU, reltol 1e-4 and steps of up to 200 ps (note "Integration tolerance of the spectrum decks"), the capture schedule has no spare periods, and the function bench records 32 samples at 15/32 of the clock instead of 64 at 29/64. Each pair below compares the benches as they were (before) with the new ones (after) on one circuit, at tt without mismatch and on one thread each (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`). The first pair ran on the schematic with estimated wire loads. The second ran on the extracted sampler (capacitance only) and the schematic of the other blocks.
+
+| Bench | Commit | Simulated | CPU time | Figures |
+|---|---|---|---|---|
+| spectrum, before | 0eef7bb | 6.72 us of captures, one 3.87 us deck in mode both | 20.9 min (13.7 + 7.2) | code 16, residual skew 2.73 ps, alias spur -81.5 dBc, SFDR 79.6 dB, SNDR 76.2 dB |
+| spectrum, after | d3a25dc | 6.42 us of captures, two 3.77 us decks in mode both | 17.0 min (6.8 + 5.3 + 4.9) | code 15, then 16 with residual skew 1.90 ps, alias spur -85.4 dBc, SFDR 91.7 dB, SNDR 84.4 dB |
+| function, before | 0eef7bb | 3.88 us, 64 samples | 8.5 min | SNDR 77.2 dB |
+| function, after | d3a25dc | 2.28 us, 32 samples | 3.0 min | SNDR 84.2 dB |
+| spectrum, before | 01ab027 | 6.72 us of captures, one 3.87 us deck in mode both | 19.0 min (12.0 + 7.0) | code 16, residual skew 1.97 ps, alias spur -85.1 dBc, SFDR 83.5 dB, SNDR 80.8 dB |
+| spectrum, after | 577fe7e | 6.42 us of captures, two 3.77 us decks in mode both | 15.3 min (6.6 + 4.3 + 4.4) | code 15, then 16 with residual skew 1.86 ps, alias spur -85.5 dBc, SFDR 81.2 dB, SNDR 79.8 dB |
+| function, before | 01ab027 | 3.88 us, 64 samples | 7.3 min | SNDR 80.8 dB |
+| function, after | 577fe7e | 2.28 us, 32 samples | 2.7 min | SNDR 79.5 dB |
+
+The tighter tolerance moved the code from 16 to 15 in both pairs, so the after runs needed a second deck in mode both. Each deck now costs 60 to 75% of what it did, and the captures about half. The results table above and the whole run below predate these changes.
 
 At tt on one thread, bootstrap took 2 s, ota_op 1 s and trim 8.1 min of CPU (`time signoff sim signoff/outphase_hold.toml trim --corner tt`, 487 s of wall time with other simulations sharing the machine). A whole `make crossings` (28 runs, two at a time) is expected to take 40 to 60 min of wall time, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), 200 to 290 CPU minutes.
 
