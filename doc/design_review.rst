@@ -142,14 +142,19 @@ and benches are below. Figures are from the runs named in each row.
      - moderate
      - The procedure stopped after one neighbour code, so an offset of two steps would be accepted
        with a step of skew left.
-     - The procedure keeps stepping while the residual exceeds half a step and shrinks, within a
-       bounded number of captures, and raises an error otherwise.
-     - procedure tests with synthetic cases of each outcome; spectrum bench
+     - The procedure keeps stepping toward the smaller residual while it exceeds half a step,
+       for at most three more captures in mode both. Where the residual changes sign it takes the
+       better of the two codes. A residual that grows, the bound, or a code outside 0 to 31
+       raise an error.
+     - procedure tests (walk_two_steps, walk_crosses, walk_crosses_back, walk_grows, walk_bound,
+       walk_out_of_range); spectrum bench
    * - R7
      - moderate
      - The spectrum decks ran at the default reltol while the procedure decides at half a step,
        and the trim bench had seen 5 to 6 ps of integration error at that tolerance.
-     - One tt spectrum rerun at reltol 1e-4, compared with the default.
+     - One tt spectrum rerun at reltol 1e-4 moved the single-path skews by about 2 ps, the code
+       from 16 to 15 and the alias spur from -81.5 to -85.3 dBc, so the spectrum and function
+       decks now run at reltol 1e-4 with KLU and steps of up to 200 ps.
      - doc/notes/spectrum_tolerance.md
    * - R8
      - moderate
