@@ -1,20 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-CLOSING = "Not a sign-off. "
-ROW_LINE = re.compile(r"row (\S+), ([^:]+): (.*)")
+from records import CLOSING, ROW_LINE, TABLE_HEAD, Unreadable, cell, commit, write
+
 FIGURE = re.compile(r"(\w+)=(\S.*)")
-TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-
-
-class Unreadable(Exception):
-    pass
 
 
 @dataclass
@@ -137,13 +131,6 @@ def row_figures(config, seen=None):
 
 # DOCUMENT
 
-def commit():
-    described = subprocess.run(["git", "describe", "--always", "--dirty=, with uncommitted changes", "--abbrev=12"],
-                               capture_output=True, text=True)
-    if described.returncode:
-        raise Unreadable("git can't name the commit")
-    return described.stdout.strip()
-
 
 def local_point(point, corner):
     return point.removeprefix(corner).strip() or "-"
@@ -152,10 +139,6 @@ def local_point(point, corner):
 def words(names):
     names = list(names)
     return ", ".join(names[:-1]) + " and " * (len(names) > 1) + names[-1]
-
-
-def cell(text):
-    return str(text).replace("|", r"\|")
 
 
 def render(runs, figures, command, revision, script, drawn=()):
@@ -252,9 +235,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    args.out.write_text(text)
-    print(f"wrote {args.out}: {len(runs)} runs, {len(failures)} failures")
-    return 1 if failures else 0
+    return write(args.out, text, failures, f"{len(runs)} runs, {len(failures)} failures")
 
 
 if __name__ == "__main__":

@@ -3,23 +3,19 @@ import argparse
 import csv
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-CLOSING = "Not a sign-off. "
-ROW_LINE = re.compile(r"row (\S+), ([^:]+): (.*)")
+from records import CLOSING, ROW_LINE, TABLE_HEAD, Unreadable, cell, commit, write
+
 SUMMARY = re.compile(r"spectrum (tt(?: mismatch)?): (.*)")
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 SEED_LINE = re.compile(r"(?m)^\.option seed=(\d+)\b")
 VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
-TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 REQUIRED = ["final_code", "residual_skew_ps", "alias_spur_dbc", "sfdr_db"]
-COLUMNS = ["final_code", "residual_skew_ps", "neighbour_code", "neighbour_residual_skew_ps", "alias_spur_dbc", "sfdr_db"]
-
-
-class Unreadable(Exception):
-    pass
+COLUMNS = ["final_code", "residual_skew_ps", "neighbour_code", "neighbour_residual_skew_ps", "final_residual_skew_ps",
+           "alias_spur_dbc", "sfdr_db"]
+ALIAS = COLUMNS.index("alias_spur_dbc")
 
 
 # SIGNOFF OUTPUT
@@ -109,17 +105,6 @@ def netlist_words(netlists):
 
 # DOCUMENT
 
-def commit():
-    described = subprocess.run(["git", "describe", "--always", "--dirty=, with uncommitted changes", "--abbrev=12"],
-                               capture_output=True, text=True)
-    if described.returncode:
-        raise Unreadable("git can't name the commit")
-    return described.stdout.strip()
-
-
-def cell(text):
-    return str(text).replace("|", r"\|")
-
 
 def render(log, values, limits, samples, command, revision):
     failures = []
@@ -134,14 +119,15 @@ def render(log, values, limits, samples, command, revision):
         f"`signoff sim` of the spectrum bench at tt with {sum(number != 'none' for number, _ in samples)} mismatch samples. In this run {source}.",
         "",
         "Each sample draws the kit's mismatch with the seed that signoff gave it. The production-test procedure "
-        "chooses the code from its captures, and the bench then simulates both paths at that code, and at its "
-        "neighbour where the residual skew asks for it. The alias spur of each sample is the value that signoff "
+        "chooses the code from its captures, and the bench then simulates both paths at that code. While the "
+        "residual skew exceeds half a step and shrinks, it steps to the neighbouring code, for at most three more "
+        "decks, and the final code is the one of least residual. The alias spur of each sample is the value that signoff "
         "judged, and the other figures are as the bench printed them. Sample none is the run without mismatch, "
         "which the SFDR row judges.",
         "",
         "| Sample | Seed | Final code | Residual skew (ps) | Neighbour code | Neighbour residual skew (ps) "
-        "| Alias spur (dBc) | SFDR (dB) | Run |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Final residual skew (ps) | Alias spur (dBc) | SFDR (dB) | Run |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for number, sample in samples:
         where = "tt" if number == "none" else f"tt sample {number}"
@@ -152,9 +138,9 @@ def render(log, values, limits, samples, command, revision):
             raise Unreadable(f"sample {number}: values.csv and the command's log give different alias spurs")
         figures = [printed.get(name, "-") for name in COLUMNS]
         if judged:
-            figures[4] = f"{judged[0]:.6g}"
-        elif number != "none" and figures[4] != "-":
-            figures[4] += " (not judged)"
+            figures[ALIAS] = f"{judged[0]:.6g}"
+        elif number != "none" and figures[ALIAS] != "-":
+            figures[ALIAS] += " (not judged)"
         run = f"failed: {sample['failure']}" if sample["failure"] else "ran"
         if sample["failure"]:
             failures.append(f"sample {number}: {sample['failure']}")
@@ -202,9 +188,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    args.out.write_text(text)
-    print(f"wrote {args.out}: {len(failures)} failures")
-    return 1 if failures else 0
+    return write(args.out, text, failures, f"{len(failures)} failures")
 
 
 if __name__ == "__main__":
