@@ -41,7 +41,7 @@ Routp ota_out outp 1k
 Routn ota_out outn 1k
 
 XDUT inp inn iap ian ibp ibn tap tan tbp tbn pa pab pb pbb vdd 0 sampler
-XFLIP iap ian ibp ibn tap tan tbp tbn vip vin outp outn vcmi pae pbe ha hab hb hbb vdd 0 flip_switches
+XFLIP iap ian ibp ibn tap tan tbp tbn vip vin outp outn vcmi pae pbe ha hab hb hbb 0 vdd 0 flip_switches
 XBIAS vbp vbcp vbcn vbn vcmi vbd vdd 0 bias
 
 .control
