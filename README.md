@@ -26,51 +26,73 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 | Block | File | Contents |
 |---|---|---|
 | bootstrap_switch | cells/bootstrap_switch.spice | input switch S1 with its boost capacitor, about 0.75 VDD of boost |
-| sampler | cells/sampler.spice | four S1 and four cap_mim_m3_1, paths A and B, P and N |
-| flip_switches | cells/flip_switches.spice | S2 and S4 at the top plates, S3 bootstrapped to the OTA output |
+| sampler | cells/sampler.spice | four S1 and four cap_mim_m3_1, paths A and B, P and N; drawn by layout/sampler.py |
+| flip_switches | cells/flip_switches.spice | S2 and S4 at the top plates, S3 bootstrapped to the OTA output, OTA inputs to VCMI during reset |
 | ota | cells/ota.spice | folded-cascode OTA with a pfet_01v8_lvt input pair |
-| cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback |
+| cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback, output reset to VCM between the holds |
 | bias | cells/bias.spice | Vgs-over-R reference, start-up, OTA biases, VCMI |
 | trim_delay | cells/trim_delay.spice | current-starved delay, linear in the code |
 | clockgen | cells/clockgen.spice | divider, sampling strobes, non-overlapping phases, drivers, enables, PHASE |
-| outphase_hold | cells/outphase_hold.spice | the top, with estimated wire loads from cells/wires.spice |
+| outphase_hold | cells/outphase_hold.spice | the top, with estimated wire loads of the blocks not drawn from cells/wires.spice |
 | sequencer | rtl/sequencer.sv | test modes and capture flag (doc/sequencer.md) |
 
 ## Results
 
-Every figure below comes from the transistor-level schematic with estimated wire loads, simulated in ngspice. No block is drawn yet, so nothing here is extracted.
+The figures below come from one clean-clone CI run (`.ci/run` on commit 578d923, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml). The sampler is simulated from its extracted layout (capacitance only) wherever a bench uses it, and every other block from its schematic with estimated wire loads. The bootstrap and ota_op benches use no sampler, so their figures are schematic alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Alias spur after trim, worst of mismatch seeds 1 to 3 | at most -60 dBc | -75.7 | -76.7 | -75.3 | spectrum |
-| Alias spur after trim, no mismatch | | -84.1 | -78.6 | -79.3 | spectrum |
-| SFDR without the alias and fs/2 tones, no mismatch | at least 60 dB | 86.6 | 79.0 | 81.9 | spectrum |
-| SNDR after trim, no mismatch | | 81.9 | 74.4 | 77.2 | spectrum |
-| Code chosen by the procedure, no mismatch | | 16 | 15 | 16 | spectrum |
-| SNDR at code 16, both paths (function) | at least 40 dB | 82.4 | 73.3 | 77.1 | function |
-| Hold settling to 1 mV, worst of -40 and 85 C | at most 22 ns | 14.5 | 17.6 | 13.2 | settling |
+| Alias spur after trim, worst of mismatch seeds 1 to 3 | at most -60 dBc | -80.1 | -80.9 | -80.1 | spectrum |
+| Alias spur after trim, no mismatch | | -85.5 | -82.9 | -86.6 | spectrum |
+| SFDR without the alias and fs/2 tones, no mismatch | at least 60 dB | 81.2 | 73.1 | 83.3 | spectrum |
+| SNDR after trim, no mismatch | | 79.8 | 72.7 | 81.6 | spectrum |
+| Code chosen by the procedure, no mismatch | | 16 | 16 | 16 | spectrum |
+| SNDR at code 16, both paths, 9.375 MHz (function) | at least 40 dB | 79.6 | 72.5 | 81.3 | function |
+| Hold settling to 1 mV, worst of -40 and 85 C | at most 22 ns | 14.0 | 16.9 | 12.6 | settling |
+| S2 and S4 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.758 | 1.700 | 1.810 | settling |
+| S1 and S3 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.373 | 1.345 | 1.386 | settling |
 | Trim range below code 16 | at least 60 ps | 86.7 | 78.8 | 84.1 | trim |
 | Trim range above code 16 | at least 60 ps | 96.3 | 84.8 | 95.1 | trim |
-| Largest and smallest trim step | 0 to 10 ps | 4.22 to 6.56 | 4.14 to 5.77 | 3.90 to 6.48 | trim |
-| Differential output noise, 85 C (estimate from .noise plus kT/C) | at most 300 uVrms | | 265 | | noise |
-| Power, full-scale 9 MHz input | at most 3 mW | 1.36 | | | power |
-| Phase margin, differential | at least 60 deg | 80.3 | 78.7 | 80.7 | loop |
-| Phase margin, common mode | at least 45 deg | 87.1 | 82.1 | 88.5 | loop |
-| Start-up after a 1 us supply ramp | at most 5 us | 0.50 | 0.64 | 0.34 | startup |
-| Smallest OTA margin over saturation in hold | at least 50 mV | 115 | 113 | 84.8 | ota_op |
-| Largest bootstrap-switch oxide voltage | at most 1.95 V | 1.83 | 1.76 | 1.92 | bootstrap |
-| Largest S2 and S4 oxide voltage, worst of -40 and 85 C | at most 1.95 V | 1.83 | 1.74 | 1.947 | settling |
+| Largest and smallest trim step | 0 to 10 ps | 4.22 to 6.56 | 4.13 to 5.77 | 3.90 to 6.48 | trim |
+| Differential output noise, 85 C (estimate from .noise plus kT/C) | at most 300 uVrms | | 262 | | noise |
+| Power, full-scale 9 MHz input | at most 3 mW | 1.37 | | | power |
+| Phase margin, differential | at least 60 deg | 80.1 | 78.6 | 80.2 | loop |
+| Phase margin, common mode | at least 45 deg | 87.1 | 82.3 | 88.5 | loop |
+| Start-up after a 1 us supply ramp | at most 5 us | 0.50 | 0.63 | 0.34 | startup |
+| Smallest OTA margin over saturation in hold | at least 50 mV | 75.3 | 65.5 | 81.2 (76.8 at 1.7 V) | ota_op |
+| Bootstrap-switch oxide over a full-scale 9 MHz input (switch alone) | at most 1.95 V | 1.832 | 1.757 | 1.921 | bootstrap |
 | Sequencer testbench failures, unknowns after reset | 0 | 0, 0 | | | logic |
 | Sequencer flow: setup and hold slack (slow and fast, 5% derate), violations | at least 0 ns, 0 | 16.2, 0.102, 0 | | | flow |
+| Sampler tracking delay, path A against path B (sampler alone, extracted) | at most 5 ps | 1.2e-8 | 9.4e-9 | 2.5e-8 | sampler_track |
 | Model against transistors, code four steps from its optimum | within 3 dB | not built | | | model |
 
-The table comes from one `signoff run signoff/outphase_hold.toml` on this machine (SIGNOFF OPEN, every row met but model_agreement, whose model is not built). The settling and S2/S4 oxide columns give the worse of -40 and 85 C at each corner's process and supply. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code, and at neighbouring codes while the residual skew asks for them. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3).
+Both configurations ended as expected: SIGNOFF PASS for the sampler (DRC, LVS, extraction, track_skew and the planted layout fault) and SIGNOFF OPEN for the whole design, whose only open row is model_agreement, because the model is not built yet. The sampler's paths are exact mirrors, so its track_skew figure is numerical noise. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). doc/mismatch_tt.md gives ten seeds at tt, and doc/crossings.md the block benches at the crossing corners.
+
+Drawing the sampler moved the rows that it touches as follows (`signoff sim signoff/outphase_hold.toml BENCH --corner CORNER`, with `--schematic` for the left figure of each pair):
+
+| Row | tt, schematic / extracted | ss_cold, schematic / extracted | ff_hot, schematic / extracted |
+|---|---|---|---|
+| Hold settling (ns) | 13.9 / 14.0 | 16.7 / 16.9 | 12.5 / 12.6 |
+| S2 and S4 oxide (V) | 1.765 / 1.758 | 1.709 / 1.700 | 1.817 / 1.810 |
+| S1 and S3 oxide (V) | 1.513 / 1.373 | 1.481 / 1.345 | 1.530 / 1.386 |
+| Alias spur, no mismatch (dBc) | SCHALIAS / -85.5 | not run | not run |
+| SFDR, no mismatch (dB) | SCHSFDR / 81.2 | not run | not run |
+
+The extracted wiring of each boosted gate (14.3 fF) lowers the boost, so S1 sees less oxide stress and a little more resistance.
 
 ![Output spectrum after trim at tt](doc/spectrum_tt.png)
 
-The spectrum above is the tt run of that bench without mismatch (alias spur in bin 3, HD3 in bin 23).
+The spectrum above is the tt run of that bench without mismatch in the CI run above, plotted by benches/spectrum.py (alias spur in bin 3, HD3 in bin 23).
 
 The rows not yet met, and the parts not built yet, are listed in signoff/pending.
+
+## Layout
+
+The sampler, the four S1 switches with their boost capacitors and the four 22 x 22 um sampling capacitors, is drawn by layout/sampler.py. One quadrant (path A, P side) is drawn and placed four times, so path B mirrors A about the vertical axis and N mirrors P about the horizontal axis. The input wires reach A and B over equal lengths, each path's phase lines run up its own outer edge, and the top plates stay on met4 with no clock line across them. Each switch has its own p-tap guard ring and two n-wells, one on the boosted node BT and one on VDD.
+
+signoff/sampler.toml judges the drawn sampler alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the capacitance extraction, and the row track_skew, the tracking delay of path A against path B at 9.0625 MHz (at most 5 ps). The extraction gives identical capacitances on all four switches (boosted gate 14.3 fF, input wire 13.7 fF each), and the boost nodes couple less than 0.013 fF to the top plates. The whole circuit in signoff/outphase_hold.toml simulates this extraction in place of the sampler's schematic.
+
+![Sampler layout](doc/sampler_layout.png)
 
 ## Sign-off
 
@@ -82,7 +104,12 @@ The main job, the spectrum at the typical corner after the production-test proce
 
     make spectrum
 
-The tests, as CI runs them (Python tests, then `signoff run signoff/outphase_hold.toml` whole, then the pending list):
+The sampler's layout, written to build/layout/sampler.gds by a klayout.db script run with $PYTHON_EXE, and its picture doc/sampler_layout.png:
+
+    make layout
+    make layout-plot
+
+The tests, as CI runs them (Python tests, the layout, then `signoff run` whole on signoff/sampler.toml and on signoff/outphase_hold.toml, then the pending list):
 
     make test
 
@@ -97,30 +124,21 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 
 ## Run time
 
-The whole circuit, with the sequencer in d_cosim, runs at about 1.75 CPU minutes per simulated microsecond at tt in ngspice on one thread. The timed run was the function bench, a 3.88 us transient on the design as it stood before the VCMI divider change, which took 6 min 48 s of CPU and 6 min 54 s of wall time at tt (`time signoff sim signoff/outphase_hold.toml function --corner tt`, with other simulations sharing the machine). At that rate a 3.6 us transient takes about 6.3 min. The spectrum bench simulates 6.7 us of captures and one or two 3.9 us transients in mode both, 18 to 26 CPU minutes at each corner and seed.
+The clean-clone CI run above (`.ci/run` with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 55.5 min of wall time and 281 CPU minutes on this machine's 8 cores. Three runs of the mismatch record below shared the machine with it for its whole length, so the wall time is longer than CI alone would take. signoff/sampler.toml takes about 4 min of it. The twelve spectrum runs took 190 of the 281 CPU minutes, 18 to 19 CPU minutes each (6.42 us of captures and two 3.77 us decks in mode both at the procedure's usual codes). That still misses the 30 minutes CI aims at, and is within its 120 minutes.
 
-The spectrum and function benches were made cheaper after the whole run below. Their decks now use KLU, reltol 1e-4 and steps of up to 200 ps (note "Integration tolerance of the spectrum decks"), the capture schedule has no spare periods, and the function bench records 32 samples at 15/32 of the clock instead of 64 at 29/64. Each pair below compares the benches as they were (before) with the new ones (after) on one circuit, at tt without mismatch and on one thread each (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`). The first pair ran on the schematic with estimated wire loads. The second ran on the extracted sampler (capacitance only) and the schematic of the other blocks.
+The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 200 ps, because the default tolerance moved the chosen code (note "Integration tolerance of the spectrum decks"). Against the decks as they were, on one circuit at tt without mismatch (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`, commits 01ab027 and 577fe7e, extracted sampler):
 
-| Bench | Commit | Simulated | CPU time | Figures |
-|---|---|---|---|---|
-| spectrum, before | 0eef7bb | 6.72 us of captures, one 3.87 us deck in mode both | 20.9 min (13.7 + 7.2) | code 16, residual skew 2.73 ps, alias spur -81.5 dBc, SFDR 79.6 dB, SNDR 76.2 dB |
-| spectrum, after | d3a25dc | 6.42 us of captures, two 3.77 us decks in mode both | 17.0 min (6.8 + 5.3 + 4.9) | code 15, then 16 with residual skew 1.90 ps, alias spur -85.4 dBc, SFDR 91.7 dB, SNDR 84.4 dB |
-| function, before | 0eef7bb | 3.88 us, 64 samples | 8.5 min | SNDR 77.2 dB |
-| function, after | d3a25dc | 2.28 us, 32 samples | 3.0 min | SNDR 84.2 dB |
-| spectrum, before | 01ab027 | 6.72 us of captures, one 3.87 us deck in mode both | 19.0 min (12.0 + 7.0) | code 16, residual skew 1.97 ps, alias spur -85.1 dBc, SFDR 83.5 dB, SNDR 80.8 dB |
-| spectrum, after | 577fe7e | 6.42 us of captures, two 3.77 us decks in mode both | 15.3 min (6.6 + 4.3 + 4.4) | code 15, then 16 with residual skew 1.86 ps, alias spur -85.5 dBc, SFDR 81.2 dB, SNDR 79.8 dB |
-| function, before | 01ab027 | 3.88 us, 64 samples | 7.3 min | SNDR 80.8 dB |
-| function, after | 577fe7e | 2.28 us, 32 samples | 2.7 min | SNDR 79.5 dB |
+| Bench | Before | After |
+|---|---|---|
+| spectrum | 19.0 CPU min, 6.72 us of captures and one 3.87 us deck in mode both | 15.3 CPU min, 6.42 us of captures and two 3.77 us decks |
+| function | 7.3 CPU min, 64 samples at 29/64 of the clock | 2.7 CPU min, 32 samples at 15/32 of the clock |
 
-The tighter tolerance moved the code from 16 to 15 in both pairs, so the after runs needed a second deck in mode both. Each deck now costs 60 to 75% of what it did, and the captures about half. The results table above and the whole run below predate these changes.
-
-At tt on one thread, bootstrap took 2 s, ota_op 1 s and trim 8.1 min of CPU (`time signoff sim signoff/outphase_hold.toml trim --corner tt`, 487 s of wall time with other simulations sharing the machine). A whole `make crossings` (28 runs, two at a time) is expected to take 40 to 60 min of wall time, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), 200 to 290 CPU minutes.
-
-A whole `signoff run signoff/outphase_hold.toml` took 56 min of wall time and 362 CPU minutes on this machine's 8 cores, most of it in the twelve spectrum runs. That misses the 30 minutes CI aims at, and stays within its 120 minutes. The whole CI run (`.ci/run` on a clean clone of commit 6a4a111 with an empty HOME, installs, Python tests, `signoff run` and the pending list) took 52.6 min of wall time and 341 CPU minutes, ended SIGNOFF OPEN, and gave the same figures.
+At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim 8.1 min of CPU. A whole `make crossings` (28 runs, three at a time) took about 35 min, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), about 190 CPU minutes.
 
 ## Documents
 
 - doc/sequencer.md, the sequencer's modes and timing
 - doc/crossings.md, the block benches at the crossing corners (generated)
+- doc/mismatch_tt.md, ten mismatch samples of the spectrum bench at tt (generated)
 - doc/design_review.rst, the review of the plan and what covers each finding
 - doc/notes/, one note for each design failure met, with its cause and fix
