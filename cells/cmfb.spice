@@ -55,8 +55,10 @@ xrsopp OUTP HRB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 p
 xrsonn OUTN HR VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrsonp OUTN HRB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* START FROM BALANCE
+* START NEAR BALANCE
 * While RSTN is low the CMFB node is held at VBN, so the sense capacitors leave reset charged
-* to VCM - VBN and the first holds already have their output common mode near VCM.
+* to VCM - VBN. The OTA balances a few tens of mV away from VBN, and the sense capacitors pass
+* only about 0.15 of an output step to the node, so the first four or five holds after reset
+* still have their output common mode up to 0.19 V off VCM at ss_cold.
 xinit CMFB RS VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cmfb

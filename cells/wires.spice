@@ -1,4 +1,6 @@
-* Estimated wire loads of the blocks that are not drawn, one subcircuit for each block.
+* Estimated wire loads of the blocks that are not drawn, one subcircuit for each block. The
+* sampler's own wiring, its input wires included, comes from its extraction, so a run with
+* the sampler's schematic (signoff sim --schematic) has no input-wire load.
 * Plain capacitors to ground, as an extraction would give them. A block loses its instance here
 * once its layout is extracted.
 

@@ -166,3 +166,39 @@ and benches are below. Figures are from the runs named in each row.
      - The CMFB made its own HAB and HBB with minimum inverters, 40 to 80 ps late at ss_cold.
      - cmfb takes HAB and HBB from the clock generator.
      - loop and settling benches at every corner
+
+Review of the output reset
+--------------------------
+
+The output reset between the holds and the balanced reset state (HR and RS, R2) changed the
+architecture after its review, so they were reviewed on their own, from the specification, the
+plan and the change, by a reviewer who had no part in it. It ran whole-circuit transients from
+reset at ss_cold and ff_hot on the schematic sampler. HR has no glitch and never overlaps the
+hold that ends, no held charge is lost, the new switches stay within their oxide limit and leak
+about 3 pA, and a disabled path's hold phases still get their reset pulses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - moderate
+     - At ss_cold the output common mode is 190 mV below VCM from reset release through the first
+       A hold (55 mV still at 229 ns), and 76 mV above it at ff_hot. The OTA balances 28 mV away
+       from VBN, and the sense capacitors pass only about 0.15 of an output step to the CMFB node,
+       so the first four or five samples after reset are off in common mode. No binding figure is
+       read there.
+     - None yet. Tying the CMFB node during reset to a replica of the level the OTA needs, or
+       larger sense capacitors, would remove it. Listed in signoff/pending.
+     - none yet; a bench check of the first hold's common mode at ss_cold and ff_hot is to come
+   * - R11
+     - minor
+     - A run with the sampler's schematic (``signoff sim --schematic``) has no input-wire load,
+       since the sampler's wire estimate left cells/wires.spice with its layout.
+     - Stated in cells/wires.spice; about 3 ps of time constant behind the 100 Ohm source.
+     - none

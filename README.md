@@ -133,7 +133,7 @@ The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 2
 | spectrum | 19.0 CPU min, 6.72 us of captures and one 3.87 us deck in mode both | 15.3 CPU min, 6.42 us of captures and two 3.77 us decks |
 | function | 7.3 CPU min, 64 samples at 29/64 of the clock | 2.7 CPU min, 32 samples at 15/32 of the clock |
 
-At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim 8.1 min of CPU. A whole `make crossings` (28 runs, three at a time) took about 35 min, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), about 190 CPU minutes.
+At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim 8.1 min of CPU. A whole `make crossings CROSSING_JOBS=3` (28 runs) took about 30 min, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), about 190 CPU minutes.
 
 ## Documents
 

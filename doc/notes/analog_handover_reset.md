@@ -19,7 +19,7 @@ Two causes add up.
 ## Fix
 
 - The clock generator makes HR, high while neither path holds and during reset. In the cmfb block it closes lvt transmission gates from each output to VCM. Between the holds it lasts 0.2 ns at ff_hot to 0.35 ns at ss_cold, which brings the outputs most of the way to VCM, so an input plate steps by little more than its own sample about VCM.
-- During reset (RS, the complement of RSTN) the OTA inputs are tied to VCMI in flip_switches and the CMFB node to VBN in cmfb. With the outputs at VCM at the same time, every capacitor of path B and the CMFB sense capacitors leave reset with their balanced charge.
+- During reset (RS, the complement of RSTN) the OTA inputs are tied to VCMI in flip_switches and the CMFB node to VBN in cmfb. With the outputs at VCM at the same time, every capacitor of path B and the CMFB sense capacitors leave reset with their balanced charge. The OTA itself balances a few tens of mV away from VBN, so the output common mode of the first holds after reset is still up to 0.19 V off VCM at ss_cold (design review R10), which no longer stresses any oxide.
 
 ## A wider gap cost linearity
 
