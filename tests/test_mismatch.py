@@ -101,3 +101,30 @@ def test_spurs_out_of_step(case):
     values = case / "run" / "spec" / "values.csv"
     values.write_text(values.read_text().replace("tt sample 1,-76.2", "tt sample 1,-70.2"))
     assert write_record(case) == (2, None)
+
+
+CUT_SHORT = "Schematic of bootstrap_switch, flip_switches, ota, cmfb, bias and 2 more"
+
+
+def cut_closing_line(case):
+    log = case / "spectrum.log"
+    log.write_text(log.read_text().replace("Schematic of bootstrap_switch, sampler, flip_switches, ota, cmfb and 3 more",
+                                           CUT_SHORT))
+
+
+@pytest.mark.parametrize("netlist, words", [("sampler.spice", "the extracted sampler"),
+                                            ("sampler.schematic.spice", "the schematic")])
+def test_cut_short_line_read_from_netlists(case, netlist, words):
+    cut_closing_line(case)
+    (case / "run" / "netlists").mkdir()
+    (case / "run" / "netlists" / netlist).write_text("* netlist\n")
+    status, text = write_record(case)
+    assert status == 0
+    assert f"the figures come from {words} (signoff: {CUT_SHORT})" in text
+
+
+def test_cut_short_line_without_netlists_fails(case):
+    cut_closing_line(case)
+    status, text = write_record(case)
+    assert status == 2
+    assert text is None
