@@ -66,7 +66,7 @@ The figures below come from one clean-clone CI run (`.ci/run` on commit 578d923,
 | Sampler tracking delay, path A against path B (sampler alone, extracted) | at most 5 ps | 1.2e-8 | 9.4e-9 | 2.5e-8 | sampler_track |
 | Model against transistors, code four steps from its optimum | within 3 dB | not built | | | model |
 
-Both configurations ended as expected: SIGNOFF PASS for the sampler (DRC, LVS, extraction, track_skew and the planted layout fault) and SIGNOFF OPEN for the whole design, whose only open row is model_agreement, because the model is not built yet. The sampler's paths are exact mirrors, so its track_skew figure is numerical noise. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). doc/mismatch_tt.md gives ten seeds at tt, and doc/crossings.md the block benches at the crossing corners.
+Both configurations ended as expected: SIGNOFF PASS for the sampler (DRC, LVS, extraction, track_skew and the planted layout fault) and SIGNOFF OPEN for the whole design, whose only open row is model_agreement, because the model is not built yet. The sampler's paths are exact mirrors, so its track_skew figure is numerical noise. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). doc/mismatch_tt.md gives ten seeds at tt (codes 14 to 19, alias spur -80.1 to -87.5 dBc, final residual skew within 2.8 ps), and doc/crossings.md the block benches at the crossing corners (28 runs, none failed).
 
 Drawing the sampler moved the rows that it touches as follows (`signoff sim signoff/outphase_hold.toml BENCH --corner CORNER`, with `--schematic` for the left figure of each pair):
 
