@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from records import CLOSING, ROW_LINE, TABLE_HEAD, Unreadable, cell, commit, write
+from records import CLOSING, ROW_LINE, TABLE_HEAD, Unreadable, cell, commit, failure_section, write
 
 FIGURE = re.compile(r"(\w+)=(\S.*)")
 
@@ -211,8 +211,7 @@ def render(runs, figures, command, revision, script, drawn=()):
             failures += [f"{corner}, {run.bench}, row {row}: {status}, {text}" for row, status, text, _ in run.rows
                          if not status.startswith(("met", "measured"))]
 
-    lines += ["", "## Failures", ""]
-    lines += [f"- {cell(text)}" for text in failures] or ["signoff printed no failed run and no missed row."]
+    lines += failure_section(failures)
     return "\n".join(lines) + "\n", failures
 
 

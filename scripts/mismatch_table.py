@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from records import CLOSING, ROW_LINE, TABLE_HEAD, Unreadable, cell, commit, write
+from records import CLOSING, ROW_LINE, TABLE_HEAD, Unreadable, cell, commit, failure_section, write
 
 SUMMARY = re.compile(r"spectrum (tt(?: mismatch)?): (.*)")
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
@@ -168,8 +168,7 @@ def render(log, values, limits, samples, command, revision, run):
         if not all(re.fullmatch(r"\w+=\S.*", word) for word in summary.split(", ")):
             failures.append(f"spectrum {label}: {summary}")
 
-    lines += ["", "## Failures", ""]
-    lines += [f"- {cell(text)}" for text in failures] or ["signoff printed no failed run and no missed row."]
+    lines += failure_section(failures)
     return "\n".join(lines) + "\n", failures
 
 

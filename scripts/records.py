@@ -22,6 +22,12 @@ def cell(text):
     return str(text).replace("|", r"\|")
 
 
+def failure_section(failures):
+    """Closing lines of a record: every failure, or a plain statement that there was none."""
+    return ["", "## Failures", ""] + ([f"- {cell(text)}" for text in failures]
+                                      or ["signoff printed no failed run and no missed row."])
+
+
 def write(out, text, failures, summary):
     """Write the record and give the exit status: 1 when it lists failures."""
     out.write_text(text)
