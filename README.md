@@ -75,10 +75,10 @@ Drawing the sampler moved the rows that it touches as follows (`signoff sim sign
 | Hold settling (ns) | 13.9 / 14.0 | 16.7 / 16.9 | 12.5 / 12.6 |
 | S2 and S4 oxide (V) | 1.765 / 1.758 | 1.709 / 1.700 | 1.817 / 1.810 |
 | S1 and S3 oxide (V) | 1.513 / 1.373 | 1.481 / 1.345 | 1.530 / 1.386 |
-| Alias spur, no mismatch (dBc) | SCHALIAS / -85.5 | not run | not run |
-| SFDR, no mismatch (dB) | SCHSFDR / 81.2 | not run | not run |
+| Alias spur, no mismatch (dBc) | -85.3 / -85.5 | not run | not run |
+| SFDR, no mismatch (dB) | 91.6 / 81.2 | not run | not run |
 
-The extracted wiring of each boosted gate (14.3 fF) lowers the boost, so S1 sees less oxide stress and a little more resistance.
+The extracted wiring of each boosted gate (14.3 fF) lowers the boost, so S1 sees less oxide stress and a little more resistance. The SFDR at tt fell by 10 dB with the drawn sampler, all of it in HD3, which fits a weaker boost making S1's resistance follow the signal more; no run has yet separated that cause from the others. The alias spur did not move. The schematic spectrum ran on commit f73293c (`signoff sim signoff/outphase_hold.toml spectrum --corner tt --schematic --samples 0 -j 1`).
 
 ![Output spectrum after trim at tt](doc/spectrum_tt.png)
 
