@@ -78,7 +78,7 @@ Drawing the sampler moved the rows that it touches as follows (`signoff sim sign
 | Alias spur, no mismatch (dBc) | -85.3 / -85.5 | not run | not run |
 | SFDR, no mismatch (dB) | 91.6 / 81.2 | not run | not run |
 
-The extracted wiring of each boosted gate (14.3 fF) lowers the boost, so S1 sees less oxide stress and a little more resistance. The SFDR at tt fell by 10 dB with the drawn sampler, all of it in HD3, which fits a weaker boost making S1's resistance follow the signal more; no run has yet separated that cause from the others. The alias spur did not move. The schematic spectrum ran on commit f73293c (`signoff sim signoff/outphase_hold.toml spectrum --corner tt --schematic --samples 0 -j 1`).
+The extracted wiring of each boosted gate (14.3 fF) lowers the boost, so S1 sees less oxide stress and a little more resistance. The SFDR at tt fell by 10 dB with the drawn sampler, all of it in HD3, which fits a weaker boost making S1's resistance follow the signal more; no run has yet separated that cause from the others. The alias spur did not move. The schematic spectrum ran on commit ced84b4 (`signoff sim signoff/outphase_hold.toml spectrum --corner tt --schematic --samples 0 -j 1`).
 
 ![Output spectrum after trim at tt](doc/spectrum_tt.png)
 
