@@ -124,7 +124,7 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 
 ## Run time
 
-The clean-clone CI run above (`.ci/run` with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 55.5 min of wall time and 281 CPU minutes on this machine's 8 cores. Three runs of the mismatch record below shared the machine with it for its whole length, so the wall time is longer than CI alone would take. signoff/sampler.toml takes about 4 min of it. The twelve spectrum runs took 190 of the 281 CPU minutes, 18 to 19 CPU minutes each (6.42 us of captures and two 3.77 us decks in mode both at the procedure's usual codes). That still misses the 30 minutes CI aims at, and is within its 120 minutes.
+The last clean-clone CI run (`.ci/run` on commit 17eede0 with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 41.4 min of wall time and 254 CPU minutes on this machine's 8 cores, with nothing else running, and gave the same figures as the run of 578d923 above. signoff/sampler.toml takes about 4 min of it. The twelve spectrum runs took 171 of the 254 CPU minutes, 13 to 16 CPU minutes each (6.42 us of captures and two 3.77 us decks in mode both at the procedure's usual codes). That still misses the 30 minutes CI aims at, and is within its 120 minutes. The run of 578d923 took 55.5 min of wall time and 281 CPU minutes, with three runs of the mismatch record sharing the machine.
 
 The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 200 ps, because the default tolerance moved the chosen code (note "Integration tolerance of the spectrum decks"). Against the decks as they were, on one circuit at tt without mismatch (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`, commits 01ab027 and 577fe7e, extracted sampler):
 
