@@ -47,8 +47,9 @@ xrbcnn bcn HA VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1
 xrbcnp bcn HAB VBN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT RESET
-* The outputs return to VCM between the holds, so each input plate steps by its own sample
-* only and S3 and S4 keep their oxide margin at the hand-over; the OTA also slews less.
+* The outputs are pulled toward VCM in the 0.2 to 0.35 ns between the holds, so each input
+* plate steps by little more than its own sample and S3 and S4 keep their oxide margin at the
+* hand-over; the OTA also slews less.
 * lvt on both halves, because at 0.85 V and 1.7 V a standard transmission gate is off.
 xrsopn OUTP HR VCM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrsopp OUTP HRB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
