@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/outphase_hold.toml
 
-.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum crossings crossing-runs mismatch-record clean
+.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum crossings crossing-runs mismatch-record model-records model-runs model-mismatch clean
 
 all: rtl
 
@@ -80,6 +80,36 @@ mismatch-record: rtl layout
 	$(PYTHON) scripts/mismatch_table.py --run build/mismatch_tt/spectrum --log build/mismatch_tt/spectrum.log \
 		--samples $(MISMATCH_SAMPLES) --command "make mismatch-record$(if $(filter command line,$(origin MISMATCH_SAMPLES)), MISMATCH_SAMPLES=$(MISMATCH_SAMPLES))" \
 		--out doc/mismatch_tt.md
+
+# MODEL RECORDS: the error model's long records, from the model bench at each corner, run once outside CI
+MODEL_CORNERS ?= tt ss_cold ff_hot
+MODEL_JOBS ?= 3
+MODEL_LOGS := $(foreach corner,$(MODEL_CORNERS),build/model_records/$(corner).log)
+
+model-records: rtl layout
+	rm -rf build/model_records
+	$(MAKE) -j$(MODEL_JOBS) model-runs
+	$(PYTHON) scripts/model_records.py sweeps --runs build/model_records --corners $(MODEL_CORNERS) \
+		--command "make model-records" --out doc/model_records.md
+
+model-runs: $(MODEL_LOGS)
+
+build/model_records/%.log:
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) model --corner $* -j 1 --out build/model_records/$* > $@ 2>&1 || true
+
+# MODEL MISMATCH RECORD: block benches at tt with 30 mismatch samples, against the transistor record
+MODEL_SAMPLES ?= 30
+MODEL_MISMATCH_JOBS ?= 6
+
+model-mismatch: rtl layout
+	rm -rf build/model_mismatch
+	mkdir -p build/model_mismatch
+	signoff sim $(CONFIG) model --corner tt --samples $(MODEL_SAMPLES) -j $(MODEL_MISMATCH_JOBS) \
+		--out build/model_mismatch/model > build/model_mismatch/model.log 2>&1 || true
+	$(PYTHON) scripts/model_records.py mismatch --run build/model_mismatch/model --log build/model_mismatch/model.log \
+		--samples $(MODEL_SAMPLES) --transistors doc/mismatch_tt.md --command "make model-mismatch" \
+		--out doc/model_mismatch_tt.md
 
 clean:
 	rm -rf build

@@ -20,3 +20,7 @@ class SpectrumError(OutphaseError):
 
 class WaveformError(OutphaseError):
     pass
+
+
+class ModelError(OutphaseError):
+    pass

@@ -1,0 +1,310 @@
+import json
+import os
+import re
+import resource
+import string
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from outphase_hold import model, spectrum, waveform  # noqa: E402
+from outphase_hold.capture import find_capture, split_captures  # noqa: E402
+from outphase_hold.constants import CODE_MAX, CODE_MIN, FIN, PERIOD, PHASE_OFFSET, SLOT_OFFSET, SPECTRUM_COUNT  # noqa: E402
+from outphase_hold.errors import ModelError  # noqa: E402
+from outphase_hold.procedure import report_figures  # noqa: E402
+from outphase_hold.report import print_figures, run  # noqa: E402
+from whole_circuit import FATAL, FIRST_EDGE, both_schedule, prepare_sequencer, simulate  # noqa: E402
+
+BENCHES = ROOT / "benches"
+EDGE_CENTRE = 0.25e-9  # s, mid-point of the source's 0.5 ns clock edge
+
+# HOLD STIMULUS
+# Edges count from the first rising CLK edge after reset. Each edge gets its own input, which the
+# path sampling there tracks from 10 ns after the edge before. The held value still follows an
+# input change by about 2e-3 of the step 40 ns later and 2e-4 90 ns later, the same on both paths,
+# so each level and each ramp's start level is held for three or more edges before a sample is used.
+SETTLE_EDGES = 6
+LEVELS = (0.0, 0.5, -0.5, 1 / 6, -1 / 6, 1 / 3, -1 / 3)  # V differential, each for both paths
+LEVEL_EDGES = 4  # the last two are used, one of each path
+RAMPS = ((1, 4), (1, 5), (-1, 4), (-1, 5))  # slope sign and edges of each group, the last one ramping
+SLOPE = 40e6  # V/s
+RAMP_HALF = 6e-9  # s each side of the edge
+INPUT_CHANGE = 10e-9  # s after the edge
+INPUT_MOVE = 2e-9  # s
+FIT_ORDER = 3
+MAX_FIT_RESIDUAL = 50e-6  # V rms
+COMPARISON_OFFSET = 4  # codes either side of the model's optimum
+COMPARISON_CORNER = "tt"
+
+
+def stimulus():
+    """Input of each edge after reset: ('lead', volts), ('level', volts) or ('ramp', sign).
+
+    Only 'level' and 'ramp' edges are used; 'lead' edges let the input settle.
+    """
+    edges = [("lead", 0.0)] * SETTLE_EDGES
+    for level in LEVELS:
+        edges += [("lead", level)] * (LEVEL_EDGES - 2) + [("level", level)] * 2
+    for sign, count in RAMPS:
+        edges += [("lead", -sign * SLOPE * RAMP_HALF)] * (count - 1) + [("ramp", sign)]
+    return edges
+
+
+def edge_centre(index):
+    return FIRST_EDGE + index * PERIOD + EDGE_CENTRE
+
+
+def input_points(edges):
+    """PWL points of the differential input, (time, volts)."""
+    points = [(0.0, 0.0)]
+    for index, (kind, value) in enumerate(edges):
+        centre = edge_centre(index)
+        change = edge_centre(index - 1) + INPUT_CHANGE
+        if kind != "ramp":
+            points += [(change, points[-1][1]), (change + INPUT_MOVE, value)]
+        else:
+            start = -value * SLOPE * RAMP_HALF
+            points += [(change, points[-1][1]), (change + INPUT_MOVE, start),
+                       (centre - RAMP_HALF, start), (centre + RAMP_HALF, -start)]
+    return points
+
+
+def pwl_text(points, side, vcm):
+    return " ".join(f"{time * 1e9:.4f}n {vcm + side * volts / 2:.6f}" for time, volts in points)
+
+
+# DECKS
+
+def run_deck(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or FATAL.search(text):
+        raise ModelError(f"{deck.name} failed (exit {result.returncode}), see {name}.log")
+    minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
+    print(f"{deck.name}: {minutes:.1f} CPU min", file=sys.stderr)
+    return text
+
+
+def filled(template, fields=None):
+    fields = dict(fields or {}, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                  root=str(ROOT))
+    return string.Template((BENCHES / template).read_text()).substitute(fields)
+
+
+def plain_deck(name, title):
+    """A bench's plain deck with the run's models and cells. It holds ngspice's own $ variables,
+    so it is not a template."""
+    lines = (BENCHES / name).read_text().splitlines()
+    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                      *lines[1:], ""]).replace("$ROOT", str(ROOT))
+
+
+def echoed(text, names, origin):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ModelError(f"{origin}: expected one '{name} = value' line, found {len(found)}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise ModelError(f"{origin}: {name} = {found[0]} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise ModelError(f"{origin}: {name} is not finite")
+    return values
+
+
+def clock_skews(folder):
+    """Clock skew of B against A at every code, in ps, from the trim bench's own deck."""
+    text = run_deck(folder, "model_clock", plain_deck("trim.sp", "model block: clock skew against code"))
+    return read_skews(text, "model_clock.log")
+
+
+def read_skews(text, origin):
+    skews = {}
+    for line in re.findall(r"^trim_skew_ps .*$", text, re.MULTILINE):
+        fields = line.split()
+        try:
+            code, value = int(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise ModelError(f"{origin}: unreadable line {line!r}") from None
+        if len(fields) != 3 or code in skews or not np.isfinite(value):
+            raise ModelError(f"{origin}: {line!r} is repeated, not finite or has extra fields")
+        skews[code] = value
+    if sorted(skews) != list(range(CODE_MIN, CODE_MAX + 1)):
+        raise ModelError(f"{origin}: skew of {len(skews)} codes, expected {CODE_MAX - CODE_MIN + 1}")
+    return skews
+
+
+def hold_samples(folder, vcm):
+    """Held output of each edge after reset: rows of (edge index, path, volts)."""
+    edges = stimulus()
+    points = input_points(edges)
+    stop = edge_centre(len(edges) - 1) + SLOT_OFFSET + 1e-9
+    run_deck(folder, "model_hold", filled("model_hold.sp", {
+        "inp": pwl_text(points, 1, vcm), "inn": pwl_text(points, -1, vcm),
+        "stop": f"{stop * 1e9:.1f}n", "output": "model_hold.dat"}))
+    record = waveform.read_wrdata(folder / "model_hold.dat")
+    instants, _, threshold = waveform.clock_edges(record)
+    if len(instants) < len(edges):
+        raise ModelError(f"model_hold.dat holds {len(instants)} slots of {len(edges)}")
+    instants = instants[:len(edges)]
+    expected = np.array([edge_centre(index) for index in range(len(edges))])
+    if np.max(np.abs(instants - expected)) > 1e-9:
+        raise ModelError("the CLK edges after reset are not where the input stimulus expects them")
+    value = (np.interp(instants + SLOT_OFFSET, record.time, record.column("outp"))
+             - np.interp(instants + SLOT_OFFSET, record.time, record.column("outn")))
+    path = np.where(np.interp(instants + PHASE_OFFSET, record.time, record.column("phase")) > threshold, "A", "B")
+    return edges, path, value
+
+
+def hold_parameters(edges, path, value):
+    """Gain, offset, a2, a3 from the levels, and the sampling delay from the ramps, for each path."""
+    results = {}
+    parities = set()
+    for name in ("A", "B"):
+        rows = [index for index, (kind, _) in enumerate(edges) if kind == "level" and path[index] == name]
+        levels = np.array([edges[index][1] for index in rows])
+        if len(set(levels.round(9))) != len(LEVELS):
+            raise ModelError(f"path {name} sampled {len(set(levels.round(9)))} of the {len(LEVELS)} levels")
+        a0, a1, a2, a3 = np.polynomial.polynomial.polyfit(levels, value[rows], FIT_ORDER)
+        fit = np.polynomial.polynomial.polyval(levels, [a0, a1, a2, a3])
+        residual = float(np.sqrt(np.mean((value[rows] - fit) ** 2)))
+        if residual > MAX_FIT_RESIDUAL:
+            raise ModelError(f"path {name}: the cubic misses the held levels by {residual * 1e6:.1f} uV rms")
+
+        ramps = {edges[index][1]: index for index, (kind, _) in enumerate(edges)
+                 if kind == "ramp" and path[index] == name}
+        if set(ramps) != {1, -1}:
+            raise ModelError(f"path {name} did not sample one rising and one falling ramp")
+        parities.update(index % 2 for index in ramps.values())
+        # y(+u) - y(-u) = 2 a1 u + 2 a3 u^3, with u the input at the sampling instant
+        half = (value[ramps[1]] - value[ramps[-1]]) / 2
+        u = half / a1
+        for _ in range(4):
+            u = (half - a3 * u ** 3) / a1
+        results[name] = {"gain": float(a1), "offset_v": float(a0), "a2_per_v": float(a2), "a3_per_v2": float(a3),
+                         "delay_ps": float(u / SLOPE * 1e12), "fit_residual_uv": residual * 1e6}
+    a_rows = [index for index in range(len(edges)) if path[index] == "A"]
+    if len(parities) != 2 or len({index % 2 for index in a_rows}) != 1:
+        raise ModelError("paths A and B do not alternate from edge to edge")
+    return results, a_rows[0] % 2
+
+
+def capacitances(folder):
+    text = run_deck(folder, "model_cap", filled("model_cap.sp"))
+    return echoed(text, [f"capacitance_{side}_pf" for side in ("ap", "an", "bp", "bn")], "model_cap.log")
+
+
+def hold_noise(folder):
+    """Output noise of the hold configuration from the noise bench's own deck, in V rms."""
+    text = run_deck(folder, "model_noise", plain_deck("noise.sp", "model block: output noise in hold"))
+    return echoed(text, ["hold_uvrms"], "model_noise.log")["hold_uvrms"] * 1e-6
+
+
+# TRANSISTORS AGAINST THE MODEL
+
+def transistor_alias(folder, code):
+    table = simulate(folder, f"model_both_code{code}", *both_schedule(code))
+    capture = find_capture(split_captures(table), "both", code)
+    values = spectrum.record(capture, SPECTRUM_COUNT, first=True)
+    return spectrum.analyze(values, spectrum.coherent_bin(FIN, 1 / PERIOD, SPECTRUM_COUNT)).alias_spur_dbc
+
+
+def compare(folder, fitted, optimum):
+    codes = [optimum - COMPARISON_OFFSET, optimum + COMPARISON_OFFSET]
+    outside = [code for code in codes if not CODE_MIN <= code <= CODE_MAX]
+    if outside:
+        raise ModelError(f"code {outside[0]} is outside {CODE_MIN}..{CODE_MAX}, so the model can't be compared there")
+    prepare_sequencer(folder)
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        measured = list(pool.map(lambda code: transistor_alias(folder, code), codes))
+    rows = []
+    for code, transistors in zip(codes, measured):
+        rows.append((code, transistors, model.alias_spur(fitted, code)))
+    (folder / "transistor_alias.csv").write_text(
+        "code,transistor_alias_dbc\n" + "".join(f"{code},{value:.3f}\n" for code, value, _ in rows))
+    return rows
+
+
+def alias_error(rows):
+    """Larger absolute difference between transistors and model over (code, transistors, model) rows."""
+    return max(abs(transistors - predicted) for _, transistors, predicted in rows)
+
+
+# MAIN
+
+def main():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER",
+              "SIGNOFF_VCM"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        print(f"error: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vcm = float(os.environ["SIGNOFF_VCM"])
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    print(f"corner {os.environ['SIGNOFF_CORNER']}, seed '{seed}'", file=sys.stderr)
+
+    def body():
+        capacitance = capacitances(folder)
+        noise = hold_noise(folder)
+        edges, path, value = hold_samples(folder, vcm)
+        paths, a_parity = hold_parameters(edges, path, value)
+        skews = clock_skews(folder)
+        for name in ("A", "B"):
+            sides = [capacitance[f"capacitance_{name.lower()}{side}_pf"] for side in ("p", "n")]
+            paths[name]["capacitance_pf"] = 2 / (1 / sides[0] + 1 / sides[1])
+
+        parameters = {"corner": os.environ["SIGNOFF_CORNER"], "seed": seed,
+                      "temperature_c": float(os.environ["SIGNOFF_TEMP"]), "a_parity": a_parity,
+                      "hold_noise_v": noise, "clock_skew_ps": {str(code): skews[code] for code in sorted(skews)},
+                      "path_a": paths["A"], "path_b": paths["B"]}
+        (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+        fitted = model.from_parameters(parameters)
+
+        report = model.trim(fitted)
+        figures = model.spectrum(fitted, report.final_code)
+        table = [(code, model.alias_spur(fitted, code)) for code in range(CODE_MIN, CODE_MAX + 1)]
+        (folder / "alias_vs_code.csv").write_text(
+            "code,model_alias_dbc\n" + "".join(f"{code},{value:.3f}\n" for code, value in table))
+
+        lines = [("gain_a", paths["A"]["gain"]), ("gain_b", paths["B"]["gain"]),
+                 ("path_gain_error", paths["B"]["gain"] / paths["A"]["gain"] - 1),
+                 ("offset_a_mv", paths["A"]["offset_v"] * 1e3), ("offset_b_mv", paths["B"]["offset_v"] * 1e3),
+                 ("a3_a_per_v2", paths["A"]["a3_per_v2"]), ("a3_b_per_v2", paths["B"]["a3_per_v2"]),
+                 ("delay_a_ps", paths["A"]["delay_ps"]), ("delay_b_ps", paths["B"]["delay_ps"]),
+                 ("skew_code16_ps", fitted.skew(16) * 1e12),
+                 ("trim_step_mean_ps", (skews[CODE_MAX] - skews[CODE_MIN]) / (CODE_MAX - CODE_MIN)),
+                 ("capacitance_a_pf", paths["A"]["capacitance_pf"]),
+                 ("capacitance_b_pf", paths["B"]["capacitance_pf"]),
+                 ("hold_noise_uvrms", noise * 1e6), ("sample_noise_uvrms", fitted.noise("A") * 1e6)]
+        lines += report_figures(report)
+        lines += [("alias_spur_dbc", figures.alias_spur_dbc), ("sfdr_db", figures.sfdr_db),
+                  ("sndr_db", figures.sndr_db)]
+
+        mismatch = seed not in ("", "0")
+        if os.environ["SIGNOFF_CORNER"] == COMPARISON_CORNER and not mismatch:
+            rows = compare(folder, fitted, report.final_code)
+            for code, transistors, predicted_alias in rows:
+                lines += [(f"transistor_alias_code{code}_dbc", transistors),
+                          (f"model_alias_code{code}_dbc", predicted_alias)]
+            lines.append(("alias_error_db", alias_error(rows)))
+        print_figures(lines)
+        return 0
+
+    return run(body)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,242 @@
+import copy
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from outphase_hold import model
+from outphase_hold.constants import FIN, PERIOD, SPECTRUM_COUNT
+from outphase_hold.errors import ModelError
+from outphase_hold.spectrum import bin_powers
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    specification = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+def ideal_parameters(step_ps=6.5, skew_ps=0.0):
+    path = {"gain": 1.0, "offset_v": 0.0, "a2_per_v": 0.0, "a3_per_v2": 0.0, "delay_ps": 1300.0,
+            "capacitance_pf": 1.0}
+    return {"temperature_c": 27.0, "a_parity": 0, "hold_noise_v": 0.0,
+            "clock_skew_ps": {str(code): (code - 16) * step_ps for code in range(32)},
+            "path_a": dict(path), "path_b": dict(path, delay_ps=1300.0 + skew_ps)}
+
+
+def build(change=None, **keywords):
+    parameters = ideal_parameters(**keywords)
+    for key, values in (change or {}).items():
+        if isinstance(values, dict):
+            parameters[key].update(values)
+        else:
+            parameters[key] = values
+    return model.from_parameters(parameters)
+
+
+# KNOWN ANSWERS
+
+@pytest.mark.parametrize("count", [SPECTRUM_COUNT, model.RECORD_COUNT])
+def test_pure_skew_gives_pi_fin_dt(count):
+    assert FIN == pytest.approx(9.0625e6)
+    ten = model.alias_spur(build(skew_ps=10.0), 16, count=count, noise=False)
+    assert ten == pytest.approx(20 * math.log10(math.pi * FIN * 10e-12), abs=0.02)
+    assert ten == pytest.approx(-70.9, abs=0.05)
+    twenty = model.alias_spur(build(skew_ps=20.0), 16, count=count, noise=False)
+    assert twenty - ten == pytest.approx(6.02, abs=0.02)
+
+
+def test_skew_follows_the_code():
+    fitted = build(skew_ps=0.0)
+    assert model.alias_spur(fitted, 16, noise=False) < -200
+    assert fitted.skew(20) * 1e12 == pytest.approx(26.0)
+    assert fitted.skew(12) * 1e12 == pytest.approx(-26.0)
+    assert model.alias_spur(fitted, 20, noise=False) == pytest.approx(20 * math.log10(math.pi * FIN * 26e-12), abs=0.02)
+
+
+@pytest.mark.parametrize("difference", [1e-3, 2e-3])
+def test_pure_gain_difference_gives_half_of_it(difference):
+    fitted = build({"path_b": {"gain": 1.0 + difference}})
+    assert model.alias_spur(fitted, 16, noise=False) == pytest.approx(20 * math.log10(difference / 2), abs=0.02)
+
+
+def test_offset_difference_goes_to_half_the_rate_not_the_alias():
+    fitted = build({"path_a": {"offset_v": 1e-3}, "path_b": {"offset_v": 3e-3}})
+    values = model.record(fitted, "both", 16, 0, model.RECORD_COUNT).value
+    powers = bin_powers(values)
+    assert powers[model.RECORD_COUNT // 2] == pytest.approx(1e-3 ** 2, rel=1e-6)
+    assert powers[0] == pytest.approx(2e-3 ** 2, rel=1e-6)
+    assert model.alias_spur(fitted, 16, noise=False) < -200
+
+
+def test_third_order_term_gives_hd3():
+    fitted = build({"path_a": {"a3_per_v2": 0.01}, "path_b": {"a3_per_v2": 0.01}})
+    values = model.record(fitted, "both", 16, 0, SPECTRUM_COUNT).value
+    powers = bin_powers(values)
+    hd3 = 10 * math.log10(powers[23] / powers[29])
+    amplitude = model.AMPLITUDE
+    fundamental = amplitude + 0.75 * 0.01 * amplitude ** 3
+    assert hd3 == pytest.approx(20 * math.log10(0.01 * amplitude ** 3 / 4 / fundamental), abs=0.02)
+
+
+def test_sampled_noise_is_2kt_over_c():
+    fitted = build({"temperature_c": 26.85})
+    assert fitted.noise("A") == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300 / 1e-12))
+    quiet = build({"path_a": {"gain": 1.0}, "hold_noise_v": 200e-6})
+    assert quiet.noise("B") == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300.15 / 1e-12 + 200e-6 ** 2))
+    clean = model.record(fitted, "both", 16, 0, 4096).value
+    noisy = model.record(fitted, "both", 16, 0, 4096, generator=np.random.default_rng(3)).value
+    assert np.std(noisy - clean) == pytest.approx(fitted.noise("A"), rel=0.05)
+    half = build({"temperature_c": 26.85, "path_a": {"capacitance_pf": 4.0}, "path_b": {"capacitance_pf": 4.0}})
+    assert half.noise("A") == pytest.approx(fitted.noise("A") / 2)
+
+
+def test_skew_table_is_used_as_measured():
+    parameters = ideal_parameters()
+    parameters["clock_skew_ps"]["20"] = 40.0
+    fitted = model.from_parameters(parameters)
+    assert fitted.skew(20) * 1e12 == pytest.approx(40.0)
+    assert fitted.skew(19) * 1e12 == pytest.approx(19.5)
+
+
+# PROCEDURE ON THE MODEL
+
+@pytest.mark.parametrize("skew_ps, code", [(13.0, 14), (-13.0, 18), (2.0, 16)])
+def test_procedure_moves_the_code_against_the_skew(skew_ps, code):
+    fitted = build(skew_ps=skew_ps)
+    report = model.trim(fitted)
+    assert report.final_code == code
+    assert report.final_check.residual_skew == pytest.approx(fitted.skew(code), abs=2e-12)
+
+
+def test_record_in_single_path_modes_holds_one_path():
+    fitted = build({"a_parity": 1})
+    table = model.record(fitted, "a", 16, 10, 32)
+    assert set(table.path) == {"A"}
+    assert set(table.clk_index % 2) == {1}
+    assert len(model.record(fitted, "b", 8, 10, 32)) == 16
+
+
+# GARBLED PARAMETERS
+
+@pytest.mark.parametrize("damage", [
+    lambda parameters: parameters.pop("path_b"),
+    lambda parameters: parameters["path_a"].pop("gain"),
+    lambda parameters: parameters["path_a"].update(gain="one"),
+    lambda parameters: parameters["path_a"].update(offset_v=float("nan")),
+    lambda parameters: parameters["path_b"].update(capacitance_pf=0.0),
+    lambda parameters: parameters["path_b"].update(delay_ps=True),
+    lambda parameters: parameters["clock_skew_ps"].pop("8"),
+    lambda parameters: parameters["clock_skew_ps"].update(eight=1.0),
+    lambda parameters: parameters.update(a_parity=2),
+    lambda parameters: parameters.pop("hold_noise_v"),
+    lambda parameters: parameters.update(hold_noise_v=-1e-6),
+])
+def test_garbled_parameters_fail(damage):
+    parameters = copy.deepcopy(ideal_parameters())
+    damage(parameters)
+    with pytest.raises(ModelError):
+        model.from_parameters(parameters)
+
+
+def test_parameter_file_must_be_json(tmp_path):
+    broken = tmp_path / "parameters.json"
+    broken.write_text("gain = 1\n")
+    with pytest.raises(ModelError):
+        model.read_parameters(broken)
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps(ideal_parameters(skew_ps=5.0)))
+    assert model.read_parameters(good).skew(16) == pytest.approx(5e-12)
+    with pytest.raises(OSError):
+        model.read_parameters(tmp_path / "missing.json")
+
+
+# BLOCK MEASUREMENTS OF THE MODEL BENCH
+
+def synthetic_hold(bench, paths, a_parity=0):
+    """Held outputs of the hold deck's stimulus for known path parameters."""
+    edges = bench.stimulus()
+    path, value = [], []
+    for index, (kind, amount) in enumerate(edges):
+        name = "A" if index % 2 == a_parity else "B"
+        gain, offset, a2, a3, delay = paths[name]
+        u = amount * bench.SLOPE * delay if kind == "ramp" else amount
+        path.append(name)
+        value.append(offset + gain * u + a2 * u ** 2 + a3 * u ** 3)
+    return edges, np.array(path), np.array(value)
+
+
+def test_hold_parameters_recover_gain_offset_and_delay():
+    bench = load_bench()
+    paths = {"A": (0.998, -2e-3, 1e-4, -4e-4, 1.30e-9), "B": (1.001, 1e-3, -2e-4, -6e-4, 1.31e-9)}
+    results, parity = bench.hold_parameters(*synthetic_hold(bench, paths, a_parity=1))
+    assert parity == 1
+    for name, (gain, offset, a2, a3, delay) in paths.items():
+        assert results[name]["gain"] == pytest.approx(gain, rel=1e-9)
+        assert results[name]["offset_v"] == pytest.approx(offset, abs=1e-12)
+        assert results[name]["a2_per_v"] == pytest.approx(a2, rel=1e-6)
+        assert results[name]["a3_per_v2"] == pytest.approx(a3, rel=1e-6)
+        assert results[name]["delay_ps"] == pytest.approx(delay * 1e12, abs=1e-3)
+    assert results["B"]["delay_ps"] - results["A"]["delay_ps"] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_hold_parameters_fail_on_a_missing_level_or_ramp():
+    bench = load_bench()
+    paths = {"A": (1.0, 0.0, 0.0, 0.0, 1.3e-9), "B": (1.0, 0.0, 0.0, 0.0, 1.3e-9)}
+    edges, path, value = synthetic_hold(bench, paths)
+    stuck = path.copy()
+    stuck[[index for index, (kind, _) in enumerate(edges) if kind == "ramp"]] = "A"
+    with pytest.raises(ModelError):
+        bench.hold_parameters(edges, stuck, value)
+    bent = value.copy()
+    bent[edges.index(("level", bench.LEVELS[1]))] += 1e-3
+    with pytest.raises(ModelError):
+        bench.hold_parameters(edges, path, bent)
+
+
+def test_input_ramps_cross_zero_at_their_edges():
+    bench = load_bench()
+    edges = bench.stimulus()
+    points = bench.input_points(edges)
+    times = np.array([time for time, _ in points])
+    volts = np.array([value for _, value in points])
+    assert np.all(np.diff(times) > 0)
+    for index, (kind, sign) in enumerate(edges):
+        centre = bench.edge_centre(index)
+        if kind == "ramp":
+            assert np.interp(centre, times, volts) == pytest.approx(0.0, abs=1e-9)
+            assert np.interp(centre + 1e-9, times, volts) == pytest.approx(sign * bench.SLOPE * 1e-9)
+        else:
+            assert np.interp(centre, times, volts) == pytest.approx(sign)
+            assert np.interp(centre - 35e-9, times, volts) == pytest.approx(sign)
+
+
+@pytest.mark.parametrize("rows", [[(12, -62.0, -61.0), (20, -63.0, -65.5)], [(12, -63.0, -65.5), (20, -62.0, -61.0)]])
+def test_alias_error_takes_the_larger_difference(rows):
+    assert load_bench().alias_error(rows) == pytest.approx(2.5)
+
+
+def test_echoed_figures_must_be_single_and_numeric():
+    bench = load_bench()
+    assert bench.echoed("a = 1.5\nb = -2e-3\n", ["a", "b"], "log") == {"a": 1.5, "b": -2e-3}
+    for text in ["a = 1.5\n", "a = 1\na = 2\nb = 1\n", "a = x\nb = 1\n", "a = nan\nb = 1\n"]:
+        with pytest.raises(ModelError):
+            bench.echoed(text, ["a", "b"], "log")
+    assert PERIOD == 50e-9
+
+
+def test_skew_lines_must_cover_every_code_once():
+    bench = load_bench()
+    lines = [f"trim_skew_ps {code} {code * 6.5 - 104:.2f}" for code in range(32)]
+    skews = bench.read_skews("\n".join(["noise", *lines, "step_max_ps = 6.5"]), "log")
+    assert skews[0] == pytest.approx(-104.0) and skews[31] == pytest.approx(97.5)
+    for broken in [lines[:-1], lines + [lines[3]], lines[:5] + ["trim_skew_ps 5 x"] + lines[6:],
+                   lines[:5] + ["trim_skew_ps 5 nan"] + lines[6:], lines[:5] + ["trim_skew_ps 5.5 1"] + lines[6:]]:
+        with pytest.raises(ModelError):
+            bench.read_skews("\n".join(broken), "log")
