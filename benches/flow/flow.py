@@ -1,20 +1,31 @@
 #!/usr/bin/env python3
 
+import json
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
+from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parents[2]
+FLOW = ROOT / "benches/flow"
 WORK = ROOT / "build" / "flow"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+LIBRARY = KIT / "libs.ref/sky130_fd_sc_hd/lib"
+RC_RULES = KIT / "libs.tech/openlane"
 CORNERS = {
-    "slow_cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
-    "slow_hot": "sky130_fd_sc_hd__ss_100C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "slow_cold": ("sky130_fd_sc_hd__ss_n40C_1v60.lib", "max"),
+    "slow_hot": ("sky130_fd_sc_hd__ss_100C_1v60.lib", "max"),
+    "fast": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", "min"),
 }
+DRC_DECK = KIT / "libs.tech/klayout/drc/sky130A_mr.drc"
+MAGIC_SETUP = KIT / "libs.tech/magic/sky130A.magicrc"
+NETGEN_SETUP = KIT / "libs.tech/netgen/sky130A_setup.tcl"
+CELL_NETLIST = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORES = "2"
 
 
@@ -25,9 +36,13 @@ def stop(message, log_file=None):
     sys.exit(1)
 
 
-def run(command, log_file, environment):
+def rc_rules(extreme):
+    return RC_RULES / f"rules.openrcx.sky130A.{extreme}.calibre"
+
+
+def run(command, log_file, environment, folder=WORK):
     with open(log_file, "w") as log:
-        done = subprocess.run(command, cwd=WORK, env=environment, stdout=log,
+        done = subprocess.run(command, cwd=folder, env=environment, stdout=log,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         stop(f"{command[0]} failed with code {done.returncode}", log_file)
@@ -49,25 +64,111 @@ def route_violations(base):
     return max(listed, int(passes[-1]))
 
 
-def check_corner(name, liberty, results, environment):
+def layout_drc(results, environment):
+    folder = WORK / "drc"
+    folder.mkdir()
+
+    # Pin shapes on datatype 16 are merged into the drawing, so that the deck sees all metal.
+    gds = folder / "sequencer_pins.gds"
+    run(["klayout", "-b", "-rd", f"source={results / '6_final.gds'}", "-rd", f"target={gds}",
+         "-r", str(FLOW / "pins.py")], folder / "pins.log", environment, folder)
+    if not gds.exists():
+        stop("KLayout wrote no GDS with its pins moved", folder / "pins.log")
+
+    report = folder / "sequencer_drc.xml"
+    log = run(["klayout", "-b", "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", "feol=1",
+               "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1", "-r", str(DRC_DECK)],
+              folder / "drc.log", environment, folder)
+    if "Writing report database" not in log or not report.exists():
+        stop("the KLayout DRC wrote no report", folder / "drc.log")
+    try:
+        items = ElementTree.parse(report).getroot().find("items")
+    except ElementTree.ParseError as error:
+        stop(f"unreadable DRC report: {error}")
+    if items is None:
+        stop("the DRC report has no items section")
+    rules = Counter(item.findtext("category", "").strip("'") for item in items.findall("item"))
+    for rule, count in sorted(rules.items()):
+        print(f"klayout: {count} errors of {rule}")
+    return sum(rules.values())
+
+
+def lvs_differences(entries):
+    differences = 0
+    for entry in entries:
+        if "nets" in entry:
+            differences += abs(entry["nets"][0] - entry["nets"][1])
+        differences += sum(len(entry.get(key, [])) for key in ("badnets", "badelements", "properties"))
+        if "devices" in entry:
+            layout, source = (dict(map(tuple, side)) for side in entry["devices"])
+            differences += sum(abs(layout.get(name, 0) - source.get(name, 0)) for name in layout.keys() | source.keys())
+        if "pins" in entry:
+            layout, source = entry["pins"]
+            differences += len(set(layout) ^ set(source))
+    return differences
+
+
+def layout_lvs(results, environment):
+    folder = WORK / "lvs"
+    folder.mkdir()
+    environment = dict(environment, LVS_RESULTS=str(results), LVS_GDS=str(results / "6_final.gds"),
+                       LVS_NETLIST=str(folder / "sequencer_powered.v"), LVS_LAYOUT=str(folder / "sequencer_layout.spice"),
+                       LVS_CELLS=str(CELL_NETLIST), LVS_SETUP=str(NETGEN_SETUP), LVS_REPORT=str(folder / "lvs.report"),
+                       MAGIC_EXT_USE_GDS="1")
+
+    # The final netlist with its supply pins and physical cells, from the final database
+    run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "netlist.tcl")], folder / "netlist.log",
+        environment, folder)
+    run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_SETUP), str(FLOW / "extract.tcl")],
+        folder / "extract.log", environment, folder)
+    for needed in ["sequencer_powered.v", "sequencer_layout.spice"]:
+        if not (folder / needed).exists():
+            stop(f"LVS has no {needed}")
+
+    run(["netgen", "-batch", "source", str(FLOW / "lvs.tcl")], folder / "lvs.log", environment, folder)
+    try:
+        entries = json.loads((folder / "lvs.json").read_text())
+    except (OSError, ValueError) as error:
+        stop(f"no readable netgen result: {error}", folder / "lvs.log")
+    if not any(entry.get("name") == ["sequencer", "sequencer"] for entry in entries):
+        stop("netgen did not compare the top cell", folder / "lvs.log")
+    differences = lvs_differences(entries)
+    report = folder / "lvs.report"
+    final = re.findall(r"^Final result: (.*)$", report.read_text(), re.MULTILINE) if report.exists() else []
+    if not final:
+        stop("netgen gave no final result", folder / "lvs.log")
+    print(f"lvs: {final[-1].rstrip('.')}")
+    if differences == 0 and "match uniquely" not in final[-1]:
+        differences = 1
+    return differences
+
+
+def check_corner(name, liberty, extreme, results, environment):
     environment = dict(environment, CHECK_LIBERTY=str(liberty), CHECK_RESULTS=str(results),
-                       CHECK_SDC=str(ROOT / "benches/flow/sequencer.sdc"))
+                       CHECK_SDC=str(FLOW / "sequencer.sdc"), CHECK_RCX=str(rc_rules(extreme)),
+                       CHECK_SPEF=str(WORK / f"{name}_rc_{extreme}.spef"))
     log = run(["openroad", "-no_init", "-no_splash", "-threads", CORES, "-exit",
-               str(ROOT / "benches/flow/check.tcl")], WORK / f"check_{name}.log", environment)
+               str(FLOW / "check.tcl")], WORK / f"check_{name}.log", environment)
     values = dict(re.findall(r"^result (\w+) (\S+)$", log, re.MULTILINE))
-    wanted = ["setup_ns", "hold_ns", "slew", "capacitance", "antenna", "unrouted"]
+    wanted = ["setup_ns", "hold_ns", "unconstrained", "timed", "slew", "capacitance", "antenna", "unrouted"]
     missing = [key for key in wanted if key not in values]
     if missing:
         stop(f"{name}: no {', '.join(missing)} in check_{name}.log")
-    return {key: float(values[key]) for key in wanted}
+    try:
+        return {key: float(values[key]) for key in wanted}
+    except ValueError:
+        stop(f"{name}: a result in check_{name}.log is not a number")
 
 
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         stop("FLOW_HOME is not set")
-    if not all((LIBRARY / file).exists() for file in CORNERS.values()):
-        stop(f"missing Liberty in {LIBRARY}")
+    needed = [LIBRARY / liberty for liberty, _ in CORNERS.values()]
+    needed += [rc_rules(extreme) for _, extreme in CORNERS.values()]
+    needed += [DRC_DECK, MAGIC_SETUP, NETGEN_SETUP, CELL_NETLIST]
+    if missing := [str(path) for path in needed if not path.exists()]:
+        stop(f"missing from the kit: {', '.join(missing)}")
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=CORES)
@@ -78,26 +179,41 @@ def main():
 
     base = "sky130hd/sequencer/base"
     results = WORK / "results" / base
-    for needed in ["6_final.odb", "6_final.spef"]:
+    for needed in ["6_final.odb", "6_final.gds"]:
         if not (results / needed).exists():
             stop(f"the flow left no {needed}")
 
-    violations = route_violations(base)
-    print(f"route: {violations} DRC violations")
+    # LAYOUT
+    routed = route_violations(base)
+    print(f"route: {routed} DRC violations")
+    drc = layout_drc(results, environment)
+    print(f"klayout: {drc} DRC errors ({DRC_DECK.name}, one thread)")
+    print(f"drc_errors = {drc}")
+    print(f"lvs_differences = {layout_lvs(results, environment)}")
+    violations = routed + drc
+
+    # TIMING
     setup = []
     hold = []
-    for name, file in CORNERS.items():
-        figures = check_corner(name, LIBRARY / file, results, environment)
+    complete = True
+    for name, (liberty, extreme) in CORNERS.items():
+        figures = check_corner(name, LIBRARY / liberty, extreme, results, environment)
+        print(f"{name}: {liberty}, rc {extreme} ({rc_rules(extreme).name})")
         setup.append(figures["setup_ns"])
         hold.append(figures["hold_ns"])
         electrical = int(figures["slew"] + figures["capacitance"])
         print(f"{name}: setup {figures['setup_ns']:.3f} ns, hold {figures['hold_ns']:.3f} ns, "
-              f"{electrical} electrical, {int(figures['antenna'])} antenna, "
-              f"{int(figures['unrouted'])} unrouted")
+              f"{int(figures['timed'])} timed endpoints, {int(figures['unconstrained'])} unconstrained, "
+              f"{electrical} electrical, {int(figures['antenna'])} antenna, {int(figures['unrouted'])} unrouted")
+        slacks = [figures["setup_ns"], figures["hold_ns"]]
+        if figures["unconstrained"] or not figures["timed"] or not all(map(math.isfinite, slacks)):
+            print(f"{name}: timing incomplete, so no slack is given")
+            complete = False
         violations += electrical + int(figures["antenna"]) + int(figures["unrouted"])
 
-    print(f"setup_slack_ns = {min(setup):.3f}")
-    print(f"hold_slack_ns = {min(hold):.3f}")
+    # A slack is only given when every corner timed every endpoint.
+    print(f"setup_slack_ns = {min(setup):.3f}" if complete else "setup_slack_ns = none")
+    print(f"hold_slack_ns = {min(hold):.3f}" if complete else "hold_slack_ns = none")
     print(f"violations = {violations}")
 
 

@@ -22,4 +22,10 @@ set_output_delay -clock clk -max 10 [get_ports {capture mode_now[*]}]
 set_output_delay -clock clk -min 0 [get_ports {capture mode_now[*]}]
 
 # The tester pins and rst_n are asynchronous and enter through two-flop synchronisers.
-set_false_path -from [get_ports {test_en mode[*] rst_n}]
+# A false path alone would leave their first stages unconstrained. The tester pins
+# get a clocked arrival and 20 ns to their first stage instead, which keeps the skew
+# between them under one period.
+set_input_delay -clock clk 0 [get_ports {test_en mode[*]}]
+set_max_delay 20 -from [get_ports {test_en mode[*]}]
+set_false_path -hold -from [get_ports {test_en mode[*]}]
+set_false_path -from [get_ports rst_n]

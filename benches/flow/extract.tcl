@@ -1,0 +1,10 @@
+gds read $::env(LVS_GDS)
+load sequencer
+select top cell
+extract no capacitance
+extract no coupling
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice -o $::env(LVS_LAYOUT)
+quit -noprompt
