@@ -140,16 +140,29 @@ module sequencer_tb;
     end
 
     // CHECKS
+    // The registers behind the outputs are read too, because a register left
+    // out of the reset can stay unknown while every output is known.
+    function automatic logic [18:0] registers();
+        return {dut.reset_pipe, dut.test_pipe, dut.mode0_pipe, dut.mode1_pipe,
+                dut.request_held, dut.blank, dut.samples};
+    endfunction
+
     task automatic check();
         logic [4:0] got;
         logic [4:0] want;
+        logic [18:0] stored;
 
         got = {en_a, en_b, capture, mode_now};
         want = {want_a, want_b, want_capture, mode_of(want_a, want_b)};
+        stored = registers();
         checks++;
         if (reset_seen && $isunknown(got)) begin
             reset_unknowns++;
             fail($sformatf("unknown output %b", got));
+        end else if (reset_seen && $isunknown(stored)) begin
+            reset_unknowns++;
+            fail($sformatf("unknown register: reset_pipe test_pipe mode0_pipe mode1_pipe request_held blank samples = %b %b %b %b %b %b %b",
+                           stored[18:17], stored[16:15], stored[14:13], stored[12:11], stored[10:8], stored[7], stored[6:0]));
         end else if (got !== want) begin
             fail($sformatf("edge %0d: en_a en_b capture mode_now = %b %b %b %b, expected %b %b %b %b",
                            edge_number, got[4], got[3], got[2], got[1:0],
