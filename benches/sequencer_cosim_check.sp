@@ -72,13 +72,30 @@ let errors = (delay_clock lt 0.1) + (delay_clock gt 1.5) + (delay_reset lt 0.1) 
 * Every output is compared 5 ns and 45 ns after each rising CLK edge, on a
 * 0.5 ns grid. Linearize starts a new plot, so the count is carried over in a variable.
 set delay_errors = $&errors
-linearize v(vdd) v(ena) v(enb) v(capture) v(mode_now0) v(mode_now1) v(want_ena) v(want_enb)
+linearize v(vdd) v(clk) v(ena) v(enb) v(capture) v(mode_now0) v(mode_now1) v(want_ena) v(want_enb)
 + v(want_capture) v(want_mode_now0) v(want_mode_now1)
 let vh = v(vdd)[0] / 2
 let errors = $delay_errors
+
+* EXPECTED STROBES
+* Every rising CLK edge of the run whose second strobe still falls inside it
+* takes two strobes of five outputs.
+let last = length(time) - 1
+let before_last = last - 1
+let high = v(clk) gt vh
+let high_after = high[1,$&last]
+let high_before = high[0,$&before_last]
+let rises = high_after gt high_before
+let rise_time = time[1,$&last]
+let late = rise_time gt (time[$&last] - 45n)
+let late_rises = rises * late
+let edges = mean(rises) * length(rises) - mean(late_rises) * length(late_rises)
+let expected = edges * 2 * 5
+echo cosim_edges = $&edges
+
 let checks = 0
 let edge = 0
-while edge lt 412
+while edge lt edges
   foreach offset 10 90
     let index = 100 * edge + $offset
     let wrong = (abs(v(ena)[index] - v(want_ena)[index]) gt vh)
@@ -96,6 +113,11 @@ while edge lt 412
   let edge = edge + 1
 end
 echo cosim_checks = $&checks
+if checks lt expected
+  let missing = expected - checks
+  echo cosim checks $&checks fall short of the $&expected that the clock gives
+  let errors = errors + missing
+end
 echo cosim_errors = $&errors
 .endc
 .end
