@@ -10,9 +10,10 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.02 [all_outputs]
 
-# PHASE comes from the clock generator's divider shortly after the falling edge.
+# PHASE comes from the clock generator's divider shortly after the falling edge,
+# 0.37 to 0.68 ns on transistors over the corners.
 set_input_delay -clock clk -clock_fall -max 5 [get_ports phase]
-set_input_delay -clock clk -clock_fall -min 0.5 [get_ports phase]
+set_input_delay -clock clk -clock_fall -min 0.2 [get_ports phase]
 
 # The clock generator retimes en_a and en_b on the falling edge. The tester
 # reads capture and mode_now after the rising edge.
