@@ -81,16 +81,20 @@ def layout_drc(results, environment):
               folder / "drc.log", environment, folder)
     if "Writing report database" not in log or not report.exists():
         stop("the KLayout DRC wrote no report", folder / "drc.log")
+    rules = drc_rules(report)
+    for rule, count in sorted(rules.items()):
+        print(f"klayout: {count} errors of {rule}")
+    return sum(rules.values())
+
+
+def drc_rules(report):
     try:
         items = ElementTree.parse(report).getroot().find("items")
     except ElementTree.ParseError as error:
         stop(f"unreadable DRC report: {error}")
     if items is None:
         stop("the DRC report has no items section")
-    rules = Counter(item.findtext("category", "").strip("'") for item in items.findall("item"))
-    for rule, count in sorted(rules.items()):
-        print(f"klayout: {count} errors of {rule}")
-    return sum(rules.values())
+    return Counter(item.findtext("category", "").strip("'") for item in items.findall("item"))
 
 
 def lvs_differences(entries):
