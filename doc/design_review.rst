@@ -167,6 +167,69 @@ and benches are below. Figures are from the runs named in each row.
      - cmfb takes HAB and HBB from the clock generator.
      - loop and settling benches at every corner
 
+The same review found the following in the sequencer's logic bench, its flow and its
+constraints. The flow figures are from one run of the flow script (``signoff sim
+signoff/outphase_hold.toml flow --corner tt``), the clock figures from the clock timing bench
+at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The slow and fast corners were both timed with the flow's typical SPEF, so the hold
+       slack of 0.102 ns at the fast corner was never shown at min RC.
+     - The flow script extracts the routed block again for every corner with OpenRCX and the
+       kit's RC rules, max at slow_cold and slow_hot, min at fast, and prints the rules of each
+       corner. With them setup is 16.200 ns at slow_cold and hold 0.097 ns at fast.
+     - flow_setup, flow_hold
+   * - F2
+     - serious
+     - OpenSTA's worst slack is infinite when no path is constrained. With the clock port
+       renamed, flow_setup and flow_hold passed on a slack of about 1e30 ns.
+     - A corner with an unconstrained endpoint, with no timed endpoint or with an infinite
+       slack gives no slack, which fails both rows. The tester pins had only a false path, which
+       left their first synchroniser stages unconstrained. They now get a clocked arrival and a
+       20 ns budget, so all 50 timed endpoints of 55 are counted at every corner and the other
+       five carry no timing check.
+     - flow_setup, flow_hold; planted fault clock_port_renamed (3 timed endpoints and 28
+       unconstrained at every corner, no slack)
+   * - F3
+     - serious
+     - The routed sequencer got only the router's own DRC, and the stock ``make lvs``, which
+       fails as installed, was left out without saying so.
+     - The flow script runs the kit's KLayout DRC on the final GDS on one thread, with pin
+       shapes moved to the drawing datatype, and adds its errors to the violations. Magic
+       extracts the GDS and netgen compares it with the final netlist, with supply pins, under
+       the kit's setup. Both give 0.
+     - flow_routed (drc_errors printed), flow_lvs
+   * - F4
+     - moderate
+     - Deleting the reset of blank or of samples from rtl/sequencer.sv still gave 0 failures
+       and 0 unknowns, because the reset test read the outputs only.
+     - The testbench also reads the synchronisers, request_held, blank and samples at every
+       check after the first reset and counts an unknown in reset_unknowns.
+     - sequencer_reset; planted faults reset_blank_removed (7 unknowns) and
+       reset_samples_removed (42 unknowns)
+   * - F5
+     - moderate
+     - The cosim deck printed cosim_checks, but no row judged it, so a strobe loop that stopped
+       early would pass. The constraints' PHASE and retiming assumptions were never measured,
+       and doc/sequencer.md said the kit's slow libraries stop at 1.60 V.
+     - The deck counts the rising CLK edges of its own run (412) and adds a shortfall below
+       ten checks per edge to cosim_errors. The clock timing bench measures PHASE at 0.37 to
+       0.68 ns after the falling edge and takes every enable change placed 2 ns before it. The
+       constraints' earliest PHASE was 0.5 ns, above the 0.37 ns at ff_hot, and is now 0.2 ns.
+       The document names the 1.76 V slow library and gives 1.60 V as the pessimistic choice.
+     - sequencer_cosim; clock_phase_delay, clock_phase_early, clock_retime at every corner;
+       doc/notes/sequencer_constraints.md
+
 Review of the output reset
 --------------------------
 

@@ -51,11 +51,11 @@ A skew between the mode pins can show an intermediate mode for one period. The s
 
 ## Reset
 
-Asserting rst_n sets en_a and en_b high, capture low and mode_now to 00 at once, without a clock. Release passes through a two-flop synchroniser, so the logic starts at the third rising edge after rst_n rises. The tester pins are sampled from that edge on, and a test mode already requested at release takes effect two edges later. Every register has a reset, so no output is unknown after reset, whatever the inputs were before it.
+Asserting rst_n sets en_a and en_b high, capture low and mode_now to 00 at once, without a clock. Release passes through a two-flop synchroniser, so the logic starts at the third rising edge after rst_n rises. The tester pins are sampled from that edge on, and a test mode already requested at release takes effect two edges later. Every register has a reset, so neither an output nor an internal register is unknown after reset, whatever the inputs were before it.
 
 ## Verification
 
-The testbench (tests/logic/sequencer_tb.sv) runs the RTL in Icarus against a behavioural model of the tables above. It covers every mode entered and left at either value of PHASE and in either half of the clock period, changes made before capture rises, two full rounds of stepping from either phase, test_en pulses over one and two edges and a glitch between edges, resets of several lengths at either clock level, and 4000 periods of random pins. A reset with every input unknown opens the run. The bench also fails if an output moves anywhere but just after a rising edge or at reset, if both paths are ever disabled, or if any case above was not reached.
+The testbench (tests/logic/sequencer_tb.sv) runs the RTL in Icarus against a behavioural model of the tables above. It covers every mode entered and left at either value of PHASE and in either half of the clock period, changes made before capture rises, two full rounds of stepping from either phase, test_en pulses over one and two edges and a glitch between edges, resets of several lengths at either clock level, and 4000 periods of random pins. A reset with every input unknown opens the run. At every check after the first reset the bench reads the registers behind the outputs as well (the synchronisers, request_held, blank and samples), and counts an unknown among them in reset_unknowns, because a register left out of the reset can stay unknown for thousands of periods while every output is known. The bench also fails if an output moves anywhere but just after a rising edge or at reset, if both paths are ever disabled, or if any case above was not reached.
 
 `python3 benches/logic.py` builds and runs it.
 
@@ -65,20 +65,54 @@ The testbench (tests/logic/sequencer_tb.sv) runs the RTL in Icarus against a beh
 | reset_unknowns | 0 |
 | checks | 7723 |
 
-benches/sequencer_cosim_check.sp drives the d_cosim entry from a 50 Ohm clock with 0.5 ns edges through the three fixed modes, two steps of stepping and a reset. It compares all five outputs 5 ns and 45 ns after every rising edge with waveforms worked by hand from the tables, and checks that each output follows its cause by 0.1 to 1.5 ns.
+benches/sequencer_cosim_check.sp drives the d_cosim entry from a 50 Ohm clock with 0.5 ns edges through the three fixed modes, two steps of stepping and a reset. It compares all five outputs 5 ns and 45 ns after every rising edge with waveforms worked by hand from the tables, and checks that each output follows its cause by 0.1 to 1.5 ns. The deck counts the rising CLK edges of its own run whose second strobe falls inside it (cosim_edges), and adds any shortfall of cosim_checks below ten per edge to cosim_errors, so a strobe loop that stops early fails the row.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | cosim_errors | 0 | 0 | 0 |
+| cosim_edges | 412 | 412 | 412 |
 | cosim_checks | 4120 | 4120 | 4120 |
 
-`python3 benches/flow/flow.py` takes the RTL through the stock OpenROAD flow on sky130hd with a 50 ns clock, in build/flow on two cores, and then times the routed block with its extracted parasitics and a 5% derate at three library corners (ss at 1.60 V and -40 C or 100 C, ff at 1.95 V and -40 C). The kit's slow libraries stop at 1.60 V, below the specification's 1.7 V, so the slow figures are pessimistic. The constraints assume that PHASE arrives at most 5 ns after the falling edge, and give the clock generator 2 ns before the falling edge to retime en_a and en_b. The tester pins and rst_n are false paths because they enter through synchronisers. Violations add the router's DRC count, antenna violations, unrouted nets and slew or capacitance violations at each corner.
+## Flow
+
+`python3 benches/flow/flow.py` takes the RTL through the stock OpenROAD flow on sky130hd with a 50 ns clock, in build/flow on two cores. It then checks the routed block in three steps.
+
+- Layout. The final GDS goes through the kit's KLayout DRC (sky130A_mr.drc with its front-end, back-end and off-grid rules, on one thread), after the pin shapes of li1 and met1 to met5 are moved from datatype 16 to the drawing datatype 20, so that the rules see all metal. Magic extracts the GDS with the kit's setup, and netgen compares it with the final netlist written from the final database with its supply pins. Fill and tap cells are left out of the comparison, as the kit's netgen setup does for a GDS extraction.
+- Extraction. Every corner is extracted afresh by OpenRCX with the kit's RC rules, max RC at the slow corners and min RC at the fast one. The flow's own SPEF, from the platform's typical rules, is not used.
+- Timing. OpenSTA times the block at three library corners with a 5% derate. The kit has slow libraries at 1.60 V for -40 C and 100 C, and at 1.76 V for -40 C. We use 1.60 V at both temperatures, below the specification's 1.7 V supply, so the slow figures are pessimistic.
+
+| Corner | Liberty | RC rules |
+|---|---|---|
+| slow_cold | ss, 1.60 V, -40 C | max |
+| slow_hot | ss, 1.60 V, 100 C | max |
+| fast | ff, 1.95 V, -40 C | min |
+
+The constraints assume that PHASE changes 0.2 to 5 ns after the falling edge of CLK, and give the clock generator 2 ns before the falling edge to retime en_a and en_b. The clock timing bench checks both on transistors (see below). The tester pins get a clocked arrival and 20 ns to their first synchroniser stage, which keeps the skew between them under one period, and rst_n is a false path because its release is synchronised.
+
+A slack is given only when OpenSTA times every endpoint. A corner with an unconstrained endpoint, with no timed endpoint, or with an infinite worst slack prints its counts and the line `setup_slack_ns = none`, which fails the slack rows. OpenSTA reports an infinite slack when nothing is constrained, as with a clock port that the constraints do not name. Violations add the router's DRC count, the KLayout DRC errors, antenna violations, unrouted nets and slew or capacitance violations at each corner. LVS differences have their own row.
 
 | Figure | Value | Corner |
 |---|---|---|
-| setup_slack_ns | 16.221 | ss, -40 C |
-| hold_slack_ns | 0.102 | ff, -40 C |
+| setup_slack_ns | 16.200 | slow_cold |
+| hold_slack_ns | 0.097 | fast |
+| timed endpoints | 50 of 55 | every corner |
+| unconstrained endpoints | 0 | every corner |
+| drc_errors | 0 | |
+| lvs_differences | 0 | |
 | violations | 0 | |
+
+The five endpoints without a slack are the data input of the reset synchroniser's first stage, which is a constant, the reset inputs of both its stages, which take the asynchronous rst_n, and two cell outputs that drive nothing (an unused half-adder sum and a dummy load of the clock tree). OpenSTA does not count them as unconstrained.
+
+## Clock generator timing
+
+benches/clock_timing.sp checks the constraints' assumptions about the clock generator on transistors, with the generator driving its loads as in the trim bench and PHASE loaded by 20 fF. It measures PHASE at six falling CLK edges after reset, rising and falling, and places each change of ENA and ENB 2 ns before a falling edge with 100 ps edges. A change that the retiming flip-flop does not hold 10 ns after that edge counts as a miss. The margin is the time from the settling of the flip-flop's master latch to the buffered clock edge that closes it.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| phase_delay_ns | 0.4945 | 0.6754 | 0.3878 | at most 5 |
+| phase_delay_min_ns | 0.4698 | 0.6324 | 0.3692 | at least 0.2 |
+| retime_misses | 0 | 0 | 0 | 0 |
+| retime_margin_ns | 2.007 | 2.016 | 2.000 | |
 
 ## Simulation entry
 
