@@ -227,7 +227,8 @@ at tt, ss_cold and ff_hot.
        0.68 ns after the falling edge and takes every enable change placed 2 ns before it. The
        constraints' earliest PHASE was 0.5 ns, above the 0.37 ns at ff_hot, and is now 0.2 ns.
        The document names the 1.76 V slow library and gives 1.60 V as the pessimistic choice.
-     - sequencer_cosim; clock_phase_delay, clock_phase_early, clock_retime at every corner;
+     - sequencer_cosim, with planted fault cosim_strobes_cut (40 checks short, 40 errors);
+       clock_phase_delay, clock_phase_early, clock_retime at every corner;
        doc/notes/sequencer_constraints.md
 
 Review of the output reset
