@@ -28,11 +28,11 @@ EDGE_CENTRE = 0.25e-9  # s, mid-point of the source's 0.5 ns clock edge
 # Edges count from the first rising CLK edge after reset. Each edge gets its own input, which the
 # path sampling there tracks from 10 ns after the edge before. The held value still follows an
 # input change by about 2e-3 of the step 40 ns later and 2e-4 90 ns later, the same on both paths,
-# so each level and each ramp's start level is held for three or more edges before a sample is used.
+# and a change during a hold moves that hold by up to 35 uV. So each level and each ramp's start
+# is held for three edges before a sample is used, and the input stays put for one more edge.
 SETTLE_EDGES = 6
 LEVELS = (0.0, 0.5, -0.5, 1 / 6, -1 / 6, 1 / 3, -1 / 3)  # V differential, each for both paths
-LEVEL_EDGES = 4  # the last two are used, one of each path
-RAMPS = ((1, 4), (1, 5), (-1, 4), (-1, 5))  # slope sign and edges of each group, the last one ramping
+RAMPS = (1, 1, -1, -1)  # slope signs; groups of five edges, so the ramping path alternates
 SLOPE = 40e6  # V/s
 RAMP_HALF = 6e-9  # s each side of the edge
 INPUT_CHANGE = 10e-9  # s after the edge
@@ -50,9 +50,10 @@ def stimulus():
     """
     edges = [("lead", 0.0)] * SETTLE_EDGES
     for level in LEVELS:
-        edges += [("lead", level)] * (LEVEL_EDGES - 2) + [("level", level)] * 2
-    for sign, count in RAMPS:
-        edges += [("lead", -sign * SLOPE * RAMP_HALF)] * (count - 1) + [("ramp", sign)]
+        edges += [("lead", level)] * 2 + [("level", level)] * 2 + [("lead", level)]
+    for sign in RAMPS:
+        start = -sign * SLOPE * RAMP_HALF
+        edges += [("lead", start)] * 3 + [("ramp", sign), ("lead", -start)]
     return edges
 
 
@@ -281,7 +282,7 @@ def main():
 
         lines = [("gain_a", paths["A"]["gain"]), ("gain_b", paths["B"]["gain"]),
                  ("path_gain_error", paths["B"]["gain"] / paths["A"]["gain"] - 1),
-                 ("offset_a_mv", paths["A"]["offset_v"] * 1e3), ("offset_b_mv", paths["B"]["offset_v"] * 1e3),
+                 ("hold_offset_a_mv", paths["A"]["offset_v"] * 1e3), ("hold_offset_b_mv", paths["B"]["offset_v"] * 1e3),
                  ("a3_a_per_v2", paths["A"]["a3_per_v2"]), ("a3_b_per_v2", paths["B"]["a3_per_v2"]),
                  ("delay_a_ps", paths["A"]["delay_ps"]), ("delay_b_ps", paths["B"]["delay_ps"]),
                  ("skew_code16_ps", fitted.skew(16) * 1e12),
