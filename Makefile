@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/outphase_hold.toml
 
-.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum crossings crossing-runs mismatch-record clean
+.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record clean
 
 all: rtl
 
@@ -45,6 +45,12 @@ spectrum: rtl layout
 	signoff sim $(CONFIG) spectrum --corner tt
 	cp build/signoff/outphase_hold.sim.spectrum/spec/spectrum/tt/spectrum.png build/spectrum_tt.png
 	@echo "wrote build/spectrum_tt.png"
+
+# DATASHEET CURVES from the folder of a signoff run; SKIP_MODEL=1 leaves out the model's curve
+RUN ?= build/signoff/outphase_hold
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) --out doc$(if $(SKIP_MODEL), --skip-model)
 
 # CROSSINGS: block benches at the crossing corners, run once outside CI
 CROSSINGS ?= ss_cold ff_hot_low ss_rc_low ff_rc_high
