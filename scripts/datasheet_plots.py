@@ -24,6 +24,8 @@ CODES = list(range(CODE_MIN, CODE_MAX + 1))
 BAND_V = 1e-3  # settling band
 HOLD_NS = 49.5  # end of the settling window after the CLK edge
 ALIAS_MATCH_DB = 0.05  # rebuilt against printed alias spur
+SKEW_MATCH_PS = 0.02  # table against printed trim figures
+SETTLE_MATCH_NS = 0.1  # waveform against printed settle_ns
 FIGURE_SIZE = (6, 3.5)
 DPI = 100
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
@@ -139,10 +141,19 @@ def code_column(table, origin, every=False):
 
 
 def read_trim(folder):
-    """Skew of path B against path A in ps at every code."""
+    """Skew of path B against path A in ps at every code, checked against the figures the deck printed."""
     path = folder / "trim_skew.dat"
     table = read_table(path, ("code", "skew_ps"))
-    return code_column(table, path, every=True), table[:, 1]
+    codes, skew = code_column(table, path, every=True), table[:, 1]
+
+    printed = read_printed(folder / "run.log")
+    expected = {"skew_mid_ps": skew[16], "range_minus_ps": skew[16] - skew[0], "range_plus_ps": skew[31] - skew[16]}
+    for name, value in expected.items():
+        if name not in printed:
+            raise Unreadable(f"{folder / 'run.log'} has no {name}")
+        if abs(printed[name] - value) > SKEW_MATCH_PS:
+            raise Unreadable(f"{path} gives {name} {value:.2f}, the deck printed {printed[name]:.2f}")
+    return codes, skew
 
 
 def read_model(folder, transistors):
@@ -191,6 +202,12 @@ def read_settling(folder, label):
                          f"not 0 to {HOLD_NS} ns after the CLK edge")
     output = wave.column("vd")
     final, settle_ns = settle_time(time_ns, output)
+
+    printed = read_printed(folder / "run.log")
+    if "settle_ns" not in printed:
+        raise Unreadable(f"{folder / 'run.log'} has no settle_ns")
+    if abs(printed["settle_ns"] - settle_ns) > SETTLE_MATCH_NS:
+        raise Unreadable(f"{path} settles in {settle_ns:.2f} ns, the deck printed {printed['settle_ns']:.2f} ns")
     return Settling(label, time_ns, output, wave.column("clk"), wave.column("hold"), final, settle_ns)
 
 

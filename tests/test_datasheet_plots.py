@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -49,15 +50,20 @@ def write_trim(folder, corner, codes=range(32)):
     lines = [" code            skew_ps        "]
     lines += [f" {code:.8e} {skew_ps(corner, code): .8e} " for code in codes]
     (folder / "trim_skew.dat").write_text("\n".join(lines) + "\n")
+    mid = skew_ps(corner, 16)
+    (folder / "run.log").write_text(f"skew_mid_ps = {mid:.2f}\nrange_minus_ps = {mid - skew_ps(corner, 0):.2f}\n"
+                                    f"range_plus_ps = {skew_ps(corner, 31) - mid:.2f}\nstep_max_ps = 9\n")
 
 
-def write_settling(folder, tau_ns=TAU_NS):
+def write_settling(folder, tau_ns=TAU_NS, printed=None):
     folder.mkdir(parents=True)
     time_ns = np.arange(-2.0, 49.5 + 1e-6, 0.01)
     output = np.where(time_ns < 0, -0.5, 0.5 - np.exp(-np.maximum(time_ns, 0) / tau_ns))
     clk = np.clip((time_ns + 0.25) / 0.5, 0, 1) * 1.8
     hold = np.clip((time_ns - 1.5) / 0.3, 0, 1) * 1.8
     write_wrdata(folder / "settling_wave.dat", ["time", "vd", "clk", "hold"], time_ns * 1e-9, [output, clk, hold])
+    settle_ns = tau_ns * math.log(1000) if printed is None else printed
+    (folder / "run.log").write_text(f"step_size_v = 1\nsettle_ns = {settle_ns:.4f}\nsettle_from_hold_ns = 9\n")
 
 
 def write_model(folder, corner):
@@ -164,8 +170,7 @@ def test_trim_corner_missing(run, tmp_path, capsys):
 @pytest.mark.parametrize("codes", [range(31), [*range(16), 17, 16, *range(18, 32)]], ids=["short", "swapped"])
 def test_trim_codes_garbled(run, tmp_path, capsys, codes):
     folder = run / "spec" / "trim" / "tt"
-    (folder / "trim_skew.dat").unlink()
-    folder.rmdir()
+    shutil.rmtree(folder)
     write_trim(folder, "tt", codes)
     assert "codes are not 0 to 31 in order" in fails(run, tmp_path, capsys, "--skip-model")
 
@@ -193,9 +198,7 @@ def test_model_codes_repeated(run, tmp_path, capsys):
 
 def test_spectrum_disagrees_with_bench(run, tmp_path, capsys):
     folder = run / "spec" / "spectrum" / "tt"
-    for path in folder.iterdir():
-        path.unlink()
-    folder.rmdir()
+    shutil.rmtree(folder)
     write_spectrum(folder, printed_alias=-75.0)
     assert "the bench printed -75.00 dBc" in fails(run, tmp_path, capsys, "--skip-model")
 
@@ -215,6 +218,19 @@ def test_spectrum_capture_at_another_code(run, tmp_path, capsys):
 def test_settling_missing(run, tmp_path, capsys):
     (run / "spec" / "settling" / "tt_temp_85" / "settling_wave.dat").unlink()
     assert "settling_wave.dat is missing" in fails(run, tmp_path, capsys, "--skip-model")
+
+
+def test_settling_disagrees_with_deck(run, tmp_path, capsys):
+    folder = run / "spec" / "settling" / "tt_temp_85"
+    shutil.rmtree(folder)
+    write_settling(folder, tau_ns=1.5, printed=2 * 1.5 * math.log(1000))
+    assert "the deck printed 20.72 ns" in fails(run, tmp_path, capsys, "--skip-model")
+
+
+def test_trim_disagrees_with_deck(run, tmp_path, capsys):
+    log = run / "spec" / "trim" / "ff_hot" / "run.log"
+    log.write_text(log.read_text().replace("range_plus_ps = 75.00", "range_plus_ps = 150.00"))
+    assert "range_plus_ps 75.00, the deck printed 150.00" in fails(run, tmp_path, capsys, "--skip-model")
 
 
 def test_settling_corner_missing(run, tmp_path, capsys):
