@@ -44,7 +44,7 @@ RPEBN xdut.xsmp.xs1bn_g 0 1e12 noisy=0
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vdd) v(xdut.vip) v(xdut.vin) v(xdut.vcmi)
 save v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.iap) v(xdut.ian) v(xdut.ibp) v(xdut.ibn)
-save v(xdut.ha) v(xdut.hb) v(xdut.pae) v(xdut.pbe) v(xdut.hr)
+save v(xdut.ha) v(xdut.hb) v(xdut.pae) v(xdut.pbe) v(xdut.hr) v(clk)
 save v(xdut.xsmp.xs1ap.g) v(xdut.xsmp.xs1an.g) v(xdut.xsmp.xs1bp.g) v(xdut.xsmp.xs1bn.g)
 save v(xdut.xsmp.xs1ap_g) v(xdut.xsmp.xs1an_g) v(xdut.xsmp.xs1bp_g) v(xdut.xsmp.xs1bn_g)
 save v(xdut.xflip.xs3ap.g) v(xdut.xflip.xs3an.g) v(xdut.xflip.xs3bp.g) v(xdut.xflip.xs3bn.g)
@@ -66,6 +66,8 @@ if step_size_v lt 0.95
 end
 let settle_ns = 0
 let settle_from_hold_ns = 0
+let worst_edge = 620n
+let worst_hold_a = 1
 foreach tk 620n 670n
   let t0 = $tk
   let tend = t0 + 49.5n
@@ -94,6 +96,8 @@ foreach tk 620n 670n
   let th_ns = (last_outside - thold)*1e9
   if ts_ns gt settle_ns
     let settle_ns = ts_ns
+    let worst_edge = t0
+    let worst_hold_a = ha_probe gt vh
   end
   if th_ns gt settle_from_hold_ns
     let settle_from_hold_ns = th_ns
@@ -181,5 +185,32 @@ echo "switch_oxide_max_v = $&switch_oxide_max_v"
 echo "s1_oxide_max_v = $&s1_oxide_max_v"
 echo "s3_oxide_max_v = $&s3_oxide_max_v"
 echo "boost_oxide_max_v = $&boost_oxide_max_v"
+
+* SETTLING WAVEFORM
+* The hold that sets settle_ns, from 2 ns before its CLK edge, with time counted from that edge.
+* It is written from a plot of its own, because wrdata needs every vector on the plot's scale.
+let t0 = worst_edge
+let tend = t0 + 49.5n
+let first = mean(time lt (t0 - 2n))*length(time)
+let last = mean(time le tend)*length(time) - 1
+let window_time = time[first,last] - t0
+let window_vd = vd[first,last]
+let window_clk = v(clk)[first,last]
+if worst_hold_a
+  let window_hold = v(xdut.ha)[first,last]
+else
+  let window_hold = v(xdut.hb)[first,last]
+end
+set run_plot = $curplot
+setplot new
+let time = {$run_plot}.window_time
+let vd = {$run_plot}.window_vd
+let clk = {$run_plot}.window_clk
+let hold = {$run_plot}.window_hold
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata settling_wave.dat vd clk hold
+setplot $run_plot
 .endc
 .end

@@ -64,5 +64,18 @@ echo "range_minus_ps = $&range_minus_ps"
 echo "range_plus_ps = $&range_plus_ps"
 echo "step_max_ps = $&step_max_ps"
 echo "step_min_ps = $&step_min_ps"
+
+* SKEW TABLE
+* The table is written from a plot of its own, whose scale is the code, because wrdata needs
+* every vector on the scale of the plot it writes from.
+set run_plot = $curplot
+setplot new
+let code = vector(32)
+let skew_ps = {$run_plot}.skew
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata trim_skew.dat skew_ps
+setplot $run_plot
 .endc
 .end
