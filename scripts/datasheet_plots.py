@@ -45,18 +45,26 @@ class Unreadable(Exception):
 
 # PRINTED FIGURES
 
-def read_printed(path):
-    """Figures printed as "name = number" in a bench's log."""
+def read_printed(path, names):
+    """Figures printed as "name = number" in a bench's log, the last value of each."""
     if not path.is_file():
         raise Unreadable(f"{path} is missing")
-    figures = {}
+    printed = {}
     for line in path.read_text(errors="replace").splitlines():
         match = FIGURE_LINE.fullmatch(line.strip())
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise Unreadable(f"{path}: {match[1]} is {match[2]!r}, not a number") from None
+        if match and match[1] in names:
+            printed[match[1]] = match[2]
+
+    figures = {}
+    for name in names:
+        if name not in printed:
+            raise Unreadable(f"{path} has no {name}")
+        try:
+            figures[name] = float(printed[name])
+        except ValueError:
+            raise Unreadable(f"{path}: {name} is {printed[name]!r}, not a number") from None
+        if not math.isfinite(figures[name]):
+            raise Unreadable(f"{path}: {name} is {printed[name]}")
     return figures
 
 
@@ -71,10 +79,7 @@ class Spectrum:
 
 def read_spectrum(folder):
     """The mode-both record at the final code, rebuilt from the captures as the spectrum bench does."""
-    printed = read_printed(folder / "command.log")
-    for name in ("final_code", "alias_spur_dbc"):
-        if name not in printed:
-            raise Unreadable(f"{folder / 'command.log'} has no {name}")
+    printed = read_printed(folder / "command.log", ("final_code", "alias_spur_dbc"))
     code = printed["final_code"]
     if code != round(code) or not CODE_MIN <= code <= CODE_MAX:
         raise Unreadable(f"{folder / 'command.log'}: final_code {code} is not a code")
@@ -146,11 +151,9 @@ def read_trim(folder):
     table = read_table(path, ("code", "skew_ps"))
     codes, skew = code_column(table, path, every=True), table[:, 1]
 
-    printed = read_printed(folder / "run.log")
     expected = {"skew_mid_ps": skew[16], "range_minus_ps": skew[16] - skew[0], "range_plus_ps": skew[31] - skew[16]}
+    printed = read_printed(folder / "run.log", expected)
     for name, value in expected.items():
-        if name not in printed:
-            raise Unreadable(f"{folder / 'run.log'} has no {name}")
         if abs(printed[name] - value) > SKEW_MATCH_PS:
             raise Unreadable(f"{path} gives {name} {value:.2f}, the deck printed {printed[name]:.2f}")
     return codes, skew
@@ -203,9 +206,7 @@ def read_settling(folder, label):
     output = wave.column("vd")
     final, settle_ns = settle_time(time_ns, output)
 
-    printed = read_printed(folder / "run.log")
-    if "settle_ns" not in printed:
-        raise Unreadable(f"{folder / 'run.log'} has no settle_ns")
+    printed = read_printed(folder / "run.log", ("settle_ns",))
     if abs(printed["settle_ns"] - settle_ns) > SETTLE_MATCH_NS:
         raise Unreadable(f"{path} settles in {settle_ns:.2f} ns, the deck printed {printed['settle_ns']:.2f} ns")
     return Settling(label, time_ns, output, wave.column("clk"), wave.column("hold"), final, settle_ns)

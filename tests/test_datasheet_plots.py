@@ -209,6 +209,12 @@ def test_spectrum_without_final_code(run, tmp_path, capsys):
     assert "no final_code" in fails(run, tmp_path, capsys, "--skip-model")
 
 
+def test_spectrum_garbled_figure(run, tmp_path, capsys):
+    log = run / "spec" / "spectrum" / "tt" / "command.log"
+    log.write_text(log.read_text().replace(f"final_code = {SPECTRUM_CODE}", "final_code = 1x"))
+    assert "final_code is '1x', not a number" in fails(run, tmp_path, capsys, "--skip-model")
+
+
 def test_spectrum_capture_at_another_code(run, tmp_path, capsys):
     log = run / "spec" / "spectrum" / "tt" / "command.log"
     log.write_text(log.read_text().replace(f"final_code = {SPECTRUM_CODE}", "final_code = 18"))
