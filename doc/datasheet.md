@@ -1,0 +1,143 @@
+# outphase-hold datasheet
+
+outphase-hold is a fully differential, double-sampled track-and-hold for the column ADC of an image sensor, on SKY130. Two sampling paths (A and B) take turns. While one tracks the input for one period of the 20 MHz clock, the other is flipped around a shared folded-cascode OTA and holds its sample, so the output carries a new sample every 50 ns (20 MS/s) and the OTA gets a whole 50 ns hold.
+
+Each path has bootstrapped input switches and bottom-plate sampling on 1 pF cap_mim_m3_1 capacitors. Both paths share the OTA and its switched-capacitor common-mode feedback, so offset and gain of the amplifier are common to them. Both sampling instants are derived from rising CLK edges, so the clock's duty cycle does not become skew. The skew that remains is trimmed by a current-starved delay on path B, set by the 5-bit code T[4:0]. Path A's delay is the same cell with its code tied to 16.
+
+The main figure is the alias spur at fs/2 minus fin that path mismatch leaves after trim. The trim code is found in production test from captures of each path alone.
+
+## Pins
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| VDD | supply | 1.7 to 1.9 V |
+| VSS | supply | ground |
+| CLK | in | 20 MHz clock, both paths sample on its rising edges |
+| VCM | in | output common-mode reference, at mid-supply |
+| INP, INN | in | differential input, 1 Vpp differential full scale |
+| OUTP, OUTN | out | differential output, one held sample per CLK period |
+| T0 to T4 | in | trim code of path B's delay (T4 is the MSB, 16 is mid-range) |
+| RSTN | in | reset, active low (divider, phase generator, sequencer) |
+| TEST_EN | in | test mode enable, asynchronous |
+| MODE0, MODE1 | in | test mode select, asynchronous |
+| PHASE | out | high while the output holds path A's sample |
+| CAPTURE | out | high while the output carries settled samples of the test mode in effect |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.7 | 1.8 | 1.9 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock frequency | | 20 | | MHz |
+| Sample rate at the output | | 20 | | MS/s |
+| Input swing | | | 1 | Vpp differential |
+| VCM | | VDD/2 | | V |
+| Load on each output | | 1 | | pF |
+
+In our testbenches the clock comes from a 50 Ohm source with 0.5 ns edges, each input through 100 Ohm, and VCM through 100 Ohm. The three corners of the specification are:
+
+| Corner | Process | VDD | Temperature | Passives | VCM |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical | 0.90 V |
+| ss_cold | ss | 1.7 V | -40 C | high resistance and capacitance | 0.85 V |
+| ff_hot | ff | 1.9 V | 85 C | low resistance and capacitance | 0.95 V |
+
+## Electrical characteristics
+
+Every figure below comes from one clean-clone CI run, `.ci/run` on commit 578d923, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml. A later clean-clone CI run of commit 17eede0 gave identical figures. Typ is the tt figure, and min and max are taken over tt, ss_cold and ff_hot.
+
+The source column uses these terms:
+
+- extracted: the whole circuit or the hold configuration, with the sampler from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads
+- sampler, extracted: the extracted sampler alone
+- schematic: a block bench that uses no sampler, so every device is from the schematic
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Alias spur after trim, worst of mismatch seeds 1 to 3 | fin 9.0625 MHz | -80.9 | -80.1 | -80.1 | at most -60 | dBc | extracted |
+| Alias spur after trim | no mismatch | -86.6 | -85.5 | -82.9 | | dBc | extracted |
+| SFDR, alias and fs/2 tones excluded | no mismatch | 73.1 | 81.2 | 83.3 | at least 60 | dB | extracted |
+| SNDR after trim | no mismatch | 72.7 | 79.8 | 81.6 | | dB | extracted |
+| Trim code chosen in production test | no mismatch | 16 | 16 | 16 | | | extracted |
+| SNDR at code 16, both paths | fin 9.375 MHz | 72.5 | 79.6 | 81.3 | at least 40 | dB | extracted |
+| Hold settling to 1 mV after a 1 V step | worst of -40 and 85 C | 12.6 | 14.0 | 16.9 | at most 22 | ns | extracted |
+| Trim range below code 16 | | 78.8 | 86.7 | 86.7 | at least 60 | ps | extracted |
+| Trim range above code 16 | | 84.8 | 96.3 | 96.3 | at least 60 | ps | extracted |
+| Trim step | smallest and largest at each corner | 3.90 | 4.22 to 6.56 | 6.56 | 0 to 10 | ps | extracted |
+| Differential output noise, .noise plus kT/C estimate | ss, 1.7 V, 85 C | | | 262 | at most 300 | uVrms | extracted |
+| Power | full-scale 9 MHz input | | 1.37 | | at most 3 | mW | extracted |
+| Phase margin, differential | hold configuration | 78.6 | 80.1 | 80.2 | at least 60 | deg | extracted |
+| Phase margin, common mode | hold configuration | 82.3 | 87.1 | 88.5 | at least 45 | deg | extracted |
+| Start-up of the bias block, OTA as its load | 1 us supply ramp | 0.34 | 0.50 | 0.63 | at most 5 | us | schematic |
+| Smallest OTA margin over saturation in hold | both ends of the output swing | 65.5 | 75.3 | 81.2 | at least 50 | mV | schematic |
+| S2 and S4 gate to terminal | from reset release, -40 and 85 C | 1.700 | 1.758 | 1.810 | at most 1.95 | V | extracted |
+| S1 and S3 gate to terminal | from reset release, -40 and 85 C | 1.345 | 1.373 | 1.386 | at most 1.95 | V | extracted |
+| Bootstrap-switch oxide, switch alone | full-scale 9 MHz input | 1.757 | 1.832 | 1.921 | at most 1.95 | V | schematic |
+| Tracking delay of path A against path B | 9.0625 MHz | 9.4e-9 | 1.2e-8 | 2.5e-8 | at most 5 | ps | sampler, extracted |
+
+Notes on the table:
+
+- The spectrum figures come from a 64-sample record at fin = 29/64 x 20 MHz in mode both, at the code chosen by the production-test procedure (see below). The mismatch runs use the kit's fixed-seed mismatch models.
+- The trim step is monotonic at every corner. The typ cell gives the smallest and largest step at tt.
+- At ff_hot the OTA margin is 76.8 mV when the supply is lowered to 1.7 V.
+- The two paths of the drawn sampler are exact mirrors, so its tracking delay is numerical noise.
+- Noise is an estimate, because ngspice has no periodic noise analysis. It adds the sampled 2kT/Cs to the .noise of the hold configuration.
+
+The model's alias spur and its agreement with the transistors are not in this table, because the model is not built yet.
+
+## Test modes
+
+In normal operation TEST_EN is low and both paths run. With TEST_EN high the sequencer holds the paths that MODE selects:
+
+| TEST_EN | MODE1, MODE0 | Paths |
+|---|---|---|
+| 0 | any | both, CAPTURE stays low |
+| 1 | 00 | both |
+| 1 | 01 | A alone |
+| 1 | 10 | B alone |
+| 1 | 11 | A alone, B alone, then both, 64 settled samples each, repeating |
+
+The pins pass two-flop synchronisers. The path enables change at the second rising CLK edge after a change is first sampled, and the clock generator applies them at the next falling edge. CAPTURE rises at the fifth settled sample in the new mode. A disabled path keeps its hold phases, so the OTA always has feedback, but it stops tracking. With one path enabled, the tester keeps the slots in which PHASE shows that path.
+
+The sequencer is synthesisable SystemVerilog. It was verified in the same CI run:
+
+| Figure | Value | Source |
+|---|---|---|
+| Testbench failures, unknowns after reset | 0, 0 | RTL in Icarus |
+| Setup and hold slack (slow and fast, 5% derate), violations | 16.2 ns, 0.102 ns, 0 | routed block, OpenROAD flow on sky130hd |
+
+## Production test
+
+The trim code and the path-gain error are found from tester captures by the Python procedure in the outphase_hold package:
+
+1. Capture path A alone at code 16, and path B alone at codes 8 and 24, each for 16 path samples or more after the four settling samples. Every sample keeps its absolute CLK index from reset, because separate captures share a phase reference only through that count.
+2. Fit a sine at the known input frequency to each capture. The skew is the phase difference less 2 pi fin times 50 ns, wrapped into (-pi, pi] and divided by 2 pi fin.
+3. Take the step from the two codes of B and choose the code at the interpolated zero crossing. A skew outside the trim range is reported as an error and is never clamped to 0 or 31.
+4. Capture both paths at that code, and check the residual skew from the even and odd samples. If it exceeds half a step, one more capture at the neighbouring code decides.
+
+The path-gain error is the amplitude ratio of the paths less one.
+
+## Curves
+
+The curves are drawn by `make datasheet-plots`, which runs scripts/datasheet_plots.py on the folder of a `signoff run` of signoff/outphase_hold.toml (RUN, by default build/signoff/outphase_hold). The script stops with an error when an input is missing or cannot be read. The CI runs named above predate the tables that the trim and settling benches now write, so no CI run has drawn these curves yet.
+
+![Output spectrum after trim at tt](datasheet_spectrum.png)
+
+The output spectrum at tt without mismatch, rebuilt from the spectrum bench's captures at the code chosen by the procedure. The alias spur is marked in bin 3.
+
+![Trim delay against code](datasheet_trim.png)
+
+The skew of path B against path A at every code, at tt, ss_cold and ff_hot, from the trim bench.
+
+![Hold settling at tt](datasheet_settling.png)
+
+The differential output over the hold that sets the settling figure, at tt, -40 and 85 C, with the CLK edge and the hold phase that start it. The right panel shows the error against the final value and the 1 mV band.
+
+![Alias spur against trim code](datasheet_alias_code.png)
+
+The alias spur against the trim code from the model at the three corners, with the transistor-level figures at tt. This curve needs the model bench, which is not built yet.
+
+![Sampler layout](sampler_layout.png)
+
+The drawn sampler, made by `make layout-plot`. Path B mirrors path A about the vertical axis and N mirrors P about the horizontal axis.
