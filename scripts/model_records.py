@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import math
 import statistics
 import sys
 from pathlib import Path
@@ -24,6 +25,11 @@ def coherent_fin(megahertz, count=model.RECORD_COUNT):
     cycles = megahertz * 1e6 * PERIOD * count
     odd = min(2 * round((cycles - 1) / 2) + 1, count // 2 - 1)
     return odd / (count * PERIOD)
+
+
+def noise_floor(noise, count=model.RECORD_COUNT):
+    """Mean noise power in one bin against a full-scale sine, in dBc."""
+    return 10 * math.log10(2 * noise ** 2 / count / (model.AMPLITUDE ** 2 / 2))
 
 
 def parameter_file(run, folder):
@@ -114,12 +120,15 @@ def sweeps(arguments):
     if "tt" in models:
         code = reports["tt"].final_code
         lines += [f"The code stays at {code}, the one that the procedure chose at {FIN / 1e6:.4f} MHz, as after a "
-                  "production test. Each frequency has an odd number of cycles in the record.", "",
-                  "| fin (MHz) | Alias spur (dBc) | SFDR (dB) |", "|---|---|---|"]
+                  "production test. Each frequency has an odd number of cycles in the record. The noise of "
+                  f"{models['tt'].noise('A') * 1e6:.0f} uV rms a sample puts about "
+                  f"{noise_floor(models['tt'].noise('A')):.0f} dBc into each bin, so the second column repeats "
+                  "the record without noise, which leaves the alias spur of skew, gain and offset alone.", "",
+                  "| fin (MHz) | Alias spur (dBc) | Alias spur without noise (dBc) |", "|---|---|---|"]
         for megahertz in FIN_MEGAHERTZ:
             fin = coherent_fin(megahertz)
-            figures = model.spectrum(models["tt"], code, fin)
-            lines.append(f"| {fin / 1e6:.4f} | {number(figures.alias_spur_dbc)} | {number(figures.sfdr_db)} |")
+            lines.append(f"| {fin / 1e6:.4f} | {number(model.alias_spur(models['tt'], code, fin))} "
+                         f"| {number(model.alias_spur(models['tt'], code, fin, noise=False))} |")
     else:
         lines.append("Not made, because the tt parameters are missing.")
 

@@ -27,6 +27,11 @@ def test_coherent_fin_has_odd_cycles_below_half_the_rate():
     assert model_records.coherent_fin(10) * 1024 * 50e-9 == pytest.approx(511)
 
 
+def test_noise_floor_per_bin():
+    assert model_records.noise_floor(250e-6, 1024) == pytest.approx(-90.1, abs=0.05)
+    assert model_records.noise_floor(500e-6, 1024) - model_records.noise_floor(250e-6, 1024) == pytest.approx(6.02, abs=0.01)
+
+
 def test_transistor_record_gives_code_and_alias(tmp_path):
     path = transistor_doc(tmp_path, ["| 1 | 1 | 16 | -2.7 | - | - | -2.7 | -80.1 | 81.7 | ran |",
                                      "| 2 | 2 | 14 | -4.8 | 14 | 1.2 | 1.2 | -86.9 | 81.3 | ran |",
