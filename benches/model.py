@@ -32,7 +32,7 @@ EDGE_CENTRE = 0.25e-9  # s, mid-point of the source's 0.5 ns clock edge
 # is held for three edges before a sample is used, and the input stays put for one more edge.
 SETTLE_EDGES = 6
 LEVELS = (0.0, 0.5, -0.5, 1 / 6, -1 / 6, 1 / 3, -1 / 3)  # V differential, each for both paths
-RAMPS = (1, 1, -1, -1)  # slope signs; groups of five edges, so the ramping path alternates
+RAMPS = (1, 1, -1, -1)  # slope signs, in groups of five edges so that the ramping path alternates
 SLOPE = 40e6  # V/s
 RAMP_HALF = 6e-9  # s each side of the edge
 INPUT_CHANGE = 10e-9  # s after the edge
@@ -46,7 +46,7 @@ COMPARISON_CORNER = "tt"
 def stimulus():
     """Input of each edge after reset: ('lead', volts), ('level', volts) or ('ramp', sign).
 
-    Only 'level' and 'ramp' edges are used; 'lead' edges let the input settle.
+    Only 'level' and 'ramp' edges are used. The 'lead' edges let the input settle.
     """
     edges = [("lead", 0.0)] * SETTLE_EDGES
     for level in LEVELS:

@@ -1,12 +1,13 @@
 import sys
 
-from . import procedure, sinefit, spectrum, waveform
+from . import model, procedure, sinefit, spectrum, waveform
 
 COMMANDS = {
     "waveform": waveform.main,
     "procedure": procedure.main,
     "spectrum": spectrum.main,
     "sinefit": sinefit.main,
+    "model": model.main,
 }
 
 

@@ -240,3 +240,13 @@ def test_skew_lines_must_cover_every_code_once():
                    lines[:5] + ["trim_skew_ps 5 nan"] + lines[6:], lines[:5] + ["trim_skew_ps 5.5 1"] + lines[6:]]:
         with pytest.raises(ModelError):
             bench.read_skews("\n".join(broken), "log")
+
+
+def test_command_line_prints_the_code_and_alias(tmp_path, capsys):
+    good = tmp_path / "parameters.json"
+    good.write_text(json.dumps(ideal_parameters(skew_ps=13.0)))
+    assert model.main([str(good)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["final_code"]) == 14
+    assert float(printed["alias_spur_dbc"]) < -80
+    assert model.main([str(tmp_path / "missing.json")]) == 1
