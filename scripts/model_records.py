@@ -204,14 +204,14 @@ def mismatch(arguments):
              "and hold noise), with the kit's mismatch at the seed that signoff gave it, never from the whole "
              "circuit. The procedure then runs on the model's own captures, and the alias spur is the model's at "
              "the code it chose.", "",
-             "| Sample | Final code | Skew at code 16 (ps) | Final residual skew (ps) | Path gain error (ppm) "
+             "| Sample | Final code | Skew at code 16 (ps) | Residual skew read at the final code (ps) | Path gain error (ppm) "
              "| Alias spur (dBc) |", "|---|---|---|---|---|---|"]
     for sample, row in rows:
         if row is None:
             lines.append(f"| {sample} | not read | | | | |")
         else:
             code, skew16, residual, gain, alias = row
-            lines.append(f"| {sample} | {code} | {skew16:.2f} | {residual:.2f} | {gain:.0f} | {alias:.1f} |")
+            lines.append(f"| {sample} | {code} | {skew16:.2f} | {residual:.2f} | {round(gain)} | {alias:.1f} |")
 
     read = [row for _, row in rows if row]
     lines += ["", "## Against the transistors", ""]

@@ -94,6 +94,33 @@ signoff/sampler.toml judges the drawn sampler alone: DRC in the kit's KLayout de
 
 ![Sampler layout](doc/sampler_layout.png)
 
+## Error model
+
+outphase_hold/model.py models every held sample of path X (A or B) at CLK index k as
+
+    y_k = G_X v(k T + tau_X(code)) + offset_X + a2_X v^2 + a3_X v^3 + n_k
+
+with v the differential input, T = 50 ns, tau_A fixed at code 16, tau_B(code) = tau_B(16) + skew(code) - skew(16) from the clock generator, and n_k Gaussian noise of variance 2kT/Cs_X plus the hold noise. The alias spur comes from the difference of the two paths. The model bench (benches/model.py) takes every parameter from block simulations at the same corner, through the netlists that signoff gives it, and types in none:
+
+| Parameters | Block simulation |
+|---|---|
+| G, offset, a2 and a3 of each path | hold block (clock generator at code 16, sampler, flip switches, OTA, CMFB and bias, no sequencer), seven DC levels and a cubic fit (benches/model_hold.sp) |
+| tau_A and tau_B(16) | the same run, a rising and a falling 40 mV/ns ramp centred on each path's sampling edge |
+| skew(code) at all 32 codes | the trim bench's deck (benches/trim.sp) |
+| Cs of each path | the sampler alone in hold, from an AC current (benches/model_cap.sp) |
+| hold noise | the noise bench's deck (benches/noise.sp), .noise in hold |
+
+The production-test procedure then runs on the model's own captures, with their noise, and the model's alias spur at the code it chooses comes from a 1024-sample record (model.alias_spur_dbc). At tt the bench also simulates the whole circuit, with the extracted sampler, at the codes four above and four below that code, and prints the larger difference between model and transistors (model.alias_error_db). `python3 -m outphase_hold model FILE` runs the model on the parameter file that the bench writes.
+
+The model carries the kT/C and hold noise that the transistor transients lack, about 240 uV rms a sample at tt. From the statistics of the sine fit on 32 samples a path, that noise moves the residual skew that the procedure reads from one 64-sample capture in mode both by about 3 ps rms, half a trim step. In the runs of doc/model_records.md the procedure read it 3.6 ps off the model's own skew at tt and 4.2 ps off at ff_hot. A tester that needs the best code should therefore average several captures at each code.
+
+Two long records come from the model, each made once outside CI:
+
+    make model-records
+    make model-mismatch
+
+The first runs the model bench at the three corners and writes doc/model_records.md (alias spur against code at each corner with the transistor points at tt, and against fin from 1 to 10 MHz at tt). The second runs the block benches at tt with 30 mismatch samples and compares the model's alias spur after trim with the transistors' record in doc/mismatch_tt.md, writing doc/model_mismatch_tt.md.
+
 ## Sign-off
 
 The project needs `signoff`, installed on the machine, which runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -137,8 +164,11 @@ At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim 8.1 min of CPU. A 
 
 ## Documents
 
+- doc/datasheet.md, the datasheet with its curves
 - doc/sequencer.md, the sequencer's modes and timing
 - doc/crossings.md, the block benches at the crossing corners (generated)
 - doc/mismatch_tt.md, ten mismatch samples of the spectrum bench at tt (generated)
+- doc/model_records.md, the error model's alias spur against code and against fin (generated)
+- doc/model_mismatch_tt.md, the error model over 30 mismatch samples of its block benches at tt, against the transistors (generated)
 - doc/design_review.rst, the review of the plan and what covers each finding
 - doc/notes/, one note for each design failure met, with its cause and fix

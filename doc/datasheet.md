@@ -84,8 +84,6 @@ Notes on the table:
 - The two paths of the drawn sampler are exact mirrors, so its tracking delay is numerical noise.
 - Noise is an estimate, because ngspice has no periodic noise analysis. It adds the sampled 2kT/Cs to the .noise of the hold configuration.
 
-The model's alias spur and its agreement with the transistors are not in this table, because the model is not built yet.
-
 ## Test modes
 
 In normal operation TEST_EN is low and both paths run. With TEST_EN high the sequencer holds the paths that MODE selects:
@@ -118,6 +116,8 @@ The trim code and the path-gain error are found from tester captures by the Pyth
 
 The path-gain error is the amplitude ratio of the paths less one.
 
+The transistor-level benches carry no noise, so they read the residual skew exactly. On silicon each sample also carries the sampled kT/C and the hold noise, about 240 uV rms at tt in the error model. From the statistics of the sine fit, that moves the residual skew read from one 64-sample capture in mode both by about 3 ps rms, half a trim step, and the model's own procedure read it 3.6 to 4.2 ps off (doc/model_records.md). The code can therefore come out one step from the best one. The alias spur after trim stays below -70 dBc at the next code in the model at every corner, but a tester that needs the best code should average several captures at each code.
+
 ## Curves
 
 The curves are drawn by `make datasheet-plots`, which runs scripts/datasheet_plots.py on the folder of a `signoff run` of signoff/outphase_hold.toml (RUN, by default build/signoff/outphase_hold). The script stops with an error when an input is missing or cannot be read. The CI runs named above predate the tables that the trim and settling benches now write, so no CI run has drawn these curves yet.
@@ -136,7 +136,7 @@ The differential output over the hold that sets the settling figure, at tt, -40 
 
 ![Alias spur against trim code](datasheet_alias_code.png)
 
-The alias spur against the trim code from the model at the three corners, with the transistor-level figures at tt. This curve needs the model bench, which is not built yet.
+The alias spur against the trim code from the error model at the three corners, each from its own block simulations, with the whole circuit's figures at tt at the two codes four steps from the model's optimum.
 
 ![Sampler layout](sampler_layout.png)
 
