@@ -38,7 +38,7 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run` on commit 578d923, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml). The sampler is simulated from its extracted layout (capacitance only) wherever a bench uses it, and every other block from its schematic with estimated wire loads. The bootstrap and ota_op benches use no sampler, so their figures are schematic alone.
+The figures below come from one clean-clone CI run (`.ci/run` on commit c0508bc, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml). The sampler is simulated from its extracted layout (capacitance only) wherever a bench uses it, and every other block from its schematic with estimated wire loads. The bootstrap and ota_op benches use no sampler, so their figures are schematic alone. The model rows come from the error model with its parameters from block simulations in the same run. doc/datasheet.md gives the same figures as min, typ and max with their curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -62,11 +62,18 @@ The figures below come from one clean-clone CI run (`.ci/run` on commit 578d923,
 | Smallest OTA margin over saturation in hold | at least 50 mV | 75.3 | 65.5 | 81.2 (76.8 at 1.7 V) | ota_op |
 | Bootstrap-switch oxide over a full-scale 9 MHz input (switch alone) | at most 1.95 V | 1.832 | 1.757 | 1.921 | bootstrap |
 | Sequencer testbench failures, unknowns after reset | 0 | 0, 0 | | | logic |
-| Sequencer flow: setup and hold slack (slow and fast, 5% derate), violations | at least 0 ns, 0 | 16.2, 0.102, 0 | | | flow |
+| Sequencer flow: setup and hold slack (slow and fast, 5% derate, max RC slow, min RC fast), violations with KLayout DRC, LVS differences | at least 0 ns, 0, 0 | 16.2, 0.097, 0, 0 | | | flow |
+| PHASE after the falling CLK edge, latest and earliest | at most 5 ns, at least 0.2 ns | 0.49, 0.47 | 0.68, 0.63 | 0.39, 0.37 | clock_timing |
+| Enable changes 2 ns before a falling edge not taken at it | 0 | 0 | 0 | 0 | clock_timing |
+| Sequencer outputs through d_cosim against the timing tables, errors | 0 | 0 | 0 | 0 | sequencer_cosim |
 | Sampler tracking delay, path A against path B (sampler alone, extracted) | at most 5 ps | 1.2e-8 | 9.4e-9 | 2.5e-8 | sampler_track |
-| Model against transistors, code four steps from its optimum | within 3 dB | not built | | | model |
+| Alias spur after trim, model (stretch row) | at most -70 dBc | -82.2 | -81.7 | -87.0 | model |
+| Code chosen by the procedure on the model's captures | | 15 | 16 | 16 | model |
+| Model against transistors, codes 11 and 19 (four steps from the model's optimum) | within 3 dB | 0.62 | | | model |
 
-Both configurations ended as expected: SIGNOFF PASS for the sampler (DRC, LVS, extraction, track_skew and the planted layout fault) and SIGNOFF OPEN for the whole design, whose only open row is model_agreement, because the model is not built yet. The sampler's paths are exact mirrors, so its track_skew figure is numerical noise. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). doc/mismatch_tt.md gives ten seeds at tt (codes 14 to 19, alias spur -80.1 to -87.5 dBc, final residual skew within 2.8 ps), and doc/crossings.md the block benches at the crossing corners (28 runs, none failed).
+Both configurations ended with SIGNOFF PASS: the sampler (DRC, LVS, extraction, track_skew and the planted layout fault) and the whole design (every row, and seven planted faults). The sampler's paths are exact mirrors, so its track_skew figure is numerical noise. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). doc/mismatch_tt.md gives ten seeds at tt (codes 14 to 19, alias spur -80.1 to -87.5 dBc, final residual skew within 2.8 ps), and doc/crossings.md the block benches at the crossing corners (28 runs, none failed).
+
+At tt the whole circuit gave -61.8 dBc at code 11 and -64.6 dBc at code 19, against -62.3 and -64.0 dBc from the model. The model's skew at code 16 is 2.96 ps at tt, where the transistors' procedure ended at code 16 with 1.86 ps. At the other corners, where no row compares them, the same pair is -2.70 against 2.52 ps at ss_cold and 1.05 against 1.65 ps at ff_hot, so the model's skew is 5 ps off at ss_cold. The model's procedure chose code 15 at tt, one below the transistors' code, because its captures carry noise (see Error model below).
 
 Drawing the sampler moved the rows that it touches as follows (`signoff sim signoff/outphase_hold.toml BENCH --corner CORNER`, with `--schematic` for the left figure of each pair):
 
@@ -80,9 +87,9 @@ Drawing the sampler moved the rows that it touches as follows (`signoff sim sign
 
 The extracted wiring of each boosted gate (14.3 fF) lowers the boost, so S1 sees less oxide stress and a little more resistance. The SFDR at tt fell by 10 dB with the drawn sampler, all of it in HD3, which fits a weaker boost making S1's resistance follow the signal more; no run has yet separated that cause from the others. The alias spur did not move. The schematic spectrum ran on commit ced84b4 (`signoff sim signoff/outphase_hold.toml spectrum --corner tt --schematic --samples 0 -j 1`).
 
-![Output spectrum after trim at tt](doc/spectrum_tt.png)
+![Output spectrum after trim at tt](doc/datasheet_spectrum.png)
 
-The spectrum above is the tt run of that bench without mismatch in the CI run above, plotted by benches/spectrum.py (alias spur in bin 3, HD3 in bin 23).
+The spectrum above is the tt run of that bench without mismatch in the CI run above, drawn by `make datasheet-plots` (alias spur in bin 3, HD3 in bin 23).
 
 The rows not yet met, and the parts not built yet, are listed in signoff/pending.
 
@@ -151,7 +158,7 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 
 ## Run time
 
-The last clean-clone CI run (`.ci/run` on commit 17eede0 with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 41.4 min of wall time and 254 CPU minutes on this machine's 8 cores, with nothing else running, and gave the same figures as the run of 578d923 above. signoff/sampler.toml takes about 4 min of it. The twelve spectrum runs took 171 of the 254 CPU minutes, 13 to 16 CPU minutes each (6.42 us of captures and two 3.77 us decks in mode both at the procedure's usual codes). That still misses the 30 minutes CI aims at, and is within its 120 minutes. The run of 578d923 took 55.5 min of wall time and 281 CPU minutes, with three runs of the mismatch record sharing the machine.
+The clean-clone CI run of c0508bc (`.ci/run` with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 83.0 min of wall time and 433 CPU minutes on this machine's 8 cores. For its first 25 minutes one more simulation ran beside it. The twelve spectrum runs took 16 to 24 CPU minutes each (13 to 16 in the previous run, a rise we have not traced), the model bench 15 to 16 CPU minutes at ss_cold and ff_hot and 35 at tt (its two whole-circuit decks run side by side), and each planted trim fault reruns the trim bench at the three corners one after the other, about 30 minutes of wall time. That misses the 30 minutes CI aims at. The previous clean-clone run, of 17eede0 before the model, the clock timing bench, the flow's DRC and LVS and four of the faults, took 41.4 min and 254 CPU minutes.
 
 The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 200 ps, because the default tolerance moved the chosen code (note "Integration tolerance of the spectrum decks"). Against the decks as they were, on one circuit at tt without mismatch (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`, commits 01ab027 and 577fe7e, extracted sampler):
 

@@ -45,13 +45,14 @@ In our testbenches the clock comes from a 50 Ohm source with 0.5 ns edges, each 
 
 ## Electrical characteristics
 
-Every figure below comes from one clean-clone CI run, `.ci/run` on commit 578d923, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml. A later clean-clone CI run of commit 17eede0 gave identical figures. Typ is the tt figure, and min and max are taken over tt, ss_cold and ff_hot.
+Every figure below comes from one clean-clone CI run, `.ci/run` on commit c0508bc, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml. Typ is the tt figure, and min and max are taken over tt, ss_cold and ff_hot.
 
 The source column uses these terms:
 
 - extracted: the whole circuit or the hold configuration, with the sampler from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads
 - sampler, extracted: the extracted sampler alone
 - schematic: a block bench that uses no sampler, so every device is from the schematic
+- model: the error model, with its parameters from block simulations at the same corner in the same run
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -75,6 +76,10 @@ The source column uses these terms:
 | S1 and S3 gate to terminal | from reset release, -40 and 85 C | 1.345 | 1.373 | 1.386 | at most 1.95 | V | extracted |
 | Bootstrap-switch oxide, switch alone | full-scale 9 MHz input | 1.757 | 1.832 | 1.921 | at most 1.95 | V | schematic |
 | Tracking delay of path A against path B | 9.0625 MHz | 9.4e-9 | 1.2e-8 | 2.5e-8 | at most 5 | ps | sampler, extracted |
+| Alias spur after trim | code from the procedure on the model's captures, 1024 samples | -87.0 | -82.2 | -81.7 | at most -70 (stretch) | dBc | model |
+| Alias spur, model against transistors | codes 11 and 19, four steps from the model's optimum | | 0.62 | | at most 3 | dB | model and extracted |
+| PHASE after the falling CLK edge | latest and earliest | 0.37 | 0.49, 0.47 | 0.68 | 0.2 to 5 | ns | extracted |
+| Enable changes 2 ns before a falling CLK edge not taken at it | | 0 | 0 | 0 | 0 | | extracted |
 
 Notes on the table:
 
@@ -83,6 +88,7 @@ Notes on the table:
 - At ff_hot the OTA margin is 76.8 mV when the supply is lowered to 1.7 V.
 - The two paths of the drawn sampler are exact mirrors, so its tracking delay is numerical noise.
 - Noise is an estimate, because ngspice has no periodic noise analysis. It adds the sampled 2kT/Cs to the .noise of the hold configuration.
+- The model's alias spur carries its kT/C and hold noise (199 to 276 uV rms a sample), and the transistor transients carry none. The model's skew at code 16 is 1.1 ps above the transistors' residual at tt, 5.2 ps below it at ss_cold and 0.6 ps below it at ff_hot.
 
 ## Test modes
 
@@ -103,7 +109,8 @@ The sequencer is synthesisable SystemVerilog. It was verified in the same CI run
 | Figure | Value | Source |
 |---|---|---|
 | Testbench failures, unknowns after reset | 0, 0 | RTL in Icarus |
-| Setup and hold slack (slow and fast, 5% derate), violations | 16.2 ns, 0.102 ns, 0 | routed block, OpenROAD flow on sky130hd |
+| Setup and hold slack (slow and fast, 5% derate, max RC slow, min RC fast), violations including KLayout DRC | 16.2 ns, 0.097 ns, 0 | routed block, OpenROAD flow on sky130hd |
+| LVS differences, Magic extraction against the final netlist in netgen | 0 | routed block |
 
 ## Production test
 
@@ -120,7 +127,7 @@ The transistor-level benches carry no noise, so they read the residual skew exac
 
 ## Curves
 
-The curves are drawn by `make datasheet-plots`, which runs scripts/datasheet_plots.py on the folder of a `signoff run` of signoff/outphase_hold.toml (RUN, by default build/signoff/outphase_hold). The script stops with an error when an input is missing or cannot be read. The CI runs named above predate the tables that the trim and settling benches now write, so no CI run has drawn these curves yet.
+The curves are drawn by `make datasheet-plots`, which runs scripts/datasheet_plots.py on the folder of a `signoff run` of signoff/outphase_hold.toml (RUN, by default build/signoff/outphase_hold). The script stops with an error when an input is missing or cannot be read. The curves below were drawn from the folder of the CI run named above.
 
 ![Output spectrum after trim at tt](datasheet_spectrum.png)
 
