@@ -132,6 +132,8 @@ The first runs the model bench at the three corners and writes doc/model_records
 
 The project needs `signoff`, installed on the machine, which runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
+The release bars (`signoff run CONFIG --release`) were run on a clean clone of c0508bc for signoff/sampler.toml, which gave SIGNOFF PASS. The release run of signoff/outphase_hold.toml has not been made yet.
+
 ## Commands
 
 The main job, the spectrum at the typical corner after the production-test procedure has chosen the code, writing build/spectrum_tt.png:
