@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from outphase_hold import model  # noqa: E402
 from outphase_hold.constants import CODE_MAX, CODE_MIN, FIN, PERIOD  # noqa: E402
 from outphase_hold.errors import OutphaseError  # noqa: E402
-from records import Unreadable, commit, write  # noqa: E402
+from records import Unreadable, commit, failure_section, write  # noqa: E402
 
 FIN_MEGAHERTZ = range(1, 11)
 AGREEMENT_DB = 3.0  # the specification's bar for the model against the transistors
@@ -30,10 +30,6 @@ def coherent_fin(megahertz, count=model.RECORD_COUNT):
 def noise_floor(noise, count=model.RECORD_COUNT):
     """Mean noise power in one bin against a full-scale sine, in dBc."""
     return 10 * math.log10(2 * noise ** 2 / count / (model.AMPLITUDE ** 2 / 2))
-
-
-def failure_lines(failures, clean):
-    return ["", "## Failures", ""] + ([f"- {failure.replace('|', '/')}" for failure in failures] or [clean])
 
 
 def parameter_file(run, folder):
@@ -136,7 +132,7 @@ def sweeps(arguments):
     else:
         lines.append("Not made, because the tt parameters are missing.")
 
-    lines += failure_lines(failures, "Every corner's parameters were read and the model ran at each of them.")
+    lines += failure_section(failures, "Every corner's parameters were read and the model ran at each of them.")
     return write(Path(arguments.out), "\n".join(lines) + "\n", failures,
                  f"{len(corners)} corners, {len(failures)} failures")
 
@@ -239,7 +235,7 @@ def mismatch(arguments):
     else:
         lines.append("No comparison was made, because one of the records could not be read.")
 
-    lines += failure_lines(failures, "Every sample's parameters were read, and the medians agree within the bar.")
+    lines += failure_section(failures, "Every sample's parameters were read, and the medians agree within the bar.")
     return write(Path(arguments.out), "\n".join(lines) + "\n", failures,
                  f"{len(read)} of {arguments.samples} samples, {len(failures)} failures")
 

@@ -22,10 +22,9 @@ def cell(text):
     return str(text).replace("|", r"\|")
 
 
-def failure_section(failures):
+def failure_section(failures, clean="signoff printed no failed run and no missed row."):
     """Closing lines of a record: every failure, or a plain statement that there was none."""
-    return ["", "## Failures", ""] + ([f"- {cell(text)}" for text in failures]
-                                      or ["signoff printed no failed run and no missed row."])
+    return ["", "## Failures", ""] + ([f"- {cell(text)}" for text in failures] or [clean])
 
 
 def write(out, text, failures, summary):
