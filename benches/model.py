@@ -126,24 +126,29 @@ def echoed(text, names, origin):
 
 
 def clock_skews(folder):
-    """Clock skew of B against A at every code, in ps, from the trim bench's own deck."""
-    text = run_deck(folder, "model_clock", plain_deck("trim.sp", "model block: clock skew against code"))
-    return read_skews(text, "model_clock.log")
+    """Clock skew of B against A at every code, in ps, from the trim bench's own deck and its table."""
+    run_deck(folder, "model_clock", plain_deck("trim.sp", "model block: clock skew against code"))
+    return read_skews(folder / "trim_skew.dat")
 
 
-def read_skews(text, origin):
+def read_skews(path):
+    """The trim deck's table: a header 'code skew_ps', then codes 0 to 31 in order."""
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not rows or rows[0] != ["code", "skew_ps"]:
+        raise ModelError(f"{path} does not begin with the header code skew_ps")
     skews = {}
-    for line in re.findall(r"^trim_skew_ps .*$", text, re.MULTILINE):
-        fields = line.split()
+    for row in rows[1:]:
         try:
-            code, value = int(fields[1]), float(fields[2])
+            code, value = float(row[0]), float(row[1])
         except (IndexError, ValueError):
-            raise ModelError(f"{origin}: unreadable line {line!r}") from None
-        if len(fields) != 3 or code in skews or not np.isfinite(value):
-            raise ModelError(f"{origin}: {line!r} is repeated, not finite or has extra fields")
-        skews[code] = value
-    if sorted(skews) != list(range(CODE_MIN, CODE_MAX + 1)):
-        raise ModelError(f"{origin}: skew of {len(skews)} codes, expected {CODE_MAX - CODE_MIN + 1}")
+            raise ModelError(f"{path}: unreadable row {' '.join(row)!r}") from None
+        if len(row) != 2 or code != round(code) or int(code) in skews or not np.isfinite(value):
+            raise ModelError(f"{path}: row {' '.join(row)!r} is repeated, not finite or not a code")
+        skews[int(code)] = value
+    if list(skews) != list(range(CODE_MIN, CODE_MAX + 1)):
+        raise ModelError(f"{path}: skew of codes {', '.join(map(str, skews))}, expected {CODE_MIN} to {CODE_MAX}")
     return skews
 
 

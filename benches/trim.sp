@@ -40,8 +40,6 @@ while c < 32
 * as two instants, which past 1 us would be rounded to whole picoseconds.
   meas tran tab trig v(pae) val=$&vh fall=$&n targ v(pbe) val=$&vh fall=$&n
   let skew[c] = (tab - 50n)*1e12
-  let value = skew[c]
-  echo "trim_skew_ps $&c $&value"
   let c = c + 1
 end
 let range_minus_ps = skew[16] - skew[0]

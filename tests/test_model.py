@@ -231,15 +231,26 @@ def test_echoed_figures_must_be_single_and_numeric():
     assert PERIOD == 50e-9
 
 
-def test_skew_lines_must_cover_every_code_once():
+def test_skew_table_must_cover_every_code_once(tmp_path):
     bench = load_bench()
-    lines = [f"trim_skew_ps {code} {code * 6.5 - 104:.2f}" for code in range(32)]
-    skews = bench.read_skews("\n".join(["noise", *lines, "step_max_ps = 6.5"]), "log")
+    path = tmp_path / "trim_skew.dat"
+    lines = [f" {code:.10e} {code * 6.5 - 104:.10e}" for code in range(32)]
+
+    def table(rows, header=" code              skew_ps"):
+        path.write_text("\n".join([header, *rows]) + "\n")
+        return path
+
+    skews = bench.read_skews(table(lines))
     assert skews[0] == pytest.approx(-104.0) and skews[31] == pytest.approx(97.5)
-    for broken in [lines[:-1], lines + [lines[3]], lines[:5] + ["trim_skew_ps 5 x"] + lines[6:],
-                   lines[:5] + ["trim_skew_ps 5 nan"] + lines[6:], lines[:5] + ["trim_skew_ps 5.5 1"] + lines[6:]]:
+    for broken in [lines[:-1], lines + [lines[3]], lines[:5] + [" 5 x"] + lines[6:],
+                   lines[:5] + [" 5 nan"] + lines[6:], lines[:5] + [" 5.5 1"] + lines[6:], lines[1:] + lines[:1]]:
         with pytest.raises(ModelError):
-            bench.read_skews("\n".join(broken), "log")
+            bench.read_skews(table(broken))
+    with pytest.raises(ModelError):
+        bench.read_skews(table(lines, header="code skew"))
+    with pytest.raises(ModelError):
+        bench.read_skews(tmp_path / "missing.dat")
+
 
 
 def test_command_line_prints_the_code_and_alias(tmp_path, capsys):
