@@ -38,7 +38,7 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run` on commit c0508bc, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml). The sampler is simulated from its extracted layout (capacitance only) wherever a bench uses it, and every other block from its schematic with estimated wire loads. The bootstrap and ota_op benches use no sampler, so their figures are schematic alone. The model rows come from the error model with its parameters from block simulations in the same run. doc/datasheet.md gives the same figures as min, typ and max with their curves.
+The figures below come from one clean-clone CI run (`.ci/run` on commit c0508bc, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml). The sampler is simulated from its extracted layout (capacitance only) wherever a bench uses it, and every other block from its schematic with estimated wire loads. The bootstrap and ota_op benches use no sampler, so their figures are schematic alone. The model rows come from the error model with its parameters from block simulations in the same run. doc/datasheet.md gives the same figures as min, typ and max with their curves. The release run of 9bd2c3b (see Sign-off) printed the same text for every row of signoff/outphase_hold.toml as this run; the commits between them change how the trim deck hands its skew table to the model bench, the records scripts and the docs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below come from one clean-clone CI run (`.ci/run` on commit c0508bc,
 | SFDR without the alias and fs/2 tones, no mismatch | at least 60 dB | 81.2 | 73.1 | 83.3 | spectrum |
 | SNDR after trim, no mismatch | | 79.8 | 72.7 | 81.6 | spectrum |
 | Code chosen by the procedure, no mismatch | | 16 | 16 | 16 | spectrum |
-| SNDR at code 16, both paths, 9.375 MHz (function) | at least 40 dB | 79.6 | 72.5 | 81.3 | function |
+| SNDR at code 16, both paths, 9.375 MHz (function) | at least 40 dB | 79.5 | 72.5 | 81.3 | function |
 | Hold settling to 1 mV, worst of -40 and 85 C | at most 22 ns | 14.0 | 16.9 | 12.6 | settling |
 | S2 and S4 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.758 | 1.700 | 1.810 | settling |
 | S1 and S3 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.373 | 1.345 | 1.386 | settling |
@@ -132,7 +132,12 @@ The first runs the model bench at the three corners and writes doc/model_records
 
 The project needs `signoff`, installed on the machine, which runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The release bars (`signoff run CONFIG --release`) were run on a clean clone of c0508bc for signoff/sampler.toml, which gave SIGNOFF PASS. The release run of signoff/outphase_hold.toml has not been made yet.
+The release bars (`signoff run CONFIG --release`) were run once on each configuration:
+
+- signoff/sampler.toml, on a clean clone of c0508bc: SIGNOFF PASS (6 passed). No file that it reads has changed since.
+- signoff/outphase_hold.toml, on a clean clone of 9bd2c3b, alone on the machine right after that clone's `.ci/run`: SIGNOFF PASS (33 of 33 rows met, 7 of 7 planted faults caught), 60.6 min of wall time and 320 CPU minutes.
+
+The clean-clone CI run of 9bd2c3b (`.ci/run` with an empty HOME) exited 0 with SIGNOFF PASS for both configurations.
 
 ## Commands
 
@@ -160,7 +165,7 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 
 ## Run time
 
-The clean-clone CI run of c0508bc (`.ci/run` with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 83.0 min of wall time and 433 CPU minutes on this machine's 8 cores. For its first 25 minutes one more simulation ran beside it. The twelve spectrum runs took 16 to 24 CPU minutes each (13 to 16 in the previous run, a rise we have not traced), the model bench 15 to 16 CPU minutes at ss_cold and ff_hot and 35 at tt (its two whole-circuit decks run side by side), and each planted trim fault reruns the trim bench at the three corners one after the other, about 30 minutes of wall time. That misses the 30 minutes CI aims at. The previous clean-clone run, of 17eede0 before the model, the clock timing bench, the flow's DRC and LVS and four of the faults, took 41.4 min and 254 CPU minutes.
+The clean-clone CI run of 9bd2c3b (`.ci/run` with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 61.0 min of wall time and 314 CPU minutes on this machine's 8 cores, with nothing else running. Its run folders were emptied by the release run that followed it, so the figures per bench come from that release run, which ran the same benches: the twelve spectrum runs took 10 to 18 CPU minutes each, the model bench 12 CPU minutes at ss_cold and ff_hot and 28 at tt (its two whole-circuit decks run side by side), and each planted trim fault reruns the trim bench at the three corners one after the other. That misses the 30 minutes CI aims at. The clean-clone run of c0508bc took 83.0 min and 433 CPU minutes, with its spectrum runs at 16 to 24 CPU minutes each; for its first 25 minutes one more simulation ran beside it. The run of 17eede0, before the model, the clock timing bench, the flow's DRC and LVS and four of the faults, took 41.4 min and 254 CPU minutes.
 
 The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 200 ps, because the default tolerance moved the chosen code (note "Integration tolerance of the spectrum decks"). Against the decks as they were, on one circuit at tt without mismatch (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`, commits 01ab027 and 577fe7e, extracted sampler):
 
