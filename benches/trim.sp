@@ -1,9 +1,10 @@
 skew trim: sampling-instant difference of path B against path A over all 32 codes
-* The clock generator drives its real loads, the flip switches and the sampler. The sampling
-* instant of a path is the falling edge of its early track phase at the top-plate switch gates.
-* The code pins count up once per B sample in one transient, so the operating point is solved
-* once: code c is in place from 150 + 100c ns, and B samples with it at 220 + 100c ns, 50 ns
-* after A's sample at code 16.
+* The clock generator drives its real loads: the flip switches, the sampler, the CMFB's clock
+* inputs and the estimated phase-line wires. The sampling instant of a path is the falling edge
+* of its early track phase at the top-plate switch gates. The code pins count up once per B
+* sample in one transient, so the operating point is solved once: code c is in place from
+* 150 + 100c ns, and B samples with it at 220 + 100c ns, 50 ns after A's sample at code 16.
+.include $ROOT/cells/wires.spice
 
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 20n 0.5n 0.5n 24.5n 50n)
@@ -22,7 +23,9 @@ Rcm vcm_src vcm 100
 XBIAS vbp vbcp vbcn vbn vcmi vbd vdd 0 bias
 XCG clk rstn en en t0 t1 t2 t3 t4 vbd pa pab pae ha hab pb pbb pbe hb hbb hr hrb rs phase vdd 0 clockgen
 XSMP vcm vcm iap ian ibp ibn tap tan tbp tbn pa pab pb pbb vdd 0 sampler
-XFLIP iap ian ibp ibn tap tan tbp tbn vcmi vcmi vcm vcm vcmi pae pbe ha hab hb hbb 0 vdd 0 flip_switches
+XFLIP iap ian ibp ibn tap tan tbp tbn vcmi vcmi vcm vcm vcmi pae pbe ha hab hb hbb rs vdd 0 flip_switches
+XCMFB vcm vcm vcm vbn cmfb ha hab hb hbb hr hrb rs vdd 0 cmfb
+XWCG pa pab pae ha hab pb pbb pbe hb hbb hr hrb 0 wires_clockgen
 
 .control
 set num_threads=1
