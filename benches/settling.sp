@@ -1,8 +1,11 @@
 hold settling after a 1 V differential step between the paths
-* The input steps by 1 V differential 5 ns after every rising CLK edge, once the sampling path
-* has opened, so each path holds the opposite full-scale level of the other and every hold starts
-* with a 1 V step at the output. The step's own feedthrough to the holding path, through the
-* drawn sampler's input and plate wiring, then falls inside the step response it belongs to.
+* The input changes by 1 V differential 5 ns after a rising CLK edge, once the sampling path has
+* opened, so the step's own feedthrough to the holding path, through the drawn sampler's input
+* and plate wiring, falls inside the step response it belongs to. The last two holds (CLK edges
+* 12 and 13 after reset) each start with a 1 V step at the output and set the settling time.
+* Before them the input stays at one level for three samples, once at -0.5 V for path B and
+* once at +0.5 V for path A, so that each path holds the same level once after a step and once
+* after a steady input (step memory).
 .include $ROOT/cells/sequencer_cosim.spice
 .include $ROOT/cells/wires.spice
 .include $ROOT/cells/outphase_hold.spice
@@ -14,8 +17,21 @@ Vrst rstn_src 0 pwl(0 0 32n 0 32.5n {vdd})
 Rrst rstn_src rstn 1k
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 100
-Vinp inp_src 0 pulse({vcm-0.25} {vcm+0.25} 25n 0.5n 0.5n 49.5n 100n)
-Vinn inn_src 0 pulse({vcm+0.25} {vcm-0.25} 25n 0.5n 0.5n 49.5n 100n)
+* INPUT
+* Levels sampled at CLK edges 1 to 14, in volts of differential input:
+* +0.5 -0.5 +0.5 -0.5 +0.5 -0.5 -0.5 -0.5 +0.5 +0.5 +0.5 -0.5 +0.5 -0.5
+Vinp inp_src 0 pwl(0 {vcm-0.25} 25n {vcm-0.25} 25.5n {vcm+0.25} 75n {vcm+0.25}
++ 75.5n {vcm-0.25} 125n {vcm-0.25} 125.5n {vcm+0.25} 175n {vcm+0.25}
++ 175.5n {vcm-0.25} 225n {vcm-0.25} 225.5n {vcm+0.25} 275n {vcm+0.25}
++ 275.5n {vcm-0.25} 425n {vcm-0.25} 425.5n {vcm+0.25} 575n {vcm+0.25}
++ 575.5n {vcm-0.25} 625n {vcm-0.25} 625.5n {vcm+0.25} 675n {vcm+0.25}
++ 675.5n {vcm-0.25})
+Vinn inn_src 0 pwl(0 {vcm+0.25} 25n {vcm+0.25} 25.5n {vcm-0.25} 75n {vcm-0.25}
++ 75.5n {vcm+0.25} 125n {vcm+0.25} 125.5n {vcm-0.25} 175n {vcm-0.25}
++ 175.5n {vcm+0.25} 225n {vcm+0.25} 225.5n {vcm-0.25} 275n {vcm-0.25}
++ 275.5n {vcm+0.25} 425n {vcm+0.25} 425.5n {vcm-0.25} 575n {vcm-0.25}
++ 575.5n {vcm+0.25} 625n {vcm+0.25} 625.5n {vcm-0.25} 675n {vcm-0.25}
++ 675.5n {vcm+0.25})
 Rinp inp_src inp 100
 Rinn inn_src inn 100
 Vlow low 0 0
@@ -42,7 +58,7 @@ RPEBN xdut.xsmp.xs1bn_g 0 1e12 noisy=0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(vdd) v(xdut.vip) v(xdut.vin) v(xdut.vcmi)
+save v(outp) v(outn) v(inp) v(inn) v(vdd) v(vcm) v(xdut.vip) v(xdut.vin) v(xdut.vcmi)
 save v(xdut.tap) v(xdut.tan) v(xdut.tbp) v(xdut.tbn) v(xdut.iap) v(xdut.ian) v(xdut.ibp) v(xdut.ibn)
 save v(xdut.ha) v(xdut.hb) v(xdut.pae) v(xdut.pbe) v(xdut.hr) v(clk)
 save v(xdut.xsmp.xs1ap.g) v(xdut.xsmp.xs1an.g) v(xdut.xsmp.xs1bp.g) v(xdut.xsmp.xs1bn.g)
@@ -105,6 +121,41 @@ foreach tk 620n 670n
 end
 echo "settle_ns = $&settle_ns"
 echo "settle_from_hold_ns = $&settle_from_hold_ns"
+
+* HELD VALUES
+* The differential output and its common mode less VCM at the end of the holds of CLK edges 1
+* to 13, written to held.dat for the step memory and the common mode after reset. Each value is
+* set to 0 before its measure, so a measure that fails leaves a level that the post script
+* rejects.
+let vcm_error = (v(outp) + v(outn))/2 - v(vcm)
+let held = vector(13)*0
+let held_path_a = vector(13)*0
+let held_cm = vector(13)*0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let tend = 20n + 50n*$k + 49.5n
+  let tprobe = 20n + 50n*$k + 10n
+  let held_$k = 0
+  let held_cm_$k = 0
+  let held_ha_$k = 0
+  meas tran held_$k find vd at=$&tend
+  meas tran held_cm_$k find vcm_error at=$&tend
+  meas tran held_ha_$k find v(xdut.ha) at=$&tprobe
+  let index = $k - 1
+  let held[index] = held_$k
+  let held_cm[index] = held_cm_$k
+  let held_path_a[index] = held_ha_$k gt vh
+end
+set run_plot = $curplot
+setplot new
+let edge = vector(13) + 1
+let held = {$run_plot}.held
+let path_a = {$run_plot}.held_path_a
+let cm_error = {$run_plot}.held_cm
+setscale edge
+set wr_singlescale
+set wr_vecnames
+wrdata held.dat held path_a cm_error
+setplot $run_plot
 
 * OXIDE STRESS FROM RESET RELEASE
 * Top-plate switches S2 and S4, then the bootstrapped S1 and S3, gate to each channel terminal

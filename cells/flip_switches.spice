@@ -19,10 +19,31 @@ XS4BN TBN HB VIP VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.5
 
 * S3, OUTPUT TO THE INPUT PLATE WHILE HOLDING
 * bootstrapped from the OTA side, because a transmission gate at mid-supply is off at ss_cold
-XS3AP OUTP IAP HA HAB VDD VSS bootstrap_switch
-XS3AN OUTN IAN HA HAB VDD VSS bootstrap_switch
-XS3BP OUTP IBP HB HBB VDD VSS bootstrap_switch
-XS3BN OUTN IBN HB HBB VDD VSS bootstrap_switch
+XS3AP OUTP IAP HAD HADB VDD VSS bootstrap_switch
+XS3AN OUTN IAN HAD HADB VDD VSS bootstrap_switch
+XS3BP OUTP IBP HBD HBDB VDD VSS bootstrap_switch
+XS3BN OUTN IBN HBD HBDB VDD VSS bootstrap_switch
+
+* S3 PHASES, DELAYED
+* Three inverters make S3 open about 0.1 ns after S4. The boosted gate of S3 falls from the
+* output level plus the boost, and if S4 still conducts, the charge it kicks into the input
+* plate reaches the OTA input and is carried into the next path's hold.
+XDA1P HAD1 HA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum length, PMOS twice the NMOS for even edges
+XDA1N HAD1 HA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDA2P HAD2 HAD1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDA2N HAD2 HAD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDA3P HADB HAD2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDA3N HADB HAD2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDA4P HAD HADB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ each stage drives only the small control gates of two S3
+XDA4N HAD HADB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDB1P HBD1 HB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDB1N HBD1 HB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDB2P HBD2 HBD1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDB2N HBD2 HBD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDB3P HBDB HBD2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDB3N HBDB HBD2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDB4P HBD HBDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDB4N HBD HBDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OTA INPUTS TO VCMI DURING RESET
 * With the outputs held at VCM at the same time, path B leaves reset holding VCM - VCMI on
