@@ -90,6 +90,18 @@ Notes on the table:
 - Noise is an estimate, because ngspice has no periodic noise analysis. It adds the sampled 2kT/Cs to the .noise of the hold configuration.
 - The model's alias spur carries its kT/C and hold noise (199 to 276 uV rms a sample), and the transistor transients carry none. The model's skew at code 16 is 1.1 ps above the transistors' residual at tt, 5.2 ps below it at ss_cold and 0.6 ps below it at ff_hot.
 
+## Step memory and start after reset
+
+The figures below come from `signoff sim signoff/outphase_hold.toml settling --corner tt,ss_cold,ff_hot -j 2` on commit 0a3136c, not from the CI run above. Each is the worse of -40 and 85 C at its corner.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Step memory, held value after a 1 V step against a steady input at the same level | worse path | 0.28 | 0.32 | 0.39 | at most 1 | mV | extracted |
+| Output common mode against its settled value | sixth to thirteenth hold after reset release | 1.04 | 1.23 | 1.97 | at most 5 | mV | extracted |
+| Settled output common mode less VCM | -40 and 85 C | -30.4 | -19.7 to -0.1 | 9.1 | | mV | extracted |
+
+The first five held samples after RSTN rises are not valid. Their output common mode starts up to 90 mV from its settled value (ss_cold, -40 C) and the CMFB closes about half of the remaining distance in each hold, so from the sixth hold on it stays within 2 mV.
+
 ## Test modes
 
 In normal operation TEST_EN is low and both paths run. With TEST_EN high the sequencer holds the paths that MODE selects:

@@ -1,0 +1,42 @@
+# Step memory of the hold
+
+## What we saw
+
+Each held sample carried about 0.18 % of the step from the sample before it (design review R12). At tt, 85 C, with the extracted sampler, path A held 0.49851 V for a +0.5 V input when the other path had just held -0.5 V, and 0.50027 V when the input had been steady for three samples. The difference, 1.77 mV, is more than the 1 mV that the settling row protects, and for the column readout it is crosstalk from one pixel to the next. The hold itself was flat, so the error was in the charge that each path carried into its hold.
+
+The same memory explains what the note "Input history in the model's hold block" saw: the first sample after a level change was short by 1.9e-3 of the step, whichever path took it. It is not a filter on the input but the previous output reaching the next hold.
+
+## Cause
+
+The carrier is the OTA input pair (VIP, VIN), which floats through the gap between two holds. We compared copies of the settling deck with alternating and with steady input (tt, 85 C, extracted sampler, run with ngspice directly):
+
+- In hold the two OTA inputs differ by Vout/A, -0.47 mV for a held -0.5 V and +0.47 mV for +0.5 V.
+- While the holding path's phase fell, this difference grew to -4.2 and +5.5 mV, and the plates of the path leaving the OTA moved by 24 mV differential, in opposite directions for the two levels. The output itself moved by less than 1.5 mV.
+- The next path's top plates joined the OTA inputs with that difference on them. The output then differed by 1.77 mV, 0.18 of the 9.8 mV difference at the inputs, which is the share of the input node's capacitance against Cs.
+
+Two experiments in throw-away decks confirmed it. An ideal switch that shorted VIP to VIN from 1.82 to 1.95 ns after each CLK edge, after S4 of the old path had opened and before S4 of the new one closed, brought the memory from 1.77 mV to 2 uV. The same switch closed 2.3 ns after the edge, inside the hold, destroyed the sample, which shows that the short acted only on the charge left from the hold before.
+
+The charge came from S3. Its bootstrapped gate sits at the output plus the boost (2.0 and 2.47 V for the two sides at a held +-0.5 V), and it began to fall with HAB and HBB, one inverter before the gate of S4 (HA, HB). The falling gate kicked the input plate by an amount that follows the held output, and S4, still conducting, passed it on to the OTA inputs.
+
+## Fix
+
+In flip_switches, S3 takes its phases from three inverters driven by HA and HB (nodes HAD, HADB, HBD and HBDB), so it opens and closes about 0.1 ns after S4. S4 has then cut the top plate from the OTA input before the S3 gate starts to fall, and the kick stays on the plates of the path that leaves the OTA, which tracks next. The port list is unchanged. The block has 16 more transistors, all minimum length. A single inverter of delay gave the same result at tt, but left only about 40 ps between S4 turning off and the S3 gate starting to fall.
+
+What remains, 0.25 to 0.39 mV, is the difference of the virtual ground that finite OTA gain leaves in hold, plus a little charge from S4's own opening, carried over in the same way. At tt, 85 C the OTA inputs now differ by -0.79 and +0.98 mV when the next path joins them.
+
+The settling bench judges it in the own row step_memory (at most 1 mV, every corner at -40 and 85 C). Before the settling holds, the input stays at -0.5 V for three samples and at +0.5 V for three samples. Each path's last hold after a 1 V step is compared with its last hold after a steady input at the same level (edges 13 and 11 for path A, 12 and 8 for path B), so the deck runs no longer than before. The post script benches/settling_post.py reads the held values that the deck writes to held.dat and fails on a missing file, a failed measure or a held value away from the two levels.
+
+## Results
+
+`signoff sim signoff/outphase_hold.toml settling --corner tt,ss_cold,ff_hot -j 2`, extracted sampler. The bench and its measurement are those of commit 0a3136c. Before is the same bench with the flip_switches of commit 70407cf. Step memory is the worse path at each temperature.
+
+| Corner, temperature | Step memory before (mV) | Step memory after (mV) | Settling before (ns) | Settling after (ns) |
+|---|---|---|---|---|
+| tt, -40 C | 2.05 | 0.28 | 10.63 | 10.73 |
+| tt, 85 C | 1.85 | 0.32 | 13.98 | 14.18 |
+| ss_cold, -40 C | 1.40 | 0.25 | 15.03 | 15.28 |
+| ss_cold, 85 C | 1.44 | 0.28 | 16.88 | 17.13 |
+| ff_hot, -40 C | 1.89 | 0.32 | 9.13 | 9.23 |
+| ff_hot, 85 C | 2.46 | 0.39 | 12.63 | 12.78 |
+
+Settling is 0.1 to 0.25 ns longer because S3 closes later. The oxide rows moved by less than 10 mV (S2 and S4 at most 1.816 V, S1 and S3 at most 1.395 V, both at ff_hot, -40 C), and the phase margins of the loop bench by less than 0.02 degree (78.6 to 80.3 differential, 82.3 to 88.5 common mode, `signoff sim signoff/outphase_hold.toml loop --corner tt,ss_cold,ff_hot`).
