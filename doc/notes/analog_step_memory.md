@@ -11,12 +11,12 @@ The same memory explains what the note "Input history in the model's hold block"
 The carrier is the OTA input pair (VIP, VIN), which floats through the gap between two holds. We compared copies of the settling deck with alternating and with steady input (tt, 85 C, extracted sampler, run with ngspice directly):
 
 - In hold the two OTA inputs differ by Vout/A, -0.47 mV for a held -0.5 V and +0.47 mV for +0.5 V.
-- While the holding path's phase fell, this difference grew to -4.2 and +5.5 mV, and the plates of the path leaving the OTA moved by 24 mV differential, in opposite directions for the two levels. The output itself moved by less than 1.5 mV.
+- While the holding path's phase fell, this difference grew to -4.2 and +5.5 mV, and the plates of the path leaving the OTA moved by 24 mV differential, in opposite directions for the two levels. The output itself moved by less than 3 mV.
 - The next path's top plates joined the OTA inputs with that difference on them. The output then differed by 1.77 mV, 0.18 of the 9.8 mV difference at the inputs, which is the share of the input node's capacitance against Cs.
 
 Two experiments in throw-away decks confirmed it. An ideal switch that shorted VIP to VIN from 1.82 to 1.95 ns after each CLK edge, after S4 of the old path had opened and before S4 of the new one closed, brought the memory from 1.77 mV to 2 uV. The same switch closed 2.3 ns after the edge, inside the hold, destroyed the sample, which shows that the short acted only on the charge left from the hold before.
 
-The charge came from S3. Its bootstrapped gate sits at the output plus the boost (2.0 and 2.47 V for the two sides at a held +-0.5 V), and it began to fall with HAB and HBB, one inverter before the gate of S4 (HA, HB). The falling gate kicked the input plate by an amount that follows the held output, and S4, still conducting, passed it on to the OTA inputs.
+The charge came from S3. Its bootstrapped gate sits at the output plus the boost (2.0 and 2.47 V for the two sides at a held +-0.5 V), and its discharge starts when HAB or HBB rises, one inverter ahead of the fall of HA or HB on the gate of S4. The first quarter of its fall happened while S4 still conducted. The falling gate kicked the input plate by an amount that follows the held output, and S4, still conducting, passed it on to the OTA inputs.
 
 ## Fix
 
@@ -40,3 +40,7 @@ The settling bench judges it in the own row step_memory (at most 1 mV, every cor
 | ff_hot, 85 C | 2.46 | 0.39 | 12.63 | 12.78 |
 
 Settling is 0.1 to 0.25 ns longer because S3 closes later. The oxide rows moved by less than 10 mV (S2 and S4 at most 1.816 V, S1 and S3 at most 1.395 V, both at ff_hot, -40 C), and the phase margins of the loop bench by less than 0.02 degree (78.6 to 80.3 differential, 82.3 to 88.5 common mode, `signoff sim signoff/outphase_hold.toml loop --corner tt,ss_cold,ff_hot`).
+
+The function bench at tt (`signoff sim signoff/outphase_hold.toml function --corner tt -j 1`) gives an SNDR of 80.0 dB, against 79.5 dB with the flip_switches of commit 70407cf, and the held amplitude rose from 0.49815 to 0.49877 V. Near fs/2 every sample follows a step of almost full scale, so the memory had cut the amplitude by about twice its coefficient. The spectrum bench at tt without mismatch (`signoff sim signoff/outphase_hold.toml spectrum --corner tt --samples 0 -j 1`, commit ec31f3b) ended at code 16 with 1.86 ps of residual skew, an alias spur of -85.5 dBc and an SFDR of 82.0 dB. The path offsets that the procedure reads from the single-path captures are -0.145 mV for A and +0.069 mV for B. In those captures the idle path holds a stale sample, which the memory used to carry into every held sample of the active path.
+
+The added transistors leave the trim rows at tt as they were (range -86.71 and +96.25 ps, steps 4.23 to 6.55 ps, `signoff sim signoff/outphase_hold.toml trim clock_timing --corner tt -j 1`). The deck simulates the same 720 ns as before. Run side by side at tt, 85 C, it took 69.1 s of CPU against 64.0 s for the deck and circuit before the change, and 65.6 s with the new stimulus on the old circuit.
