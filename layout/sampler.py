@@ -2,121 +2,10 @@ import sys
 
 import klayout.db as db
 
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-NPC = (95, 20)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LABEL = {MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.6
-STRAP_WIDTH = 0.26
+from devices import LABEL, MET2, MET3, MET4, bootstrap_switch, bootstrap_tracks, box, mim, via2
 
 layout = db.Layout()
 layout.dbu = 0.001
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*layer)).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cuts(cell, layer, size, x1, y1, x2, y2, pitch):
-    # centred array of square cuts inside the given box
-    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    x0 = round(((x1 + x2) - (nx - 1) * pitch - size) / 2 / 0.005) * 0.005
-    y0 = round(((y1 + y2) - (ny - 1) * pitch - size) / 2 / 0.005) * 0.005
-    for i in range(nx):
-        for j in range(ny):
-            box(cell, layer, x0 + i * pitch, y0 + j * pitch,
-                x0 + i * pitch + size, y0 + j * pitch + size)
-
-
-# DEVICE HELPERS
-
-def mos(cell, x, width, kind):
-    # one finger, diffusion from y=0 up to y=width, gate contact above it
-    box(cell, DIFF, x, 0, x + 0.73, width)
-    box(cell, NSDM if kind == "n" else PSDM, x - 0.125, -0.125, x + 0.855, width + 0.125)
-    box(cell, POLY, x + 0.29, -0.13, x + 0.44, width + 0.35)
-
-    # gate contact
-    gate = x + 0.365
-    box(cell, POLY, gate - 0.165, width + 0.35, gate + 0.165, width + 0.68)
-    box(cell, LICON, gate - 0.085, width + 0.43, gate + 0.085, width + 0.60)
-    box(cell, NPC, gate - 0.185, width + 0.33, gate + 0.185, width + 0.70)
-    box(cell, LI, gate - 0.165, width + 0.35, gate + 0.165, width + 0.68)
-    box(cell, MCON, gate - 0.085, width + 0.43, gate + 0.085, width + 0.60)
-
-    # source and drain columns
-    for left, outer in ((x + 0.06, -0.08), (x + 0.50, 0.08)):
-        cuts(cell, LICON, 0.17, left, 0.06, left + 0.17, width - 0.06, 0.34)
-        box(cell, LI, left + min(outer, 0), -0.02, left + 0.17 + max(outer, 0), width + 0.02)
-        cuts(cell, MCON, 0.17, left, 0.06, left + 0.17, width - 0.06, 0.36)
-    return {"s": x + 0.145, "d": x + 0.585, "g": gate, "top": width + 0.37, "w": width}
-
-
-def ring(cell, x1, y1, x2, y2, kind, width=0.41):
-    # the box given is the ring's inner edge
-    for rect in ((x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
-                 (x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)):
-        box(cell, TAP, *rect)
-        box(cell, LI, *rect)
-    implant = PSDM if kind == "p" else NSDM
-    for rect in ((x1 - width - 0.125, y1 - width - 0.125, x2 + width + 0.125, y1 + 0.125),
-                 (x1 - width - 0.125, y2 - 0.125, x2 + width + 0.125, y2 + width + 0.125),
-                 (x1 - width - 0.125, y1, x1 + 0.125, y2),
-                 (x2 - 0.125, y1, x2 + width + 0.125, y2)):
-        box(cell, implant, *rect)
-    inset = (width - 0.17) / 2
-    cuts(cell, LICON, 0.17, x1 - width + inset, y1 - width + inset, x2 + width - inset, y1 - inset, 0.5)
-    cuts(cell, LICON, 0.17, x1 - width + inset, y2 + inset, x2 + width - inset, y2 + width - inset, 0.5)
-    cuts(cell, LICON, 0.17, x1 - width + inset, y1 + 0.3, x1 - inset, y2 - 0.3, 0.5)
-    cuts(cell, LICON, 0.17, x2 + inset, y1 + 0.3, x2 + width - inset, y2 - 0.3, 0.5)
-    if kind == "n":
-        box(cell, NWELL, x1 - width - 0.18, y1 - width - 0.18, x2 + width + 0.18, y2 + width + 0.18)
-
-
-def mim(cell, x1, y1, x2, y2, pitch):
-    # met3 bottom plate around the capm box, met4 top plate through via3
-    box(cell, CAPM, x1, y1, x2, y2)
-    box(cell, MET3, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
-    box(cell, MET4, x1, y1, x2, y2)
-    cuts(cell, VIA3, 0.2, x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3, pitch)
-
-
-def strap(cell, x, y1, y2, track_y):
-    # vertical met1 from a contact to its net's met2 track
-    end = track_y - 0.16 if track_y < y1 else track_y + 0.16
-    y1, y2 = (end, y2) if track_y < y1 else (y1, end)
-    box(cell, VIA1, x - 0.075, track_y - 0.075, x + 0.075, track_y + 0.075)
-    box(cell, MET1, x - STRAP_WIDTH / 2, y1, x + STRAP_WIDTH / 2, y2)
-
-
-def via2(cell, x, y):
-    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box(cell, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box(cell, MET2, x - 0.2, y - 0.15, x + 0.2, y + 0.15)
-
-
-def track(cell, y, x1, x2):
-    box(cell, MET2, x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
-
 
 # BOOTSTRAPPED SWITCH AND ITS SAMPLING CAPACITOR
 # Drawn for path A, positive side, in the top-left quadrant with the centre lines at x=0 and y=0.
@@ -125,96 +14,9 @@ quadrant = layout.create_cell("sampler_quadrant")
 
 CS_CAPM = (-23.3, 1.3, -1.3, 23.3)
 
-# channel A carries sources and drains, channel B the gates
-channel_a = ["OUT", "VSS", "IN", "BB", "VDD", "Y", "G", "BT", "NOFF"]
-channel_b = ["G", "Y", "VDD", "TRACKB", "TRACK"]
-a_bottom = 26.0
-track_a = {net: a_bottom + i * TRACK_PITCH for i, net in enumerate(channel_a)}
-row_y = track_a["NOFF"] + 1.5
-
-# device row, from the outer edge inwards
-ROW_START = -24.5
-x = ROW_START
-devices = {}
-wells = []
-for group, nwell, members in (
-        ("VDD", True, [("XMYUP", 1, "p", "Y", "TRACK", "VDD")]),
-        ("BT", True, [("XMTOP", 2, "p", "BT", "G", "VDD"), ("XMPASS", 4, "p", "G", "Y", "BT")]),
-        ("VSS", False, [("XMOFF", 2, "n", "NOFF", "TRACKB", "VSS"), ("XMOFFC", 2, "n", "G", "VDD", "NOFF"),
-                       ("XMBOT", 2, "n", "BB", "TRACKB", "VSS"), ("XMYSTART", 1, "n", "Y", "TRACK", "BB"),
-                       ("XMYHOLD", 1, "n", "Y", "G", "BB"), ("XMIN", 4, "n", "BB", "G", "IN"),
-                       ("XMSW", 10, "n", "OUT", "G", "IN")])):
-    start = x
-    if nwell:
-        x += 0.41 + 0.4 + 0.4
-    for name, width, polarity, drain, gate, source in members:
-        x += 0.4
-        pins = mos(quadrant, x, width, polarity)
-        devices[name] = (pins, drain, gate, source)
-        x += 0.73 + 0.4
-    if nwell:
-        x += 0.4
-        tallest = max(w for _, w, *_ in members)
-        wells.append((group, start + 0.41 + 0.4, x, tallest))
-        x += 0.41 + 0.4 + 1.4
-    else:
-        x += 0.2
-row_end = x
-
-# the device row was drawn at y=0; lift it onto its place above channel A
-for layer_index in layout.layer_indexes():
-    quadrant.shapes(layer_index).transform(db.DTrans(0, row_y))
+switch = bootstrap_switch(quadrant, 0.0, 26.0)
+track_a, track_b, spans = switch["A"], switch["B"], switch["spans"]
 mim(quadrant, *CS_CAPM, pitch=1.0)
-
-tallest = max(pins["w"] for pins, *_ in devices.values())
-ring_inner = (ROW_START - 0.6, row_y - 1.6, row_end + 0.2, row_y + tallest + 0.68 + 0.5)
-ring(quadrant, *ring_inner, "p")
-tap_points = {"VSS": (ring_inner[0] - 0.205 + 0.3, ring_inner[1] - 0.205)}
-for group, left, right, height in wells:
-    ring(quadrant, left, row_y - 0.45, right, row_y + height + 0.68 + 0.45, "n")
-    tap_points[group] = (left - 0.205 + 0.3, row_y - 0.45 - 0.205)
-
-b_bottom = ring_inner[3] + 0.41 + 0.8
-track_b = {net: b_bottom + i * TRACK_PITCH for i, net in enumerate(channel_b)}
-
-# straps to the channels
-spans = {}
-for name, (pins, drain, gate, source) in devices.items():
-    for net, px in ((drain, pins["d"]), (source, pins["s"])):
-        strap(quadrant, px, row_y + 0.0, row_y + pins["w"], track_a[net])
-        spans.setdefault(("A", net), []).append(px)
-    strap(quadrant, pins["g"], row_y + pins["top"], row_y + pins["top"] + 0.3, track_b[gate])
-    spans.setdefault(("B", gate), []).append(pins["g"])
-for net, (px, py) in tap_points.items():
-    box(quadrant, MCON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
-    strap(quadrant, px, py - 0.1, py + 0.145, track_a[net])
-    spans.setdefault(("A", net), []).append(px)
-
-# channel crossings on met3
-crossings = {"G": -5.0, "Y": -4.2, "VDD": -3.4}
-for net, cx in crossings.items():
-    via2(quadrant, cx, track_a[net])
-    via2(quadrant, cx, track_b[net])
-    box(quadrant, MET3, cx - 0.2, track_a[net], cx + 0.2, track_b[net])
-    spans[("A", net)].append(cx)
-    spans[("B", net)].append(cx)
-
-# boost capacitor above channel B
-boost_bottom = track_b["TRACK"] + 2.0
-BOOST_CAPM = (-12.0, boost_bottom, -5.0, boost_bottom + 7.0)
-mim(quadrant, *BOOST_CAPM, pitch=0.8)
-
-bb_x = -11.0
-via2(quadrant, bb_x, track_a["BB"])
-box(quadrant, MET3, bb_x - 0.2, track_a["BB"], bb_x + 0.2, boost_bottom)
-spans[("A", "BB")].append(bb_x)
-
-bt_x = -6.0
-via2(quadrant, bt_x, track_a["BT"])
-box(quadrant, VIA3, bt_x - 0.1, track_a["BT"] - 0.1, bt_x + 0.1, track_a["BT"] + 0.1)
-box(quadrant, MET3, bt_x - 0.25, track_a["BT"] - 0.25, bt_x + 0.25, track_a["BT"] + 0.25)
-box(quadrant, MET4, bt_x - 0.25, track_a["BT"] - 0.25, bt_x + 0.25, boost_bottom + 1.0)
-spans[("A", "BT")].append(bt_x)
 
 # output onto the sampling capacitor's bottom plate
 out_x = -2.5
@@ -227,15 +29,11 @@ spans[("A", "OUT")].append(out_x)
 LINE_X = {"VSS": -25.8, "VDD": -26.6, "TRACKB": -27.4, "TRACK": -28.2}
 for net, lx in LINE_X.items():
     channel = "B" if net.startswith("TRACK") else "A"
-    y = (track_b if channel == "B" else track_a)[net]
-    via2(quadrant, lx, y)
+    via2(quadrant, lx, switch[channel][net])
     spans[(channel, net)].append(lx)
 
-# tracks
-for (channel, net), xs in spans.items():
-    y = (track_a if channel == "A" else track_b)[net]
-    right = 0.0 if (channel, net) in {("A", "IN"), ("A", "VDD"), ("A", "VSS")} else max(xs) + 0.3
-    track(quadrant, y, min(xs) - 0.3, right)
+# input and supply tracks run on to the centre line, where path B's copy joins them
+bootstrap_tracks(quadrant, switch, {("A", "IN"): 0.0, ("A", "VDD"): 0.0, ("A", "VSS"): 0.0})
 
 # TOP CELL
 top = layout.create_cell("sampler")
