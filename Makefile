@@ -15,24 +15,30 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# SAMPLER LAYOUT (PYTHON_EXE must have the klayout module)
+# LAYOUT: sampler and flip switches (PYTHON_EXE must have the klayout module)
+LAYER_PROPERTIES = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/sampler.py build/layout/sampler.gds
+	$(PYTHON_EXE) layout/flip_switches.py build/layout/flip_switches.gds
 
+# The flip switches are drawn with the sampler in its place beside them.
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/sampler.gds doc/sampler_layout.png \
-		$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	$(PYTHON_EXE) layout/plot.py doc/sampler_layout.png $(LAYER_PROPERTIES) 900 1500 build/layout/sampler.gds
+	$(PYTHON_EXE) layout/plot.py doc/flip_switches_layout.png $(LAYER_PROPERTIES) 1000 1000 \
+		build/layout/flip_switches.gds build/layout/sampler.gds
 
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q
 
-# Both configurations always run; the target fails if either verdict does.
+# Every configuration always runs; the target fails if any verdict does.
 signoff: rtl layout
 	signoff run signoff/sampler.toml; sampler=$$?; \
+	signoff run signoff/flip_switches.toml; flip=$$?; \
 	signoff run $(CONFIG); whole=$$?; \
-	test $$sampler -eq 0 -a $$whole -eq 0
+	test $$sampler -eq 0 -a $$flip -eq 0 -a $$whole -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"

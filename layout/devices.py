@@ -70,46 +70,43 @@ def mos(cell, x, width, kind):
     return {"s": x + 0.145, "d": x + 0.585, "g": gate, "top": width + 0.37, "w": width}
 
 
-def fingers(cell, x, count, width, kind):
-    # NMOS or PMOS of count fingers on one diffusion, diffusion from y=0 up to y=width
-    # Poly rails join the fingers above and below the diffusion, each contacted and strapped in
-    # met1 over its whole length, so every finger is gated from both ends.
+def fingers(cell, x, y, count, width, kind):
+    # count fingers on one diffusion, which runs from y up to y + width
+    # Poly rails join the fingers above and below the diffusion, contacted at every finger and
+    # strapped by a met1 ring, so each finger is gated from both ends.
     length = 0.73 + (count - 1) * 0.44
-    box(cell, DIFF, x, 0, x + length, width)
-    box(cell, NSDM if kind == "n" else PSDM, x - 0.125, -0.125, x + length + 0.125, width + 0.125)
+    right = x + length
+    box(cell, DIFF, x, y, right, y + width)
+    box(cell, NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
     gates = [x + 0.365 + i * 0.44 for i in range(count)]
     for gate in gates:
-        box(cell, POLY, gate - 0.075, -0.35, gate + 0.075, width + 0.35)
+        box(cell, POLY, gate - 0.075, y - 0.35, gate + 0.075, y + width + 0.35)
 
     # gate rails
     rails = []
-    for low, high in ((width + 0.35, width + 0.68), (-0.68, -0.35)):
+    for low, high in ((y + width + 0.35, y + width + 0.68), (y - 0.68, y - 0.35)):
         box(cell, POLY, gates[0] - 0.165, low, gates[-1] + 0.165, high)
         box(cell, NPC, gates[0] - 0.185, low - 0.02, gates[-1] + 0.185, high + 0.02)
         box(cell, LI, gates[0] - 0.165, low, gates[-1] + 0.165, high)
+        box(cell, MET1, x - 0.5, low, right + 0.5, high)
         for gate in gates:
             box(cell, LICON, gate - 0.085, low + 0.08, gate + 0.085, high - 0.08)
             box(cell, MCON, gate - 0.085, low + 0.08, gate + 0.085, high - 0.08)
         rails.append((low + high) / 2)
+    box(cell, MET1, x - 0.5, y - 0.68, x - 0.2, y + width + 0.68)
+    box(cell, MET1, right + 0.2, y - 0.68, right + 0.5, y + width + 0.68)
 
     # source and drain columns, met1 on each
     columns = []
     for i in range(count + 1):
         left = x + 0.06 + i * 0.44
-        cuts(cell, LICON, 0.17, left, 0.06, left + 0.17, width - 0.06, 0.34)
-        box(cell, LI, left - (0.08 if i == 0 else 0.02), -0.02,
-            left + 0.17 + (0.08 if i == count else 0.02), width + 0.02)
-        cuts(cell, MCON, 0.17, left, 0.06, left + 0.17, width - 0.06, 0.36)
-        box(cell, MET1, left + 0.085 - STRAP_WIDTH / 2, 0.0, left + 0.085 + STRAP_WIDTH / 2, width)
+        cuts(cell, LICON, 0.17, left, y + 0.06, left + 0.17, y + width - 0.06, 0.34)
+        box(cell, LI, left - (0.08 if i == 0 else 0.02), y - 0.02,
+            left + 0.17 + (0.08 if i == count else 0.02), y + width + 0.02)
+        cuts(cell, MCON, 0.17, left, y + 0.06, left + 0.17, y + width - 0.06, 0.36)
+        box(cell, MET1, left + 0.085 - STRAP_WIDTH / 2, y, left + 0.085 + STRAP_WIDTH / 2, y + width)
         columns.append(left + 0.085)
-
-    # met1 ring joining both rails
-    right = x + length
-    for low, high in ((width + 0.35, width + 0.68), (-0.68, -0.35)):
-        box(cell, MET1, x - 0.5, low, right + 0.5, high)
-    box(cell, MET1, x - 0.5, -0.68, x - 0.2, width + 0.68)
-    box(cell, MET1, right + 0.2, -0.68, right + 0.5, width + 0.68)
-    return {"columns": columns, "rails": rails, "left": x - 0.5, "right": right + 0.5, "w": width}
+    return {"columns": columns, "rails": rails, "left": x - 0.5, "right": right + 0.5}
 
 
 def ring(cell, x1, y1, x2, y2, kind, width=0.41):

@@ -1,0 +1,154 @@
+import sys
+
+import klayout.db as db
+
+from devices import (MCON, MET2, MET3, MET4, bootstrap_switch, bootstrap_tracks, box, fingers, label, line,
+                     mos, ring, strap, track, via1, via2, via3)
+
+# The cell shares the sampler's origin and orientation: placed at offset (0, 0) beside the sampler,
+# path A's column sits left of the sampler's outer lines (x < -29.2) and path B's right of them.
+# Each top plate then reaches its TAP pin by a met4 stub from x = -23.3 to -29.2 at y = 12.3, and
+# each input plate its IAP pin by a met2 stub at y = 24.6 from x = -29.2 to a via2 at -23.0 on the
+# plate's met3. The bar that joins both columns runs under the sampler, below y = -57.
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+FINGERS = 4  # of 3 um, gated from both ends
+FINGER_WIDTH = 3.0
+INNER_EDGE = -29.2
+
+# vertical met3 lines of path A, inner to outer
+# VCMI runs between VIN and VIP, and a VSS shield on the far side of each, so that the OTA inputs see
+# equal wiring and no output or phase line beside them.
+LINE_X = {"SHIELD": -54.9, "VIN": -55.7, "VCMI": -56.5, "VIP": -57.3, "VSS": -58.1, "OUTP": -58.9,
+          "OUTN": -59.7, "VDD": -60.5, "HAB": -61.3, "HA": -62.1, "PAE": -62.9}
+
+# QUADRANT: PATH A, POSITIVE SIDE
+quadrant = layout.create_cell("flip_quadrant")
+
+# S4 and S2 side by side at the top plate's height, sharing the TAP track
+bottom = 10.8
+s2_x = INNER_EDGE - 0.41 - 0.6 - 2.55
+s4_x = s2_x - 3.4
+s4 = fingers(quadrant, s4_x, bottom, FINGERS, FINGER_WIDTH, "n")
+s2 = fingers(quadrant, s2_x, bottom, FINGERS, FINGER_WIDTH, "n")
+source_y = {"S4": bottom + 0.6, "TAP": bottom + 1.5, "S2": bottom + 2.4}
+ring_inner = (s4["left"] - 0.6, bottom - 1.28, s2["right"] + 0.6, bottom + FINGER_WIDTH + 1.28)
+ring(quadrant, *ring_inner, "p")
+
+for i, column in enumerate(s4["columns"]):
+    strap(quadrant, column, bottom + FINGER_WIDTH, bottom + FINGER_WIDTH, source_y["TAP" if i % 2 else "S4"])
+for i, column in enumerate(s2["columns"]):
+    strap(quadrant, column, bottom + FINGER_WIDTH, bottom + FINGER_WIDTH, source_y["TAP" if i % 2 else "S2"])
+
+# top plate to the met4 pin at the inner edge
+tap_y = source_y["TAP"]
+track(quadrant, tap_y, s4["columns"][1] - 0.3, INNER_EDGE - 0.8)
+via2(quadrant, INNER_EDGE - 1.1, tap_y)
+via3(quadrant, INNER_EDGE - 0.45, tap_y)
+box(quadrant, MET3, INNER_EDGE - 1.3, tap_y - 0.2, INNER_EDGE - 0.45, tap_y + 0.2)
+box(quadrant, MET4, INNER_EDGE - 0.7, tap_y - 0.5, INNER_EDGE, tap_y + 0.5)
+
+# sources: S2 to VCMI here, S4 to VIN or VIP in the top cell
+track(quadrant, source_y["S2"], LINE_X["VCMI"] - 0.3, s2["columns"][-1] + 0.3)
+via2(quadrant, LINE_X["VCMI"], source_y["S2"])
+track(quadrant, source_y["S4"], LINE_X["VIN"] - 0.3, s4["columns"][-1] + 0.3)
+
+# gates: S2 from its upper rail to PAE, S4 from its lower rail to HA
+gate_y = {"S2": s2["rails"][0], "S4": s4["rails"][1]}
+for name, device, net in (("S2", s2, "PAE"), ("S4", s4, "HA")):
+    via1(quadrant, device["left"] + 0.15, gate_y[name])
+    track(quadrant, gate_y[name], LINE_X[net] - 0.3, device["left"] + 0.3)
+    via2(quadrant, LINE_X[net], gate_y[name])
+
+# guard ring to VSS
+tie_y = ring_inner[1] - 0.205
+tie_x = ring_inner[0] + 0.3
+box(quadrant, MCON, tie_x - 0.085, tie_y - 0.085, tie_x + 0.085, tie_y + 0.085)
+via1(quadrant, tie_x, tie_y)
+track(quadrant, tie_y, LINE_X["VSS"] - 0.3, tie_x + 0.2)
+via2(quadrant, LINE_X["VSS"], tie_y)
+via2(quadrant, LINE_X["SHIELD"], tie_y)
+
+# S3, the sampler's bootstrapped switch moved out to the inner edge, its OUT track level with the
+# input plate stub
+switch = bootstrap_switch(quadrant, INNER_EDGE + 0.75, 24.6)
+spans = switch["spans"]
+spans[("A", "OUT")].append(INNER_EDGE - 0.3)
+spans[("A", "IN")].append(LINE_X["OUTP"])
+for channel, net, line_net in (("A", "VSS", "VSS"), ("A", "VDD", "VDD"), ("B", "TRACKB", "HAB"),
+                               ("B", "TRACK", "HA")):
+    via2(quadrant, LINE_X[line_net], switch[channel][net])
+    spans[(channel, net)].append(LINE_X[line_net])
+bootstrap_tracks(quadrant, switch, {})
+
+# TOP CELL
+top = layout.create_cell("flip_switches")
+for trans in (db.DTrans.R0, db.DTrans.M90, db.DTrans.M0, db.DTrans.R180):
+    top.insert(db.DCellInstArray(quadrant.cell_index(), db.DTrans(trans)))
+
+# sides: S4 and S3 of the positive side reach VIN and OUTP, the negative side's go one line further
+# out to VIP and OUTN
+in_y = switch["A"]["IN"]
+for sx in (1, -1):
+    via2(top, sx * LINE_X["VIN"], source_y["S4"])
+    via2(top, sx * LINE_X["OUTP"], in_y)
+    for y, inner, outer in ((source_y["S4"], "VIN", "VIP"), (in_y, "OUTP", "OUTN")):
+        track(top, -y, sx * (LINE_X[outer] - 0.3), sx * (LINE_X[inner] - 0.3))
+        via2(top, sx * LINE_X[outer], -y)
+
+# BAR UNDER THE SAMPLER
+# The shared lines turn onto met2 below the sampler and meet path B's at the centre line. VIN and
+# VIP run as far up as VIN needs, and OUTN as far up as OUTP, so both sides carry equal wiring.
+BAR_Y = {"VDD": -57.4, "OUTN": -58.2, "OUTP": -59.0, "VSS": -59.8, "VIP": -60.6, "VCMI": -61.4,
+         "VIN": -62.2, "SHIELD": -63.0}
+line_top = {"SHIELD": tie_y, "VIN": source_y["S4"], "VCMI": source_y["S2"], "VIP": source_y["S4"],
+            "VSS": switch["A"]["VSS"], "OUTP": in_y, "OUTN": in_y, "VDD": switch["A"]["VDD"]}
+for net, bar_y in BAR_Y.items():
+    track(top, bar_y, LINE_X[net] - 0.3, -LINE_X[net] + 0.3)
+    for sx in (1, -1):
+        via2(top, sx * LINE_X[net], bar_y)
+        line(top, sx * LINE_X[net], bar_y - 0.2, line_top[net] + 0.2)
+
+# phase lines, fed at the centre line so both sides are reached over equal lengths
+phase_top = {"PAE": gate_y["S2"], "HA": switch["B"]["TRACK"], "HAB": switch["B"]["TRACKB"]}
+for net, y in phase_top.items():
+    for sx in (1, -1):
+        line(top, sx * LINE_X[net], -y - 0.2, y + 0.2)
+
+# S6, OTA INPUTS TO VCMI DURING RESET
+# One device each side of the centre line, gate contact down, drains up to VIP and VIN.
+reset = layout.create_cell("reset_switch")
+reset_x = -2.3
+pins = mos(reset, reset_x, 1.0, "n")
+ring(reset, reset_x - 0.6, -0.6, reset_x + 1.33, pins["top"] + 0.81, "p")
+
+reset_y = -65.0
+for sx, drain in ((1, "VIP"), (-1, "VIN")):
+    trans = db.DTrans(db.DTrans.M0 if sx == 1 else db.DTrans.R180, db.DVector(0, reset_y))
+    top.insert(db.DCellInstArray(reset.cell_index(), trans))
+    strap(top, sx * pins["d"], reset_y - 1.0, reset_y, BAR_Y[drain])
+    strap(top, sx * pins["s"], reset_y - 1.0, reset_y, BAR_Y["VCMI"])
+    tie_x = sx * (reset_x - 0.6 - 0.205)
+    box(top, MCON, tie_x - 0.085, reset_y + 0.395, tie_x + 0.085, reset_y + 0.565)
+    strap(top, tie_x, reset_y + 0.3, reset_y + 0.565, BAR_Y["VSS"])
+rs_y = reset_y - pins["top"] - 2.1
+track(top, rs_y, reset_x + 0.065, -reset_x - 0.065)
+for sx in (1, -1):
+    strap(top, sx * pins["g"], reset_y - pins["top"] - 0.3, reset_y - pins["top"], rs_y)
+
+# PORT LABELS
+labels = [("RS", MET2, 0.0, rs_y)]
+labels += [(net, MET2, 0.0, y) for net, y in BAR_Y.items() if net != "SHIELD"]
+for path, sx in (("A", 1), ("B", -1)):
+    labels += [("P" + path + "E", MET3, sx * LINE_X["PAE"], 0.0),
+               ("H" + path, MET3, sx * LINE_X["HA"], 0.0),
+               ("H" + path + "B", MET3, sx * LINE_X["HAB"], 0.0)]
+    for side, sy in (("P", 1), ("N", -1)):
+        labels += [("T" + path + side, MET4, sx * (INNER_EDGE - 0.35), sy * tap_y),
+                   ("I" + path + side, MET2, sx * (INNER_EDGE - 0.15), sy * switch["A"]["OUT"])]
+for name, layer, x, y in labels:
+    label(top, layer, name, x, y)
+
+layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/flip_switches.gds")
