@@ -27,7 +27,7 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 |---|---|---|
 | bootstrap_switch | cells/bootstrap_switch.spice | input switch S1 with its boost capacitor, about 0.75 VDD of boost |
 | sampler | cells/sampler.spice | four S1 and four cap_mim_m3_1, paths A and B, P and N; drawn by layout/sampler.py |
-| flip_switches | cells/flip_switches.spice | S2 and S4 at the top plates, S3 bootstrapped to the OTA output, OTA inputs to VCMI during reset |
+| flip_switches | cells/flip_switches.spice | S2 and S4 at the top plates, S3 bootstrapped to the OTA output, OTA inputs to VCMI during reset; drawn by layout/flip_switches.py |
 | ota | cells/ota.spice | folded-cascode OTA with a pfet_01v8_lvt input pair |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback, output reset to VCM between the holds |
 | bias | cells/bias.spice | Vgs-over-R reference, start-up, OTA biases, VCMI |
@@ -101,6 +101,24 @@ signoff/sampler.toml judges the drawn sampler alone: DRC in the kit's KLayout de
 
 ![Sampler layout](doc/sampler_layout.png)
 
+The flip switches (S2, S3 and S4 of both paths and the two S6 reset switches) are drawn by layout/flip_switches.py in their own cell, flip_switches, in the same way. The cell shares the sampler's origin and is placed beside it at offset (0, 0) without rotation. Path A's column lies left of the sampler's outer lines (x below -29.2 um) and path B's is its mirror on the right, and a bar under the sampler (below y = -57 um) joins the two. Each top plate then reaches its TAP pin by a met4 stub from x = -23.3 to -29.2 um at y = 12.3 um, and each input plate reaches its IAP pin by a met2 stub at y = 24.6 um to a via2 on the plate's met3 at x = -23.0 um, both mirrored for the other three plates. These stubs belong to the floorplan and are drawn in neither cell. The top-plate stubs cross the sampler's VSS, VDD, PAB and PA lines. PA and PAB swing in opposite directions over equal crossings, so their kicks onto a top plate cancel to first order.
+
+As in the sampler, one quadrant is drawn and placed four times. S2 and S4 are four 3 um fingers each, side by side on the TAP track, and their poly rails above and below the fingers are contacted at every finger and strapped in met1, so every finger is gated from both ends. The phase lines run up each column's outer edge and are fed at y = 0, so PAE and PBE reach the four S2 gates over equal lengths. VCMI runs from the positive side's S2 to the negative side's along one line, symmetric about y = 0. VIP and VIN leave the bar on the centre line, where the two S6 switches sit. In each column VCMI runs between VIN and VIP, each with a VSS shield on its far side, and VIP runs as far up as VIN, so both OTA inputs carry the same wiring (note "OTA input lines in the drawn flip switches"). S3 is the sampler's bootstrapped switch, drawn by the same code with its own p-tap ring and n-wells on BT and VDD.
+
+signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and the capacitance extraction as for the sampler, and the row path_offset. Its bench holds a DC input at VCM with the clock generator's phases, loaded by the sampler's schematic and by the OTA with its bias and the CMFB, and reads the held differential output of eight holds. The figure is the offset of path A less that of path B. A path offset difference puts a tone at fs/2 of half its size, and the production-test procedure sees it as a path offset. We hold it to 1 mV, which keeps that tone at -60 dBc of the 1 Vpp differential full scale, the level the specification allows for the alias spur. The SFDR row leaves the fs/2 tone out. The mirrored layout alone gives 0.00014 mV at tt (`signoff sim signoff/flip_switches.toml flip_offset --corner tt --samples 0`), so the row is judged on five fixed-seed mismatch samples at each corner. `signoff run signoff/flip_switches.toml -j 2` on commit f8be014 gave SIGNOFF PASS (DRC, LVS, extraction, path_offset and the planted layout fault), with these figures from the extracted flip switches:
+
+| Corner | Path offset difference, samples 1 to 5 (mV) | Worst | Limit |
+|---|---|---|---|
+| tt | 0.092, 0.207, 0.294, 0.263, 0.771 | 0.771 | 1 |
+| ss_cold | 0.085, 0.192, 0.288, 0.265, 0.682 | 0.682 | 1 |
+| ff_hot | 0.084, 0.223, 0.349, 0.289, 0.838 | 0.838 | 1 |
+
+The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stays within 0.067 mV in every sample, so most of the difference comes from the mismatch of the S4 channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.9 fF on each input plate within the cell, and 59.0 fF on VIN and 59.6 fF on VIP, most of it to VCMI and VSS. The cell's bounding box is 15,626 um^2 and contains the sampler's 6,428 um^2.
+
+![Flip switches layout, with the sampler in its place](doc/flip_switches_layout.png)
+
+The picture is drawn by `make layout-plot` from the GDS files of commit f8be014.
+
 ## Error model
 
 outphase_hold/model.py models every held sample of path X (A or B) at CLK index k as
@@ -134,7 +152,7 @@ The project needs `signoff`, installed on the machine, which runs every bench at
 
 The release bars (`signoff run CONFIG --release`) were run once on each configuration:
 
-- signoff/sampler.toml, on a clean clone of c0508bc: SIGNOFF PASS (6 passed). No file that it reads has changed since.
+- signoff/sampler.toml, on a clean clone of c0508bc: SIGNOFF PASS (6 passed). Since then the device helpers of layout/sampler.py have moved into layout/devices.py, and `strmxor` finds no difference between the GDS written before and after the move.
 - signoff/outphase_hold.toml, on a clean clone of 9bd2c3b, alone on the machine right after that clone's `.ci/run`: SIGNOFF PASS (33 of 33 rows met, 7 of 7 planted faults caught), 60.6 min of wall time and 320 CPU minutes.
 
 The clean-clone CI run of 9bd2c3b (`.ci/run` with an empty HOME) exited 0 with SIGNOFF PASS for both configurations.
@@ -145,12 +163,12 @@ The main job, the spectrum at the typical corner after the production-test proce
 
     make spectrum
 
-The sampler's layout, written to build/layout/sampler.gds by a klayout.db script run with $PYTHON_EXE, and its picture doc/sampler_layout.png:
+The layouts of the sampler and the flip switches, written to build/layout/sampler.gds and build/layout/flip_switches.gds by klayout.db scripts run with $PYTHON_EXE, and their pictures doc/sampler_layout.png and doc/flip_switches_layout.png:
 
     make layout
     make layout-plot
 
-The tests, as CI runs them (Python tests, the layout, then `signoff run` whole on signoff/sampler.toml and on signoff/outphase_hold.toml, then the pending list):
+The tests, as CI runs them (Python tests, the layout, then `signoff run` whole on signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml, then the pending list):
 
     make test
 
@@ -166,6 +184,8 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 ## Run time
 
 The clean-clone CI run of 9bd2c3b (`.ci/run` with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 61.0 min of wall time and 314 CPU minutes on this machine's 8 cores, with nothing else running. Its run folders were emptied by the release run that followed it, so the figures per bench come from that release run, which ran the same benches: the twelve spectrum runs took 10 to 18 CPU minutes each, the model bench 12 CPU minutes at ss_cold and ff_hot and 28 at tt (its two whole-circuit decks run side by side), and each planted trim fault reruns the trim bench at the three corners one after the other. That misses the 30 minutes CI aims at. The clean-clone run of c0508bc took 83.0 min and 433 CPU minutes, with its spectrum runs at 16 to 24 CPU minutes each; for its first 25 minutes one more simulation ran beside it. The run of 17eede0, before the model, the clock timing bench, the flow's DRC and LVS and four of the faults, took 41.4 min and 254 CPU minutes.
+
+signoff/flip_switches.toml came later than those runs. `signoff run signoff/flip_switches.toml -j 2` on f8be014 took 7.7 min of wall time and 14.7 CPU minutes, nearly all of it in the fifteen runs of the path_offset row (about 50 s each at tt), while other jobs shared the machine. CI's `make test` runs it with the default core count.
 
 The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 200 ps, because the default tolerance moved the chosen code (note "Integration tolerance of the spectrum decks"). Against the decks as they were, on one circuit at tt without mismatch (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`, commits 01ab027 and 577fe7e, extracted sampler):
 
