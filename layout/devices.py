@@ -70,10 +70,11 @@ def mos(cell, x, width, kind):
     return {"s": x + 0.145, "d": x + 0.585, "g": gate, "top": width + 0.37, "w": width}
 
 
-def fingers(cell, x, y, count, width, kind):
+def fingers(cell, x, y, count, width, kind, down=False):
     # count fingers on one diffusion, which runs from y up to y + width
     # Poly rails join the fingers above and below the diffusion, contacted at every finger and
-    # strapped by a met1 ring, so each finger is gated from both ends.
+    # strapped by a met1 ring, so each finger is gated from both ends. With down set, the source
+    # and drain straps leave downwards, so the lower rail keeps li only and meets the ring at its ends.
     length = 0.73 + (count - 1) * 0.44
     right = x + length
     box(cell, DIFF, x, y, right, y + width)
@@ -85,13 +86,21 @@ def fingers(cell, x, y, count, width, kind):
     # gate rails
     rails = []
     for low, high in ((y + width + 0.35, y + width + 0.68), (y - 0.68, y - 0.35)):
+        strapped = not (down and low < y)
         box(cell, POLY, gates[0] - 0.165, low, gates[-1] + 0.165, high)
         box(cell, NPC, gates[0] - 0.185, low - 0.02, gates[-1] + 0.185, high + 0.02)
-        box(cell, LI, gates[0] - 0.165, low, gates[-1] + 0.165, high)
-        box(cell, MET1, x - 0.5, low, right + 0.5, high)
         for gate in gates:
             box(cell, LICON, gate - 0.085, low + 0.08, gate + 0.085, high - 0.08)
-            box(cell, MCON, gate - 0.085, low + 0.08, gate + 0.085, high - 0.08)
+        if strapped:
+            box(cell, LI, gates[0] - 0.165, low, gates[-1] + 0.165, high)
+            box(cell, MET1, x - 0.5, low, right + 0.5, high)
+            for gate in gates:
+                box(cell, MCON, gate - 0.085, low + 0.08, gate + 0.085, high - 0.08)
+        else:
+            box(cell, LI, x - 0.5, low, right + 0.5, high)
+            for end in (x - 0.35, right + 0.35):
+                box(cell, MCON, end - 0.085, low + 0.08, end + 0.085, high - 0.08)
+                box(cell, MET1, end - 0.15, low, end + 0.15, high)
         rails.append((low + high) / 2)
     box(cell, MET1, x - 0.5, y - 0.68, x - 0.2, y + width + 0.68)
     box(cell, MET1, right + 0.2, y - 0.68, right + 0.5, y + width + 0.68)
@@ -182,7 +191,8 @@ def line(cell, x, y1, y2, width=0.4):
 
 CHANNEL_A = ["OUT", "VSS", "IN", "BB", "VDD", "Y", "G", "BT", "NOFF"]
 CHANNEL_B = ["G", "Y", "VDD", "TRACKB", "TRACK"]
-ROW_START = -24.5
+ROW_START = -24.94  # the main switch's two fingers end where its single finger did
+MAIN_FINGERS = 2
 
 
 def bootstrap_switch(cell, shift, a_bottom):
@@ -207,9 +217,18 @@ def bootstrap_switch(cell, shift, a_bottom):
             x += 0.41 + 0.4 + 0.4
         for name, width, polarity, drain, gate, source in members:
             x += 0.4
-            pins = mos(row, x, width, polarity)
+            if name == "XMSW":
+                # two 5 um fingers, IN outside and OUT between them
+                main = fingers(row, x, 0.0, MAIN_FINGERS, width / MAIN_FINGERS, polarity, down=True)
+                columns = [(drain if i % 2 else source, column) for i, column in enumerate(main["columns"])]
+                pins = {"columns": columns, "g": (main["left"] + main["right"]) / 2,
+                        "top": width / MAIN_FINGERS + 0.37, "w": width / MAIN_FINGERS}
+                x += 0.73 + (MAIN_FINGERS - 1) * 0.44 + 0.4
+            else:
+                pins = mos(row, x, width, polarity)
+                pins["columns"] = [(drain, pins["d"]), (source, pins["s"])]
+                x += 0.73 + 0.4
             devices[name] = (pins, drain, gate, source)
-            x += 0.73 + 0.4
         if nwell:
             x += 0.4
             tallest = max(w for _, w, *_ in members)
@@ -237,7 +256,7 @@ def bootstrap_switch(cell, shift, a_bottom):
     # straps to the channels
     spans = {}
     for name, (pins, drain, gate, source) in devices.items():
-        for net, px in ((drain, pins["d"]), (source, pins["s"])):
+        for net, px in pins["columns"]:
             strap(cell, px, row_y + 0.0, row_y + pins["w"], track_a[net])
             spans.setdefault(("A", net), []).append(px)
         strap(cell, pins["g"], row_y + pins["top"], row_y + pins["top"] + 0.3, track_b[gate])

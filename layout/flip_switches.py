@@ -9,7 +9,7 @@ from devices import (MCON, MET2, MET3, MET4, bootstrap_switch, bootstrap_tracks,
 # path A's column sits left of the sampler's outer lines (x < -29.2) and path B's right of them.
 # Each top plate then reaches its TAP pin by a met4 stub from x = -23.3 to -29.2 at y = 12.3, and
 # each input plate its IAP pin by a met2 stub at y = 24.6 from x = -29.2 to a via2 at -23.0 on the
-# plate's met3. The bar that joins both columns runs under the sampler, below y = -57.
+# plate's met3. The bar that joins both columns runs under the sampler, below y = -52.
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -101,8 +101,8 @@ for sx in (1, -1):
 # BAR UNDER THE SAMPLER
 # The shared lines turn onto met2 below the sampler and meet path B's at the centre line. VIN and
 # VIP run as far up as VIN needs, and OUTN as far up as OUTP, so both sides carry equal wiring.
-BAR_Y = {"VDD": -57.4, "OUTN": -58.2, "OUTP": -59.0, "VSS": -59.8, "VIP": -60.6, "VCMI": -61.4,
-         "VIN": -62.2, "SHIELD": -63.0}
+BAR_Y = {"VDD": -52.4, "OUTN": -53.2, "OUTP": -54.0, "VSS": -54.8, "VIP": -55.6, "VCMI": -56.4,
+         "VIN": -57.2, "SHIELD": -58.0}
 line_top = {"SHIELD": tie_y, "VIN": source_y["S4"], "VCMI": source_y["S2"], "VIP": source_y["S4"],
             "VSS": switch["A"]["VSS"], "OUTP": in_y, "OUTN": in_y, "VDD": switch["A"]["VDD"]}
 for net, bar_y in BAR_Y.items():
@@ -124,7 +124,7 @@ reset_x = -2.3
 pins = mos(reset, reset_x, 1.0, "n")
 ring(reset, reset_x - 0.6, -0.6, reset_x + 1.33, pins["top"] + 0.81, "p")
 
-reset_y = -65.0
+reset_y = -60.0
 for sx, drain in ((1, "VIP"), (-1, "VIN")):
     trans = db.DTrans(db.DTrans.M0 if sx == 1 else db.DTrans.R180, db.DVector(0, reset_y))
     top.insert(db.DCellInstArray(reset.cell_index(), trans))
