@@ -71,7 +71,7 @@ The figures below come from one clean-clone CI run (`.ci/run` on commit c0508bc,
 | Code chosen by the procedure on the model's captures | | 15 | 16 | 16 | model |
 | Model against transistors, codes 11 and 19 (four steps from the model's optimum) | within 3 dB | 0.62 | | | model |
 
-Both configurations ended with SIGNOFF PASS: the sampler (DRC, LVS, extraction, track_skew and the planted layout fault) and the whole design (every row, and seven planted faults). The sampler's paths are exact mirrors, so its track_skew figure is numerical noise. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). doc/mismatch_tt.md gives ten seeds at tt (codes 14 to 19, alias spur -80.1 to -87.5 dBc, final residual skew within 2.8 ps), and doc/crossings.md the block benches at the crossing corners (28 runs, none failed).
+Both configurations ended with SIGNOFF PASS: the sampler (DRC, LVS, extraction, track_skew and the planted layout fault) and the whole design (every row, and seven planted faults). These runs predate 1a0e517, which split the main device of each S1 into two fingers, so the whole-circuit figures in this section come from the sampler as drawn before that commit. The sampler's paths are exact mirrors, so its track_skew figure is numerical noise. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). doc/mismatch_tt.md gives ten seeds at tt (codes 14 to 19, alias spur -80.1 to -87.5 dBc, final residual skew within 2.8 ps), and doc/crossings.md the block benches at the crossing corners (28 runs, none failed).
 
 At tt the whole circuit gave -61.8 dBc at code 11 and -64.6 dBc at code 19, against -62.3 and -64.0 dBc from the model. The model's skew at code 16 is 2.96 ps at tt, where the transistors' procedure ended at code 16 with 1.86 ps. At the other corners, where no row compares them, the same pair is -2.70 against 2.52 ps at ss_cold and 1.05 against 1.65 ps at ff_hot, so the model's skew is 5 ps off at ss_cold. The model's procedure chose code 15 at tt, one below the transistors' code, because its captures carry noise (see Error model below).
 
@@ -95,29 +95,40 @@ The rows not yet met, and the parts not built yet, are listed in signoff/pending
 
 ## Layout
 
-The sampler, the four S1 switches with their boost capacitors and the four 22 x 22 um sampling capacitors, is drawn by layout/sampler.py. One quadrant (path A, P side) is drawn and placed four times, so path B mirrors A about the vertical axis and N mirrors P about the horizontal axis. The input wires reach A and B over equal lengths, each path's phase lines run up its own outer edge, and the top plates stay on met4 with no clock line across them. Each switch has its own p-tap guard ring and two n-wells, one on the boosted node BT and one on VDD.
+The sampler, the four S1 switches with their boost capacitors and the four 22 x 22 um sampling capacitors, is drawn by layout/sampler.py. One quadrant (path A, P side) is drawn and placed four times, so path B mirrors A about the vertical axis and N mirrors P about the horizontal axis. The input wires reach A and B over equal lengths, each path's phase lines run up its own outer edge, and the top plates stay on met4 with no clock line across them. Each switch has its own p-tap guard ring and two n-wells, one on the boosted node BT and one on VDD. The main device of each switch is two 5 um fingers with OUT between them, gated from both ends by poly rails above and below the diffusion, where one 10 um finger gated from one end had about 3.2 kOhm of poly. The row is 5 um lower than with the single finger, which shortens the G and BT wiring between the row and channel B.
 
-signoff/sampler.toml judges the drawn sampler alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the capacitance extraction, and the row track_skew, the tracking delay of path A against path B at 9.0625 MHz (at most 5 ps). The extraction gives identical capacitances on all four switches (boosted gate 14.3 fF, input wire 13.7 fF each), and the boost nodes couple less than 0.013 fF to the top plates. The whole circuit in signoff/outphase_hold.toml simulates this extraction in place of the sampler's schematic.
+signoff/sampler.toml judges the drawn sampler alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the capacitance extraction, and the row track_skew, the tracking delay of path A against path B at 9.0625 MHz (at most 5 ps). The extraction gives identical capacitances on all four switches, and the boost nodes couple less than 0.013 fF to the top plates. `signoff extract signoff/sampler.toml` gives these wiring capacitances for each switch before and after the main device was split into fingers (commits 09bd03c and 1a0e517):
+
+| Node | Single finger (fF) | Two fingers (fF) |
+|---|---|---|
+| Boosted gate G, in all | 14.37 | 15.47 |
+| G to VSS | 4.14 | 4.33 |
+| BT, in all | 18.09 | 17.74 |
+| BT to VSS | 7.74 | 7.44 |
+| G and BT to nodes that do not follow the input (VSS, VDD, NOFF, phase lines) | 14.96 | 14.73 |
+| Input wire (INP) | 13.80 | 17.39 |
+
+The gate rails add coupling from G to IN and BB, which follow the input while the switch is on and so do not take from the boost. The load on the boost is 0.2 fF lower, and the n-well on BT was left as it was. The extraction is capacitance only, so no simulation sees the lower gate resistance. `signoff run signoff/sampler.toml` on 1a0e517 gave SIGNOFF PASS, with track_skew at 6.0e-9, 8.5e-9 and 1.8e-7 ps at tt, ss_cold and ff_hot. The whole circuit in signoff/outphase_hold.toml simulates this extraction in place of the sampler's schematic.
 
 ![Sampler layout](doc/sampler_layout.png)
 
-The flip switches (S2, S3 and S4 of both paths and the two S6 reset switches) are drawn by layout/flip_switches.py in their own cell, flip_switches, in the same way. The cell shares the sampler's origin and is placed beside it at offset (0, 0) without rotation. Path A's column lies left of the sampler's outer lines (x below -29.2 um) and path B's is its mirror on the right, and a bar under the sampler (below y = -57 um) joins the two. Each top plate then reaches its TAP pin by a met4 stub from x = -23.3 to -29.2 um at y = 12.3 um, and each input plate reaches its IAP pin by a met2 stub at y = 24.6 um to a via2 on the plate's met3 at x = -23.0 um, both mirrored for the other three plates. These stubs belong to the floorplan and are drawn in neither cell. The top-plate stubs cross the sampler's VSS, VDD, PAB and PA lines. PA and PAB swing in opposite directions over equal crossings, so their kicks onto a top plate cancel to first order.
+The flip switches (S2, S3 and S4 of both paths and the two S6 reset switches) are drawn by layout/flip_switches.py in their own cell, flip_switches, in the same way. The cell shares the sampler's origin and is placed beside it at offset (0, 0) without rotation. Path A's column lies left of the sampler's outer lines (x below -29.2 um) and path B's is its mirror on the right, and a bar under the sampler (below y = -52 um) joins the two. Each top plate then reaches its TAP pin by a met4 stub from x = -23.3 to -29.2 um at y = 12.3 um, and each input plate reaches its IAP pin by a met2 stub at y = 24.6 um to a via2 on the plate's met3 at x = -23.0 um, both mirrored for the other three plates. These stubs belong to the floorplan and are drawn in neither cell. The top-plate stubs cross the sampler's VSS, VDD, PAB and PA lines. PA and PAB swing in opposite directions over equal crossings, so their kicks onto a top plate cancel to first order.
 
 As in the sampler, one quadrant is drawn and placed four times. S2 and S4 are four 3 um fingers each, side by side on the TAP track, and their poly rails above and below the fingers are contacted at every finger and strapped in met1, so every finger is gated from both ends. The phase lines run up each column's outer edge and are fed at y = 0, so PAE and PBE reach the four S2 gates over equal lengths. VCMI runs from the positive side's S2 to the negative side's along one line, symmetric about y = 0. VIP and VIN leave the bar on the centre line, where the two S6 switches sit. In each column VCMI runs between VIN and VIP, each with a VSS shield on its far side, and VIP runs as far up as VIN, so both OTA inputs carry the same wiring (note "OTA input lines in the drawn flip switches"). S3 is the sampler's bootstrapped switch, drawn by the same code with its own p-tap ring and n-wells on BT and VDD.
 
-signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and the capacitance extraction as for the sampler, and the row path_offset. Its bench holds a DC input at VCM with the clock generator's phases, loaded by the sampler's schematic and by the OTA with its bias and the CMFB, and reads the held differential output of eight holds. The figure is the offset of path A less that of path B. A path offset difference puts a tone at fs/2 of half its size, and the production-test procedure sees it as a path offset. We hold it to 1 mV, which keeps that tone at -60 dBc of the 1 Vpp differential full scale, the level the specification allows for the alias spur. The SFDR row leaves the fs/2 tone out. The mirrored layout alone gives 0.00014 mV at tt (`signoff sim signoff/flip_switches.toml flip_offset --corner tt --samples 0`), so the row is judged on five fixed-seed mismatch samples at each corner. `signoff run signoff/flip_switches.toml -j 2` on commit f8be014 gave SIGNOFF PASS (DRC, LVS, extraction, path_offset and the planted layout fault), with these figures from the extracted flip switches:
+signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and the capacitance extraction as for the sampler, and the row path_offset. Its bench holds a DC input at VCM with the clock generator's phases, loaded by the sampler's schematic and by the OTA with its bias and the CMFB, and reads the held differential output of eight holds. The figure is the offset of path A less that of path B. A path offset difference puts a tone at fs/2 of half its size, and the production-test procedure sees it as a path offset. We hold it to 1 mV, which keeps that tone at -60 dBc of the 1 Vpp differential full scale, the level the specification allows for the alias spur. The SFDR row leaves the fs/2 tone out. The mirrored layout alone gives 0.00008 mV at tt (`signoff sim signoff/flip_switches.toml flip_offset --corner tt --samples 0`), so the row is judged on five fixed-seed mismatch samples at each corner. `signoff run signoff/flip_switches.toml -j 2` on commit 1a0e517 gave SIGNOFF PASS (DRC, LVS, extraction, path_offset and the planted layout fault), with these figures from the extracted flip switches:
 
 | Corner | Path offset difference, samples 1 to 5 (mV) | Worst | Limit |
 |---|---|---|---|
-| tt | 0.092, 0.207, 0.294, 0.263, 0.771 | 0.771 | 1 |
-| ss_cold | 0.085, 0.192, 0.288, 0.265, 0.682 | 0.682 | 1 |
-| ff_hot | 0.084, 0.223, 0.349, 0.289, 0.838 | 0.838 | 1 |
+| tt | 0.363, 0.380, 0.024, 0.461, 0.070 | 0.461 | 1 |
+| ss_cold | 0.386, 0.369, 0.009, 0.365, 0.091 | 0.386 | 1 |
+| ff_hot | 0.407, 0.433, 0.021, 0.552, 0.102 | 0.552 | 1 |
 
-The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stays within 0.067 mV in every sample, so most of the difference comes from the mismatch of the S4 channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.9 fF on each input plate within the cell, and 59.0 fF on VIN and 59.6 fF on VIP, most of it to VCMI and VSS. The cell's bounding box is 15,626 um^2 and contains the sampler's 6,428 um^2.
+Splitting the main switches into fingers changed the extracted netlist and with it every mismatch draw, so these samples differ from those of the same run on f8be014, whose worst sample was 0.838 mV (ff_hot). The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stays within 0.07 mV in every sample of both runs, so most of the difference arrives once S4 closes, with the channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.6 fF on each input plate within the cell, and 57.0 fF on VIN and 57.7 fF on VIP, most of it to VCMI and VSS. The cell's bounding box is 14,362 um^2 and contains the sampler's 5,859 um^2.
 
 ![Flip switches layout, with the sampler in its place](doc/flip_switches_layout.png)
 
-The picture is drawn by `make layout-plot` from the GDS files of commit f8be014.
+The picture is drawn by `make layout-plot` from the GDS files of commit 1a0e517.
 
 ## Error model
 
@@ -152,7 +163,7 @@ The project needs `signoff`, installed on the machine, which runs every bench at
 
 The release bars (`signoff run CONFIG --release`) were run once on each configuration:
 
-- signoff/sampler.toml, on a clean clone of c0508bc: SIGNOFF PASS (6 passed). Since then the device helpers of layout/sampler.py have moved into layout/devices.py, and `strmxor` finds no difference between the GDS written before and after the move.
+- signoff/sampler.toml, on a clean clone of c0508bc: SIGNOFF PASS (6 passed). Since then the device helpers of layout/sampler.py have moved into layout/devices.py (`strmxor` found no difference in the GDS), and the main device of each S1 has been split into fingers (1a0e517). The release bars have not been run on the redrawn sampler or on signoff/flip_switches.toml.
 - signoff/outphase_hold.toml, on a clean clone of 9bd2c3b, alone on the machine right after that clone's `.ci/run`: SIGNOFF PASS (33 of 33 rows met, 7 of 7 planted faults caught), 60.6 min of wall time and 320 CPU minutes.
 
 The clean-clone CI run of 9bd2c3b (`.ci/run` with an empty HOME) exited 0 with SIGNOFF PASS for both configurations.
@@ -185,7 +196,7 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 
 The clean-clone CI run of 9bd2c3b (`.ci/run` with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 61.0 min of wall time and 314 CPU minutes on this machine's 8 cores, with nothing else running. Its run folders were emptied by the release run that followed it, so the figures per bench come from that release run, which ran the same benches: the twelve spectrum runs took 10 to 18 CPU minutes each, the model bench 12 CPU minutes at ss_cold and ff_hot and 28 at tt (its two whole-circuit decks run side by side), and each planted trim fault reruns the trim bench at the three corners one after the other. That misses the 30 minutes CI aims at. The clean-clone run of c0508bc took 83.0 min and 433 CPU minutes, with its spectrum runs at 16 to 24 CPU minutes each; for its first 25 minutes one more simulation ran beside it. The run of 17eede0, before the model, the clock timing bench, the flow's DRC and LVS and four of the faults, took 41.4 min and 254 CPU minutes.
 
-signoff/flip_switches.toml came later than those runs. `signoff run signoff/flip_switches.toml -j 2` on f8be014 took 7.7 min of wall time and 14.7 CPU minutes, nearly all of it in the fifteen runs of the path_offset row (about 50 s each at tt), while other jobs shared the machine. CI's `make test` runs it with the default core count.
+signoff/flip_switches.toml came later than those runs. `signoff run signoff/flip_switches.toml -j 2` on 1a0e517 took 6.4 min of wall time and 11.9 CPU minutes, nearly all of it in the fifteen runs of the path_offset row (about 45 s each), while other jobs shared the machine. CI's `make test` runs it with the default core count.
 
 The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 200 ps, because the default tolerance moved the chosen code (note "Integration tolerance of the spectrum decks"). Against the decks as they were, on one circuit at tt without mismatch (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`, commits 01ab027 and 577fe7e, extracted sampler):
 

@@ -20,4 +20,4 @@ We reordered the lines to a VSS shield, VIN, VCMI, VIP, VSS, OUTP, OUTN and VDD,
 | OUTP to VIP | 13.2 | 0.09 |
 | OUTN to VIN | 0.23 | 0.17 |
 
-With the shielded order VIN carries 59.0 fF in all and VIP 59.6 fF. Most of it is coupling to VCMI and VSS, which are quiet, so it adds to the input capacitance of the OTA (about 0.13 pF) rather than to any signal path. It is the price of reaching both columns from the centre line.
+With the shielded order (commit f8be014) VIN carries 59.0 fF in all and VIP 59.6 fF. Most of it is coupling to VCMI and VSS, which are quiet, so it adds to the input capacitance of the OTA (about 0.13 pF) rather than to any signal path. It is the price of reaching both columns from the centre line.
