@@ -111,7 +111,7 @@ for net, bar_y in BAR_Y.items():
         via2(top, sx * LINE_X[net], bar_y)
         line(top, sx * LINE_X[net], bar_y - 0.2, line_top[net] + 0.2)
 
-# phase lines, fed at the centre line so both sides are reached over equal lengths
+# phase lines, fed at y = 0 so both sides are reached over equal lengths
 phase_top = {"PAE": gate_y["S2"], "HA": switch["B"]["TRACK"], "HAB": switch["B"]["TRACKB"]}
 for net, y in phase_top.items():
     for sx in (1, -1):
@@ -130,9 +130,9 @@ for sx, drain in ((1, "VIP"), (-1, "VIN")):
     top.insert(db.DCellInstArray(reset.cell_index(), trans))
     strap(top, sx * pins["d"], reset_y - 1.0, reset_y, BAR_Y[drain])
     strap(top, sx * pins["s"], reset_y - 1.0, reset_y, BAR_Y["VCMI"])
-    tie_x = sx * (reset_x - 0.6 - 0.205)
-    box(top, MCON, tie_x - 0.085, reset_y + 0.395, tie_x + 0.085, reset_y + 0.565)
-    strap(top, tie_x, reset_y + 0.3, reset_y + 0.565, BAR_Y["VSS"])
+    reset_tie_x = sx * (reset_x - 0.6 - 0.205)
+    box(top, MCON, reset_tie_x - 0.085, reset_y + 0.395, reset_tie_x + 0.085, reset_y + 0.565)
+    strap(top, reset_tie_x, reset_y + 0.3, reset_y + 0.565, BAR_Y["VSS"])
 rs_y = reset_y - pins["top"] - 2.1
 track(top, rs_y, reset_x + 0.065, -reset_x - 0.065)
 for sx in (1, -1):
