@@ -108,7 +108,7 @@ signoff/sampler.toml judges the drawn sampler alone: DRC in the kit's KLayout de
 | G and BT to nodes that do not follow the input (VSS, VDD, NOFF, phase lines) | 14.96 | 14.73 |
 | Input wire (INP) | 13.80 | 17.39 |
 
-The gate rails add coupling from G to IN and BB, which follow the input while the switch is on and so do not take from the boost. The load on the boost is 0.2 fF lower, and the n-well on BT was left as it was. The extraction is capacitance only, so no simulation sees the lower gate resistance. `signoff run signoff/sampler.toml` on 1a0e517 gave SIGNOFF PASS, with track_skew at 6.0e-9, 8.5e-9 and 1.8e-7 ps at tt, ss_cold and ff_hot. The whole circuit in signoff/outphase_hold.toml simulates this extraction in place of the sampler's schematic.
+The gate rails add coupling from G to IN and BB, which follow the input while the switch is on and so do not take from the boost. The load on the boost is 0.2 fF lower, and the n-well on BT was left as it was. The extraction is capacitance only, so no simulation sees the lower gate resistance. `signoff run signoff/sampler.toml` on 1a0e517 gave SIGNOFF PASS, with track_skew at 6.0e-9, 8.5e-9 and 1.8e-7 ps at tt, ss_cold and ff_hot. In the whole circuit with the redrawn sampler, `signoff sim signoff/outphase_hold.toml settling --corner tt -j 1` on 086cf7a gave 13.975 ns of settling, 1.758 V on S2 and S4 and 1.373 V on S1 and S3, the tt figures of the Results table. No other whole-circuit bench has been run on the redrawn sampler. The whole circuit in signoff/outphase_hold.toml simulates this extraction in place of the sampler's schematic.
 
 ![Sampler layout](doc/sampler_layout.png)
 
@@ -163,7 +163,8 @@ The project needs `signoff`, installed on the machine, which runs every bench at
 
 The release bars (`signoff run CONFIG --release`) were run once on each configuration:
 
-- signoff/sampler.toml, on a clean clone of c0508bc: SIGNOFF PASS (6 passed). Since then the device helpers of layout/sampler.py have moved into layout/devices.py (`strmxor` found no difference in the GDS), and the main device of each S1 has been split into fingers (1a0e517). The release bars have not been run on the redrawn sampler or on signoff/flip_switches.toml.
+- signoff/sampler.toml, on a clean clone of c0508bc: SIGNOFF PASS (6 passed). Since then the device helpers of layout/sampler.py have moved into layout/devices.py (`strmxor` found no difference in the GDS), and the main device of each S1 has been split into fingers (1a0e517). On 086cf7a, in the working tree and not on a clean clone, the release bars gave SIGNOFF PASS (6 passed) on the redrawn sampler.
+- signoff/flip_switches.toml, on 086cf7a in the working tree: SIGNOFF PASS (6 passed), with the same path_offset figures as the run in Layout.
 - signoff/outphase_hold.toml, on a clean clone of 9bd2c3b, alone on the machine right after that clone's `.ci/run`: SIGNOFF PASS (33 of 33 rows met, 7 of 7 planted faults caught), 60.6 min of wall time and 320 CPU minutes.
 
 The clean-clone CI run of 9bd2c3b (`.ci/run` with an empty HOME) exited 0 with SIGNOFF PASS for both configurations.
