@@ -41,12 +41,13 @@ CLN outn 0 1p
 
 XDUT vdd 0 clk vcm inp inn outp outn low low low low t4 rstn low low low phase capture outphase_hold
 
-* S1 GATE PROBES
+* S1 AND S3 GATE PROBES
 * signoff renames the inner nets of a drawn cell only where the deck instantiates that cell
-* itself, and here the sampler sits inside the top level. Each S1 gate is therefore read under
+* itself, and here the sampler and the flip switches sit inside the top level. Each boosted
+* gate is therefore read under
 * both names, the schematic's (xs1ap.g) and the extracted one's (xs1ap_g). The name that does
 * not exist becomes a node held at 0 V by its 1 TOhm probe, and the control block checks that
-* the sum of the two rose at least 0.5 V above the switch's input.
+* the sum of the two rose at least 0.5 V above the switch's driven side.
 RPSAP xdut.xsmp.xs1ap.g 0 1e12 noisy=0
 RPEAP xdut.xsmp.xs1ap_g 0 1e12 noisy=0
 RPSAN xdut.xsmp.xs1an.g 0 1e12 noisy=0
@@ -55,6 +56,14 @@ RPSBP xdut.xsmp.xs1bp.g 0 1e12 noisy=0
 RPEBP xdut.xsmp.xs1bp_g 0 1e12 noisy=0
 RPSBN xdut.xsmp.xs1bn.g 0 1e12 noisy=0
 RPEBN xdut.xsmp.xs1bn_g 0 1e12 noisy=0
+RPSAP3 xdut.xflip.xs3ap.g 0 1e12 noisy=0
+RPEAP3 xdut.xflip.xs3ap_g 0 1e12 noisy=0
+RPSAN3 xdut.xflip.xs3an.g 0 1e12 noisy=0
+RPEAN3 xdut.xflip.xs3an_g 0 1e12 noisy=0
+RPSBP3 xdut.xflip.xs3bp.g 0 1e12 noisy=0
+RPEBP3 xdut.xflip.xs3bp_g 0 1e12 noisy=0
+RPSBN3 xdut.xflip.xs3bn.g 0 1e12 noisy=0
+RPEBN3 xdut.xflip.xs3bn_g 0 1e12 noisy=0
 
 .control
 set num_threads=1
@@ -64,6 +73,7 @@ save v(xdut.ha) v(xdut.hb) v(xdut.pae) v(xdut.pbe) v(xdut.hr) v(clk)
 save v(xdut.xsmp.xs1ap.g) v(xdut.xsmp.xs1an.g) v(xdut.xsmp.xs1bp.g) v(xdut.xsmp.xs1bn.g)
 save v(xdut.xsmp.xs1ap_g) v(xdut.xsmp.xs1an_g) v(xdut.xsmp.xs1bp_g) v(xdut.xsmp.xs1bn_g)
 save v(xdut.xflip.xs3ap.g) v(xdut.xflip.xs3an.g) v(xdut.xflip.xs3bp.g) v(xdut.xflip.xs3bn.g)
+save v(xdut.xflip.xs3ap_g) v(xdut.xflip.xs3an_g) v(xdut.xflip.xs3bp_g) v(xdut.xflip.xs3bn_g)
 tran 20p 720n 0 50p
 let vd = v(outp) - v(outn)
 let vh = v(vdd)[0]/2
@@ -189,8 +199,13 @@ if vecmax(gate - v(inp)) lt 0.5
 end
 let s1_ap = vecmax(run*abs(gate - v(inp)))
 let s1_ap_plate = vecmax(run*abs(gate - v(xdut.iap)))
-let s3_ap = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(outp)))
-let s3_ap_plate = vecmax(run*abs(v(xdut.xflip.xs3ap.g) - v(xdut.iap)))
+let gate = v(xdut.xflip.xs3ap.g) + v(xdut.xflip.xs3ap_g)
+if vecmax(gate - v(outp)) lt 0.5
+  echo "error: the gate of S3 ap was not found or never boosted"
+  quit 1
+end
+let s3_ap = vecmax(run*abs(gate - v(outp)))
+let s3_ap_plate = vecmax(run*abs(gate - v(xdut.iap)))
 let gate = v(xdut.xsmp.xs1an.g) + v(xdut.xsmp.xs1an_g)
 if vecmax(gate - v(inn)) lt 0.5
   echo "error: the gate of S1 an was not found or never boosted"
@@ -198,8 +213,13 @@ if vecmax(gate - v(inn)) lt 0.5
 end
 let s1_an = vecmax(run*abs(gate - v(inn)))
 let s1_an_plate = vecmax(run*abs(gate - v(xdut.ian)))
-let s3_an = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(outn)))
-let s3_an_plate = vecmax(run*abs(v(xdut.xflip.xs3an.g) - v(xdut.ian)))
+let gate = v(xdut.xflip.xs3an.g) + v(xdut.xflip.xs3an_g)
+if vecmax(gate - v(outn)) lt 0.5
+  echo "error: the gate of S3 an was not found or never boosted"
+  quit 1
+end
+let s3_an = vecmax(run*abs(gate - v(outn)))
+let s3_an_plate = vecmax(run*abs(gate - v(xdut.ian)))
 let gate = v(xdut.xsmp.xs1bp.g) + v(xdut.xsmp.xs1bp_g)
 if vecmax(gate - v(inp)) lt 0.5
   echo "error: the gate of S1 bp was not found or never boosted"
@@ -207,8 +227,13 @@ if vecmax(gate - v(inp)) lt 0.5
 end
 let s1_bp = vecmax(run*abs(gate - v(inp)))
 let s1_bp_plate = vecmax(run*abs(gate - v(xdut.ibp)))
-let s3_bp = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(outp)))
-let s3_bp_plate = vecmax(run*abs(v(xdut.xflip.xs3bp.g) - v(xdut.ibp)))
+let gate = v(xdut.xflip.xs3bp.g) + v(xdut.xflip.xs3bp_g)
+if vecmax(gate - v(outp)) lt 0.5
+  echo "error: the gate of S3 bp was not found or never boosted"
+  quit 1
+end
+let s3_bp = vecmax(run*abs(gate - v(outp)))
+let s3_bp_plate = vecmax(run*abs(gate - v(xdut.ibp)))
 let gate = v(xdut.xsmp.xs1bn.g) + v(xdut.xsmp.xs1bn_g)
 if vecmax(gate - v(inn)) lt 0.5
   echo "error: the gate of S1 bn was not found or never boosted"
@@ -216,8 +241,13 @@ if vecmax(gate - v(inn)) lt 0.5
 end
 let s1_bn = vecmax(run*abs(gate - v(inn)))
 let s1_bn_plate = vecmax(run*abs(gate - v(xdut.ibn)))
-let s3_bn = vecmax(run*abs(v(xdut.xflip.xs3bn.g) - v(outn)))
-let s3_bn_plate = vecmax(run*abs(v(xdut.xflip.xs3bn.g) - v(xdut.ibn)))
+let gate = v(xdut.xflip.xs3bn.g) + v(xdut.xflip.xs3bn_g)
+if vecmax(gate - v(outn)) lt 0.5
+  echo "error: the gate of S3 bn was not found or never boosted"
+  quit 1
+end
+let s3_bn = vecmax(run*abs(gate - v(outn)))
+let s3_bn_plate = vecmax(run*abs(gate - v(xdut.ibn)))
 foreach value s1_ap s1_ap_plate s1_an s1_an_plate s1_bp s1_bp_plate s1_bn s1_bn_plate
   if $value gt s1_oxide_max_v
     let s1_oxide_max_v = $value
