@@ -2,8 +2,9 @@ import sys
 
 import klayout.db as db
 
-from devices import (MCON, MET2, MET3, MET4, bootstrap_switch, bootstrap_tracks, box, fingers, label, line,
-                     mos, ring, strap, track, via1, via2, via3)
+from devices import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, TAP,
+                     bootstrap_switch, bootstrap_tracks, box, cuts, fingers, label, line, mos, ring, strap, track,
+                     via1, via2, via3)
 
 # The cell shares the sampler's origin and orientation: placed at offset (0, 0) beside the sampler,
 # path A's column sits left of the sampler's outer lines (x < -29.2) and path B's right of them.
@@ -21,8 +22,10 @@ INNER_EDGE = -29.2
 # vertical met3 lines of path A, inner to outer
 # VCMI runs between VIN and VIP, and a VSS shield on the far side of each, so that the OTA inputs see
 # equal wiring and no output or phase line beside them.
+# HAB has no device left in the cell since S3 takes its phases from the delay chain, but its line and
+# label stay where the floorplan expects the pin.
 LINE_X = {"SHIELD": -54.9, "VIN": -55.7, "VCMI": -56.5, "VIP": -57.3, "VSS": -58.1, "OUTP": -58.9,
-          "OUTN": -59.7, "VDD": -60.5, "HAB": -61.3, "HA": -62.1, "PAE": -62.9}
+          "OUTN": -59.7, "VDD": -60.5, "HAB": -61.3, "HA": -62.1, "PAE": -62.9, "HADB": -63.7, "HAD": -64.5}
 
 # QUADRANT: PATH A, POSITIVE SIDE
 quadrant = layout.create_cell("flip_quadrant")
@@ -77,8 +80,8 @@ switch = bootstrap_switch(quadrant, INNER_EDGE + 0.75, 24.6)
 spans = switch["spans"]
 spans[("A", "OUT")].append(INNER_EDGE - 0.3)
 spans[("A", "IN")].append(LINE_X["OUTP"])
-for channel, net, line_net in (("A", "VSS", "VSS"), ("A", "VDD", "VDD"), ("B", "TRACKB", "HAB"),
-                               ("B", "TRACK", "HA")):
+for channel, net, line_net in (("A", "VSS", "VSS"), ("A", "VDD", "VDD"), ("B", "TRACKB", "HADB"),
+                               ("B", "TRACK", "HAD")):
     via2(quadrant, LINE_X[line_net], switch[channel][net])
     spans[(channel, net)].append(LINE_X[line_net])
 bootstrap_tracks(quadrant, switch, {})
@@ -112,10 +115,82 @@ for net, bar_y in BAR_Y.items():
         line(top, sx * LINE_X[net], bar_y - 0.2, line_top[net] + 0.2)
 
 # phase lines, fed at y = 0 so both sides are reached over equal lengths
-phase_top = {"PAE": gate_y["S2"], "HA": switch["B"]["TRACK"], "HAB": switch["B"]["TRACKB"]}
+phase_top = {"PAE": gate_y["S2"], "HA": gate_y["S4"], "HAB": gate_y["S4"], "HAD": switch["B"]["TRACK"],
+             "HADB": switch["B"]["TRACKB"]}
 for net, y in phase_top.items():
     for sx in (1, -1):
         line(top, sx * LINE_X[net], -y - 0.2, y + 0.2)
+
+# S3 PHASE DELAY
+# Four inverters in a row outside the phase lines, NMOS below y = 0 and PMOS above, HA into the
+# outermost one. HADB and HAD are tapped from their drain straps at equal heights above and below
+# y = 0, so each line reaches the two S3 of its path over equal lengths.
+chain = layout.create_cell("delay_chain")
+CHAIN_X = [-71.4, -69.8, -68.2, -66.6]  # HA in at the first, HAD out of the last
+NMOS_Y = (-1.6, -0.6)
+PMOS_Y = (0.6, 2.6)
+VSS_TAP_Y = (-2.41, -2.0)
+VDD_TAP_Y = (3.0, 3.41)
+TAP_Y = {"HADB": 0.6, "HAD": 1.2}
+
+for x in CHAIN_X:
+    for y1, y2 in (NMOS_Y, PMOS_Y):
+        box(chain, DIFF, x, y1, x + 0.73, y2)
+        for left, outer in ((x + 0.06, -0.08), (x + 0.50, 0.08)):
+            cuts(chain, LICON, 0.17, left, y1 + 0.06, left + 0.17, y2 - 0.06, 0.34)
+            box(chain, LI, left + min(outer, 0), y1 - 0.02, left + 0.17 + max(outer, 0), y2 + 0.02)
+            cuts(chain, MCON, 0.17, left, y1 + 0.06, left + 0.17, y2 - 0.06, 0.36)
+    box(chain, POLY, x + 0.29, NMOS_Y[0] - 0.13, x + 0.44, PMOS_Y[1] + 0.13)
+
+    # gate contact left of the diffusion
+    gate = x - 0.35
+    box(chain, POLY, gate, -0.075, x + 0.29, 0.075)
+    box(chain, POLY, gate - 0.165, -0.165, gate + 0.165, 0.165)
+    box(chain, NPC, gate - 0.185, -0.185, gate + 0.185, 0.185)
+    for layer in (LICON, MCON):
+        box(chain, layer, gate - 0.085, -0.085, gate + 0.085, 0.085)
+    for layer in (LI, MET1):
+        box(chain, layer, gate - 0.165, -0.165, gate + 0.165, 0.165)
+
+    # sources to the tap strips, drains joined across y = 0
+    box(chain, MET1, x + 0.015, VSS_TAP_Y[0], x + 0.275, NMOS_Y[1])
+    box(chain, MET1, x + 0.015, PMOS_Y[0], x + 0.275, VDD_TAP_Y[1])
+    box(chain, MET1, x + 0.455, NMOS_Y[0], x + 0.715, PMOS_Y[1])
+
+# each output to the next gate
+for x, following in zip(CHAIN_X, CHAIN_X[1:]):
+    box(chain, MET1, x + 0.455, -0.165, following - 0.35, 0.165)
+
+# implants, well and tap strips
+left, right = CHAIN_X[0] - 0.6, CHAIN_X[-1] + 1.03
+box(chain, NSDM, CHAIN_X[0] - 0.125, NMOS_Y[0] - 0.125, CHAIN_X[-1] + 0.855, NMOS_Y[1] + 0.125)
+box(chain, PSDM, CHAIN_X[0] - 0.125, PMOS_Y[0] - 0.125, CHAIN_X[-1] + 0.855, PMOS_Y[1] + 0.125)
+box(chain, NWELL, left - 0.3, PMOS_Y[0] - 0.3, right + 0.3, VDD_TAP_Y[1] + 0.3)
+for (y1, y2), implant in ((VSS_TAP_Y, PSDM), (VDD_TAP_Y, NSDM)):
+    box(chain, TAP, left, y1, right, y2)
+    box(chain, implant, left - 0.125, y1 - 0.125, right + 0.125, y2 + 0.125)
+    box(chain, LI, left, y1, right, y2)
+    cuts(chain, LICON, 0.17, left, y1 + 0.12, right, y2 - 0.12, 0.5)
+    cuts(chain, MCON, 0.17, left, y1 + 0.12, right, y2 - 0.12, 0.5)
+    box(chain, MET1, left, y1, right, y2)
+
+# taps onto the lines
+supply_x = right - 0.25
+for net, y in (("VSS", sum(VSS_TAP_Y) / 2), ("VDD", sum(VDD_TAP_Y) / 2)):
+    via1(chain, supply_x, y)
+    track(chain, y, supply_x - 0.3, LINE_X[net] + 0.3)
+    via2(chain, LINE_X[net], y)
+via1(chain, CHAIN_X[0] - 0.35, 0.0)
+track(chain, 0.0, CHAIN_X[0] - 0.65, LINE_X["HA"] + 0.3)
+via2(chain, LINE_X["HA"], 0.0)
+for net, x in (("HADB", CHAIN_X[2]), ("HAD", CHAIN_X[3])):
+    for y in (TAP_Y[net], -TAP_Y[net]):
+        via1(chain, x + 0.585, y)
+        track(chain, y, x + 0.285, LINE_X[net] + 0.3)
+        via2(chain, LINE_X[net], y)
+
+for trans in (db.DTrans.R0, db.DTrans.M90):
+    top.insert(db.DCellInstArray(chain.cell_index(), db.DTrans(trans)))
 
 # S6, OTA INPUTS TO VCMI DURING RESET
 # One device each side of the centre line, gate contact down, drains up to VIP and VIN.
