@@ -34,10 +34,15 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Every configuration always runs; the target fails if any verdict does.
+# The whole design runs beside the two drawn blocks, whose short runs fill the cores that its
+# planted faults leave idle; its log is printed once it ends.
 signoff: rtl layout
+	mkdir -p build/logs
+	signoff run $(CONFIG) > build/logs/whole.log 2>&1 & whole_pid=$$!; \
 	signoff run signoff/sampler.toml; sampler=$$?; \
 	signoff run signoff/flip_switches.toml; flip=$$?; \
-	signoff run $(CONFIG); whole=$$?; \
+	wait $$whole_pid; whole=$$?; \
+	cat build/logs/whole.log; \
 	test $$sampler -eq 0 -a $$flip -eq 0 -a $$whole -eq 0
 
 pending:

@@ -17,6 +17,6 @@ XOTA VIP VIN OUTP OUTN CMFB VBP VBCP VBCN VBN VDD VSS ota
 XCMFB OUTP OUTN VCM VBN CMFB HA HAB HB HBB HR HRB RS VDD VSS cmfb
 
 * ESTIMATED WIRES
-XWOTA VIP VIN OUTP OUTN CMFB VCMI IAP IAN IBP IBN TAP TAN TBP TBN VSS wires_ota
+XWOTA VIP VIN OUTP OUTN CMFB VCMI VSS wires_ota
 XWCG PA PAB PAE HA HAB PB PBB PBE HB HBB HR HRB VSS wires_clockgen
 .ends outphase_hold

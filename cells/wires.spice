@@ -1,31 +1,25 @@
 * Estimated wire loads of the blocks that are not drawn, one subcircuit for each block. The
-* sampler's own wiring, its input wires included, comes from its extraction, so a run with
-* the sampler's schematic (signoff sim --schematic) has no input-wire load.
+* wiring of the sampler and the flip switches, the sampler's input wires included, comes from
+* their extractions, so a run with their schematics (signoff sim --schematic) has none of it.
 * Plain capacitors to ground, as an extraction would give them. A block loses its instance here
 * once its layout is extracted.
 
-* FLIP SWITCHES AND OTA
-* OTA inputs are short; outputs also run to the output pins and the common-mode sense. The
-* plates of the drawn sampler reach the flip switches through short met3 and met4 stubs.
-.subckt wires_ota VIP VIN OUTP OUTN CMFB VCMI IAP IAN IBP IBN TAP TAN TBP TBN VSS
+* OTA
+* Routes from the flip switches' pins to the OTA and the bias. OTA inputs are short; outputs also
+* run to the output pins and the common-mode sense. The plates of the drawn sampler meet the
+* flip switches' pins by stubs of a few um, which are left out.
+.subckt wires_ota VIP VIN OUTP OUTN CMFB VCMI VSS
 CVIP VIP VSS 8f
 CVIN VIN VSS 8f
 COUTP OUTP VSS 40f
 COUTN OUTN VSS 40f
 CCMFB CMFB VSS 10f
 CVCMI VCMI VSS 40f
-CIAP IAP VSS 8f
-CIAN IAN VSS 8f
-CIBP IBP VSS 8f
-CIBN IBN VSS 8f
-CTAP TAP VSS 6f
-CTAN TAN VSS 6f
-CTBP TBP VSS 6f
-CTBN TBN VSS 6f
 .ends wires_ota
 
 * CLOCK GENERATOR
-* phase lines run about 100 um across the switch array, roughly 20 fF each
+* routes of about 100 um from the clock generator to the drawn sampler and flip switches, whose
+* own phase wiring comes from their extractions; roughly 20 fF each
 .subckt wires_clockgen PA PAB PAE HA HAB PB PBB PBE HB HBB HR HRB VSS
 CPA PA VSS 20f
 CPAB PAB VSS 20f
