@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/outphase_hold.toml
 
-.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record model-records model-runs model-mismatch clean
+.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record model-records model-runs model-mismatch model-comparison comparison-runs clean
 
 all: rtl
 
@@ -116,6 +116,25 @@ model-mismatch: rtl layout
 	$(PYTHON) scripts/model_records.py mismatch --run build/model_mismatch/model --log build/model_mismatch/model.log \
 		--samples $(MODEL_SAMPLES) --transistors doc/mismatch_tt.md --command "make model-mismatch" \
 		--out doc/model_mismatch_tt.md
+
+# MODEL COMPARISON: the whole-circuit comparison of the model bench at the other corners, run once outside CI.
+# Each run simulates its two whole-circuit decks side by side.
+COMPARISON_CORNERS ?= ss_cold ff_hot
+COMPARISON_JOBS ?= 1
+COMPARISON_LOGS := $(foreach corner,$(COMPARISON_CORNERS),build/model_comparison/$(corner).log)
+
+model-comparison: rtl layout
+	rm -rf build/model_comparison
+	$(MAKE) -j$(COMPARISON_JOBS) comparison-runs
+	$(PYTHON) scripts/model_records.py comparison --runs build/model_comparison --corners $(COMPARISON_CORNERS) \
+		--command "make model-comparison$(if $(filter command line,$(origin COMPARISON_CORNERS)), COMPARISON_CORNERS='$(COMPARISON_CORNERS)')" \
+		--out doc/model_comparison.md
+
+comparison-runs: $(COMPARISON_LOGS)
+
+build/model_comparison/%.log:
+	mkdir -p $(@D)
+	MODEL_COMPARE=1 signoff sim $(CONFIG) model --corner $* -j 1 --out build/model_comparison/$* > $@ 2>&1 || true
 
 clean:
 	rm -rf build

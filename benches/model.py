@@ -17,7 +17,7 @@ from outphase_hold import model, spectrum, waveform  # noqa: E402
 from outphase_hold.capture import find_capture, split_captures  # noqa: E402
 from outphase_hold.constants import CODE_MAX, CODE_MIN, FIN, PERIOD, PHASE_OFFSET, SLOT_OFFSET, SPECTRUM_COUNT  # noqa: E402
 from outphase_hold.errors import ModelError  # noqa: E402
-from outphase_hold.procedure import report_figures  # noqa: E402
+from outphase_hold.procedure import fit_path, report_figures, skew  # noqa: E402
 from outphase_hold.report import print_figures, run  # noqa: E402
 from whole_circuit import FATAL, FIRST_EDGE, both_schedule, prepare_sequencer, simulate  # noqa: E402
 
@@ -31,7 +31,7 @@ EDGE_CENTRE = 0.25e-9  # s, mid-point of the source's 0.5 ns clock edge
 # and a change during a hold moves that hold by up to 35 uV. So each level and each ramp's start
 # is held for three edges before a sample is used, and the input stays put for one more edge.
 SETTLE_EDGES = 6
-LEVELS = (0.0, 0.5, -0.5, 1 / 6, -1 / 6, 1 / 3, -1 / 3)  # V differential, each for both paths
+LEVELS = (0.0, 0.5, -0.5, 1 / 3, -1 / 3)  # V differential, each for both paths
 RAMPS = (1, 1, -1, -1)  # slope signs, in groups of five edges so that the ramping path alternates
 SLOPE = 40e6  # V/s
 RAMP_HALF = 6e-9  # s each side of the edge
@@ -41,6 +41,9 @@ FIT_ORDER = 3
 MAX_FIT_RESIDUAL = 50e-6  # V rms
 COMPARISON_OFFSET = 4  # codes either side of the model's optimum
 COMPARISON_CORNER = "tt"
+COMPARE_VARIABLE = "MODEL_COMPARE"  # set to 1 to compare with the transistors at any corner
+MAX_SKEW_DEPARTURE = 1e-12  # s, hold-path skew against the trim table without mismatch
+MISMATCH_SWITCH = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def stimulus():
@@ -220,32 +223,76 @@ def hold_noise(folder):
 
 # TRANSISTORS AGAINST THE MODEL
 
-def transistor_alias(folder, code):
+def transistor_reading(folder, code):
+    """Alias spur, skew of B against A and path gain error of the whole circuit in mode both at one code."""
     table = simulate(folder, f"model_both_code{code}", *both_schedule(code))
     capture = find_capture(split_captures(table), "both", code)
     values = spectrum.record(capture, SPECTRUM_COUNT, first=True)
-    return spectrum.analyze(values, spectrum.coherent_bin(FIN, 1 / PERIOD, SPECTRUM_COUNT)).alias_spur_dbc
+    alias = spectrum.analyze(values, spectrum.coherent_bin(FIN, 1 / PERIOD, SPECTRUM_COUNT)).alias_spur_dbc
+    name = f"mode-both capture at code {code}"
+    fit_a, fit_b = (fit_path(capture, path, name=name) for path in ("A", "B"))
+    return alias, skew(fit_a, fit_b), fit_b.amplitude / fit_a.amplitude - 1
 
 
 def compare(folder, fitted, optimum):
+    """Rows of (code, transistor alias, model alias, transistor skew, model skew, transistor gain error)."""
     codes = [optimum - COMPARISON_OFFSET, optimum + COMPARISON_OFFSET]
     outside = [code for code in codes if not CODE_MIN <= code <= CODE_MAX]
     if outside:
         raise ModelError(f"code {outside[0]} is outside {CODE_MIN}..{CODE_MAX}, so the model can't be compared there")
     prepare_sequencer(folder)
     with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-        measured = list(pool.map(lambda code: transistor_alias(folder, code), codes))
+        measured = list(pool.map(lambda code: transistor_reading(folder, code), codes))
     rows = []
-    for code, transistors in zip(codes, measured):
-        rows.append((code, transistors, model.alias_spur(fitted, code)))
+    for code, (alias, skew_seconds, gain_error) in zip(codes, measured):
+        rows.append((code, alias, model.alias_spur(fitted, code), skew_seconds * 1e12, fitted.skew(code) * 1e12,
+                     gain_error))
     (folder / "transistor_alias.csv").write_text(
-        "code,transistor_alias_dbc\n" + "".join(f"{code},{value:.3f}\n" for code, value, _ in rows))
+        "code,transistor_alias_dbc\n" + "".join(f"{row[0]},{row[1]:.3f}\n" for row in rows))
+    (folder / "transistor_skew.csv").write_text(
+        "code,transistor_skew_ps,model_skew_ps,transistor_gain_error\n"
+        + "".join(f"{row[0]},{row[3]:.3f},{row[4]:.3f},{row[5]:.4g}\n" for row in rows))
     return rows
 
 
 def alias_error(rows):
-    """Larger absolute difference between transistors and model over (code, transistors, model) rows."""
-    return max(abs(transistors - predicted) for _, transistors, predicted in rows)
+    """Larger absolute difference of the alias spur between transistors and model, in dB."""
+    return max(abs(row[1] - row[2]) for row in rows)
+
+
+def skew_error(rows):
+    """Larger absolute difference of the skew between transistors and model, in ps."""
+    return max(abs(row[3] - row[4]) for row in rows)
+
+
+def comparison_wanted(corner):
+    """The whole-circuit comparison runs at tt, and at any corner when MODEL_COMPARE is 1."""
+    setting = os.environ.get(COMPARE_VARIABLE, "").strip()
+    if setting not in ("", "0", "1"):
+        raise ModelError(f"{COMPARE_VARIABLE} is {setting!r}, expected 0 or 1")
+    return corner == COMPARISON_CORNER or setting == "1"
+
+
+def has_mismatch(header, seed):
+    """Whether the kit's mismatch is on, from the header's MC_MM_SWITCH, which must agree with the seed."""
+    found = MISMATCH_SWITCH.findall(header)
+    if len(found) != 1:
+        raise ModelError(f"the header sets MC_MM_SWITCH {len(found)} times, expected once")
+    if found[0] not in ("0", "1"):
+        raise ModelError(f"the header sets MC_MM_SWITCH to {found[0]!r}, expected 0 or 1")
+    switch = found[0] == "1"
+    seed = seed.strip()
+    if seed not in ("", "0") and not seed.isdigit():
+        raise ModelError(f"SIGNOFF_SEED is {seed!r}, not a sample number")
+    if switch != (seed not in ("", "0")):
+        raise ModelError(f"SIGNOFF_SEED is {seed!r} while the header turns mismatch {'on' if switch else 'off'}")
+    return switch
+
+
+def trim_steps(skews):
+    """Largest and smallest step between neighbouring codes of the skew table, in ps."""
+    steps = [skews[code] - skews[code - 1] for code in range(CODE_MIN + 1, CODE_MAX + 1)]
+    return max(steps), min(steps)
 
 
 # MAIN
@@ -258,11 +305,14 @@ def main():
         print(f"error: {', '.join(missing)} not set", file=sys.stderr)
         return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
     vcm = float(os.environ["SIGNOFF_VCM"])
     seed = os.environ.get("SIGNOFF_SEED", "")
-    print(f"corner {os.environ['SIGNOFF_CORNER']}, seed '{seed}'", file=sys.stderr)
+    print(f"corner {corner}, seed '{seed}'", file=sys.stderr)
 
     def body():
+        mismatch = has_mismatch(Path(os.environ["SIGNOFF_HEADER"]).read_text(errors="replace"), seed)
+        compared = comparison_wanted(corner) and not mismatch
         capacitance = capacitances(folder)
         noise = hold_noise(folder)
         edges, path, value = hold_samples(folder, vcm)
@@ -272,11 +322,18 @@ def main():
             sides = [capacitance[f"capacitance_{name.lower()}{side}_pf"] for side in ("p", "n")]
             paths[name]["capacitance_pf"] = 2 / (1 / sides[0] + 1 / sides[1])
 
-        parameters = {"corner": os.environ["SIGNOFF_CORNER"], "seed": seed,
+        parameters = {"corner": corner, "seed": seed, "mismatch": mismatch,
                       "temperature_c": float(os.environ["SIGNOFF_TEMP"]), "a_parity": a_parity,
                       "hold_noise_v": noise, "clock_skew_ps": {str(code): skews[code] for code in sorted(skews)},
                       "path_a": paths["A"], "path_b": paths["B"]}
         (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+
+        # Without mismatch the paths are mirrors, so the hold block must see the clock skew alone
+        hold_skew = paths["B"]["delay_ps"] - paths["A"]["delay_ps"]
+        departure = hold_skew - skews[CODE_MID]
+        if not mismatch and abs(departure) > MAX_SKEW_DEPARTURE * 1e12:
+            raise ModelError(f"without mismatch the hold block reads {hold_skew:.2f} ps of skew at code {CODE_MID}, "
+                             f"{departure:+.2f} ps off the trim table's {skews[CODE_MID]:.2f} ps")
         fitted = model.from_parameters(parameters)
 
         report = model.trim(fitted)
@@ -284,14 +341,19 @@ def main():
         table = [(code, model.alias_spur(fitted, code)) for code in range(CODE_MIN, CODE_MAX + 1)]
         (folder / "alias_vs_code.csv").write_text(
             "code,model_alias_dbc\n" + "".join(f"{code},{value:.3f}\n" for code, value in table))
+        step_max, step_min = trim_steps(skews)
 
         lines = [("gain_a", paths["A"]["gain"]), ("gain_b", paths["B"]["gain"]),
                  ("path_gain_error", paths["B"]["gain"] / paths["A"]["gain"] - 1),
                  ("hold_offset_a_mv", paths["A"]["offset_v"] * 1e3), ("hold_offset_b_mv", paths["B"]["offset_v"] * 1e3),
                  ("a3_a_per_v2", paths["A"]["a3_per_v2"]), ("a3_b_per_v2", paths["B"]["a3_per_v2"]),
+                 ("fit_residual_a_uv", paths["A"]["fit_residual_uv"]),
+                 ("fit_residual_b_uv", paths["B"]["fit_residual_uv"]),
                  ("delay_a_ps", paths["A"]["delay_ps"]), ("delay_b_ps", paths["B"]["delay_ps"]),
-                 ("skew_code16_ps", fitted.skew(16) * 1e12),
+                 ("skew_code16_ps", fitted.skew(16) * 1e12), ("skew_table_code16_ps", skews[CODE_MID]),
+                 ("skew_departure_ps", departure),
                  ("trim_step_mean_ps", (skews[CODE_MAX] - skews[CODE_MIN]) / (CODE_MAX - CODE_MIN)),
+                 ("trim_step_max_ps", step_max), ("trim_step_min_ps", step_min),
                  ("capacitance_a_pf", paths["A"]["capacitance_pf"]),
                  ("capacitance_b_pf", paths["B"]["capacitance_pf"]),
                  ("hold_noise_uvrms", noise * 1e6), ("sample_noise_uvrms", fitted.noise("A") * 1e6)]
@@ -299,13 +361,15 @@ def main():
         lines += [("alias_spur_dbc", figures.alias_spur_dbc), ("sfdr_db", figures.sfdr_db),
                   ("sndr_db", figures.sndr_db)]
 
-        mismatch = seed not in ("", "0")
-        if os.environ["SIGNOFF_CORNER"] == COMPARISON_CORNER and not mismatch:
+        if compared:
             rows = compare(folder, fitted, report.final_code)
-            for code, transistors, predicted_alias in rows:
-                lines += [(f"transistor_alias_code{code}_dbc", transistors),
-                          (f"model_alias_code{code}_dbc", predicted_alias)]
-            lines.append(("alias_error_db", alias_error(rows)))
+            for code, transistor_alias, model_alias, transistor_skew, model_skew, gain_error in rows:
+                lines += [(f"transistor_alias_code{code}_dbc", transistor_alias),
+                          (f"model_alias_code{code}_dbc", model_alias),
+                          (f"transistor_skew_code{code}_ps", transistor_skew),
+                          (f"model_skew_code{code}_ps", model_skew),
+                          (f"transistor_gain_error_code{code}", gain_error)]
+            lines += [("alias_error_db", alias_error(rows)), ("skew_error_ps", skew_error(rows))]
         print_figures(lines)
         return 0
 

@@ -20,15 +20,24 @@ Vibp ibp 0 {vcm}
 Vibn ibn 0 {vcm}
 
 * TOP PLATES
-Vtap tap 0 dc 0.3 ac 1
-Vtan tan 0 dc 0.3 ac 0
-Vtbp tbp 0 dc 0.3 ac 0
-Vtbn tbn 0 dc 0.3 ac 0
+* The plates sit at VCMI, which the control block copies from the bias block's operating point.
+Vtap tap 0 dc 0 ac 1
+Vtan tan 0 dc 0 ac 0
+Vtbp tbp 0 dc 0 ac 0
+Vtbn tbn 0 dc 0 ac 0
 
 XSMP inp inn iap ian ibp ibn tap tan tbp tbn pa pab pb pbb vdd 0 sampler
+XBIAS vbp vbcp vbcn vbn vcmi vbd vdd 0 bias
 
 .control
 set num_threads=1
+op
+let top_plate_v = v(vcmi)
+echo "top_plate_v = $&top_plate_v"
+alter @vtap[dc] = top_plate_v
+alter @vtan[dc] = top_plate_v
+alter @vtbp[dc] = top_plate_v
+alter @vtbn[dc] = top_plate_v
 ac lin 1 1meg 1meg
 let capacitance_ap_pf = abs(imag(i(viap)))/(2*pi*1e6)*1e12
 print capacitance_ap_pf

@@ -34,8 +34,9 @@ XCMFB outp outn vcm vbn cmfb ha hab hb hbb hr hrb rs vdd 0 cmfb
 XWOTA vip vin outp outn cmfb vcmi iap ian ibp ibn tap tan tbp tbn 0 wires_ota
 XWCG pa pab pae ha hab pb pbb pbe hb hbb hr hrb 0 wires_clockgen
 
-* same integration settings as the spectrum decks
-.options klu reltol=1e-4
+* The trim deck's tolerance, because at the spectrum decks' reltol of 1e-4 the held ramps move by
+* 30 to 55 uV, differently on the two paths, which reads as up to 5 ps of skew between mirrored paths.
+.options klu reltol=1e-5 trtol=1
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@
 import argparse
 import csv
 import math
+import re
 import statistics
 import sys
 from pathlib import Path
@@ -15,7 +16,10 @@ from outphase_hold.errors import OutphaseError  # noqa: E402
 from records import Unreadable, commit, failure_section, write  # noqa: E402
 
 FIN_MEGAHERTZ = range(1, 11)
-AGREEMENT_DB = 3.0  # the specification's bar for the model against the transistors
+AGREEMENT_DB = 3.0  # row model_agreement
+SKEW_AGREEMENT_PS = 1.5  # row model_skew_agreement
+COMPARISON_OFFSET = 4  # codes either side of the model's optimum
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 TRANSISTOR_HEAD = ("| Sample | Seed | Final code | Residual skew (ps) | Neighbour code | Neighbour residual skew (ps) "
                    "| Final residual skew (ps) | Alias spur (dBc) | SFDR (dB) | Run |")
 
@@ -227,17 +231,111 @@ def mismatch(arguments):
             lines.append(f"| {name} | {len(alias)} | {median} | {deviation} | {extent} | {code_median} "
                          f"| {code_deviation} | {code_extent.replace('.0', '')} |")
         difference = abs(statistics.median(model_alias) - statistics.median(transistor_alias))
-        verdict = "within" if difference <= AGREEMENT_DB else "outside"
-        lines += ["", f"The medians differ by {difference:.1f} dB, {verdict} the specification's {AGREEMENT_DB:.0f} dB "
-                  "for the model against the transistors."]
+        lines += ["", f"The medians differ by {difference:.1f} dB. This record lists a gap of more than "
+                  f"{AGREEMENT_DB:.0f} dB as a failure. That is a looser test than the row model_agreement, which "
+                  "holds the model to the transistors on one circuit without mismatch, at the codes four steps from "
+                  "the model's optimum. Medians of two records with different seeds and sample counts can agree while "
+                  "single circuits do not."]
         if difference > AGREEMENT_DB:
             failures.append(f"the median alias spurs differ by {difference:.1f} dB, more than {AGREEMENT_DB:.0f} dB")
     else:
         lines.append("No comparison was made, because one of the records could not be read.")
 
-    lines += failure_section(failures, "Every sample's parameters were read, and the medians agree within the bar.")
+    lines += failure_section(failures, f"Every sample's parameters were read, and the medians are within "
+                                       f"{AGREEMENT_DB:.0f} dB of each other.")
     return write(Path(arguments.out), "\n".join(lines) + "\n", failures,
                  f"{len(read)} of {arguments.samples} samples, {len(failures)} failures")
+
+
+# COMPARISON AT EVERY CORNER
+
+def read_figures(path):
+    path = Path(path)
+    if not path.is_file():
+        raise Unreadable(f"{path} is missing")
+    return read_figures_text(path.read_text(errors="replace"), path)
+
+
+def read_figures_text(text, origin="log"):
+    """The 'name = value' lines that a bench printed."""
+    figures = {}
+    for name, value in FIGURE_LINE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise Unreadable(f"{origin}: {name} = {value} is not a number") from None
+        if name in figures or not math.isfinite(number):
+            raise Unreadable(f"{origin}: {name} is printed twice or is not finite")
+        figures[name] = number
+    return figures
+
+
+def comparison_rows(figures, origin):
+    """(code, transistor alias, model alias, transistor skew, model skew, transistor gain error) at both codes."""
+    if "final_code" not in figures:
+        raise Unreadable(f"{origin}: no final_code")
+    optimum = round(figures["final_code"])
+    rows = []
+    for code in (optimum - COMPARISON_OFFSET, optimum + COMPARISON_OFFSET):
+        names = [f"transistor_alias_code{code}_dbc", f"model_alias_code{code}_dbc", f"transistor_skew_code{code}_ps",
+                 f"model_skew_code{code}_ps", f"transistor_gain_error_code{code}"]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise Unreadable(f"{origin}: no {missing[0]}, so the whole circuit was not compared at code {code}")
+        rows.append((code, *(figures[name] for name in names)))
+    return rows
+
+
+def optional(figures, name, scale, digits):
+    return f"{figures[name] * scale:.{digits}f}" if name in figures else "not printed"
+
+
+def comparison(arguments):
+    failures = []
+    readings = {}
+    for corner in arguments.corners:
+        source = Path(arguments.runs) / corner / "spec" / "model" / corner / "command.log"
+        try:
+            figures = read_figures(source)
+            readings[corner] = (figures, comparison_rows(figures, source))
+        except Unreadable as error:
+            failures.append(f"{corner}: {error} (the run's log ends with: "
+                            f"{last_line(Path(arguments.runs) / f'{corner}.log')})")
+
+    lines = ["# Model against transistors at every corner", "",
+             f"This file is generated by `{arguments.command}` with scripts/model_records.py, on commit {commit()}. "
+             "Each corner is one run of the model bench with the whole-circuit comparison turned on "
+             f"(`MODEL_COMPARE=1 signoff sim signoff/outphase_hold.toml model --corner CORNER -j 1`, written to "
+             f"{arguments.runs}/CORNER), without mismatch. The transistor figures come from the whole circuit with "
+             "the extracted sampler, 64 samples in mode both from reset, at the codes four steps either side of the "
+             "code that the procedure chose on the model's captures. The skew is the one that the procedure's sine "
+             "fit reads in those captures.", "",
+             "| Corner | Code | Alias spur, transistors (dBc) | Alias spur, model (dBc) | Skew, transistors (ps) "
+             "| Skew, model (ps) | Path gain error, transistors (ppm) |", "|---|---|---|---|---|---|---|"]
+    for corner, (_, rows) in readings.items():
+        for code, transistor_alias, model_alias, transistor_skew, model_skew, gain_error in rows:
+            lines.append(f"| {corner} | {code} | {transistor_alias:.1f} | {model_alias:.1f} | {transistor_skew:.2f} "
+                         f"| {model_skew:.2f} | {gain_error * 1e6:.0f} |")
+
+    lines += ["", "The rows model_agreement and model_skew_agreement hold these differences to "
+              f"{AGREEMENT_DB:.0f} dB and {SKEW_AGREEMENT_PS} ps in CI, at tt alone. The same bars are applied here "
+              "at every corner.", "",
+              "| Corner | Alias difference (dB) | Skew difference (ps) | Path gain error, model (ppm) "
+              "| Skew at code 16, model (ps) | Skew at code 16, trim table (ps) |", "|---|---|---|---|---|---|"]
+    for corner, (figures, rows) in readings.items():
+        alias = max(abs(row[1] - row[2]) for row in rows)
+        skew = max(abs(row[3] - row[4]) for row in rows)
+        shown = [optional(figures, "path_gain_error", 1e6, 0), optional(figures, "skew_code16_ps", 1, 2),
+                 optional(figures, "skew_table_code16_ps", 1, 2)]
+        lines.append(f"| {corner} | {alias:.2f} | {skew:.2f} | " + " | ".join(shown) + " |")
+        if alias > AGREEMENT_DB:
+            failures.append(f"{corner}: the alias spurs differ by {alias:.2f} dB, more than {AGREEMENT_DB:.0f} dB")
+        if skew > SKEW_AGREEMENT_PS:
+            failures.append(f"{corner}: the skews differ by {skew:.2f} ps, more than {SKEW_AGREEMENT_PS} ps")
+
+    lines += failure_section(failures, "Every corner ran, and each is within both bars.")
+    return write(Path(arguments.out), "\n".join(lines) + "\n", failures,
+                 f"{len(readings)} of {len(arguments.corners)} corners, {len(failures)} failures")
 
 
 # COMMAND LINE
@@ -257,9 +355,14 @@ def main(argv=None):
     record.add_argument("--transistors", required=True, help="the transistor mismatch record")
     record.add_argument("--command", required=True)
     record.add_argument("--out", required=True)
+    compared = commands.add_parser("comparison", help="the whole-circuit comparison at each corner")
+    compared.add_argument("--runs", required=True, help="folder of one signoff sim output folder per corner")
+    compared.add_argument("--corners", nargs="+", required=True)
+    compared.add_argument("--command", required=True)
+    compared.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        return sweeps(arguments) if arguments.record == "sweeps" else mismatch(arguments)
+        return {"sweeps": sweeps, "mismatch": mismatch, "comparison": comparison}[arguments.record](arguments)
     except Unreadable as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ import pytest
 
 from outphase_hold import model
 from outphase_hold.constants import FIN, PERIOD, SPECTRUM_COUNT
-from outphase_hold.errors import ModelError
+from outphase_hold.errors import ModelError, OutphaseError
 from outphase_hold.spectrum import bin_powers
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -220,6 +220,79 @@ def test_input_ramps_cross_zero_at_their_edges():
 @pytest.mark.parametrize("rows", [[(12, -62.0, -61.0), (20, -63.0, -65.5)], [(12, -63.0, -65.5), (20, -62.0, -61.0)]])
 def test_alias_error_takes_the_larger_difference(rows):
     assert load_bench().alias_error(rows) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("rows", [[(12, -62.0, -61.0, -20.4, -20.0, 0.0), (20, -63.0, -65.5, 21.0, 22.2, 0.0)],
+                                  [(12, -62.0, -61.0, 22.2, 21.0, 0.0), (20, -63.0, -65.5, -20.0, -20.4, 0.0)]])
+def test_skew_error_takes_the_larger_difference(rows):
+    assert load_bench().skew_error(rows) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("skew_ps", [8.0, -8.0])
+def test_transistor_reading_gives_the_skew_of_the_capture(monkeypatch, tmp_path, skew_ps):
+    bench = load_bench()
+    fitted = build({"path_b": {"gain": 1.0 + 3e-4}}, skew_ps=skew_ps)
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, steps, last: model.record(fitted, "both", 12, 10, 64))
+    alias, skew, gain_error = bench.transistor_reading(tmp_path, 12)
+    assert skew * 1e12 == pytest.approx(fitted.skew(12) * 1e12, abs=1e-3)
+    assert fitted.skew(12) * 1e12 == pytest.approx(skew_ps - 26.0)
+    assert gain_error == pytest.approx(3e-4, rel=1e-3)
+    assert alias == pytest.approx(model.alias_spur(fitted, 12, count=SPECTRUM_COUNT, noise=False), abs=0.01)
+
+
+def test_transistor_reading_fails_without_its_capture(monkeypatch, tmp_path):
+    bench = load_bench()
+    fitted = build()
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, steps, last: model.record(fitted, "both", 13, 10, 64))
+    with pytest.raises(OutphaseError):
+        bench.transistor_reading(tmp_path, 12)
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, steps, last: model.record(fitted, "a", 12, 10, 64))
+    with pytest.raises(OutphaseError):
+        bench.transistor_reading(tmp_path, 12)
+
+
+HEADER = ".param MC_MM_SWITCH={switch}\n.param MC_PR_SWITCH=0\n.option seed=1\n.temp 27\n"
+
+
+@pytest.mark.parametrize("switch, seed, expected", [("0", "", False), ("0", "0", False), ("1", "3", True),
+                                                    ("1", " 12 ", True)])
+def test_mismatch_comes_from_the_header(switch, seed, expected):
+    assert load_bench().has_mismatch(HEADER.format(switch=switch), seed) is expected
+    assert load_bench().has_mismatch(HEADER.format(switch=switch).lower(), seed) is expected
+
+
+@pytest.mark.parametrize("header, seed", [(HEADER.format(switch="1"), ""), (HEADER.format(switch="0"), "2"),
+                                          (HEADER.format(switch="1"), "one"), (HEADER.format(switch="x"), ""),
+                                          (HEADER.format(switch="0") * 2, ""), (".temp 27\n", ""),
+                                          ("* .param MC_MM_SWITCH=0\n", "")])
+def test_mismatch_state_that_disagrees_or_is_missing_fails(header, seed):
+    with pytest.raises(ModelError):
+        load_bench().has_mismatch(header, seed)
+
+
+@pytest.mark.parametrize("corner, setting, expected", [("tt", None, True), ("ss_cold", None, False),
+                                                       ("ff_hot", "0", False), ("ff_hot", "1", True),
+                                                       ("tt", "0", True)])
+def test_comparison_runs_at_tt_or_on_request(monkeypatch, corner, setting, expected):
+    bench = load_bench()
+    monkeypatch.delenv(bench.COMPARE_VARIABLE, raising=False)
+    if setting is not None:
+        monkeypatch.setenv(bench.COMPARE_VARIABLE, setting)
+    assert bench.comparison_wanted(corner) is expected
+    monkeypatch.setenv(bench.COMPARE_VARIABLE, "yes")
+    with pytest.raises(ModelError):
+        bench.comparison_wanted(corner)
+
+
+@pytest.mark.parametrize("wide", [4, 28])
+def test_trim_steps_find_the_largest_and_smallest(wide):
+    skews = {code: 6.0 * code for code in range(32)}
+    for code in range(wide, 32):
+        skews[code] += 14.0
+    skews[10] -= 2.0
+    largest, smallest = load_bench().trim_steps(skews)
+    assert largest == pytest.approx(20.0)
+    assert smallest == pytest.approx(4.0)
 
 
 def test_echoed_figures_must_be_single_and_numeric():

@@ -80,3 +80,71 @@ def test_mismatch_record_lists_samples_and_compares(tmp_path):
     assert "| 2 | 18 | -13.00 |" in text
     assert "| 3 | not read |" in text
     assert "sample 3:" in text
+
+
+# COMPARISON AT EVERY CORNER
+
+def comparison_log(skews=(-22.1, -22.0, 21.3, 21.0), alias=(-61.5, -62.0, -64.0, -64.5), final_code=15):
+    transistor_low, model_low, transistor_high, model_high = skews
+    low, high = final_code - 4, final_code + 4
+    return "\n".join(["corner ss_cold, seed ''", "model_hold.sp: 5.0 CPU min", f"final_code = {final_code}",
+                      "path_gain_error = 4e-06", "skew_code16_ps = 2.1", "skew_table_code16_ps = 2.29",
+                      f"transistor_alias_code{low}_dbc = {alias[0]}", f"model_alias_code{low}_dbc = {alias[1]}",
+                      f"transistor_skew_code{low}_ps = {transistor_low}", f"model_skew_code{low}_ps = {model_low}",
+                      f"transistor_gain_error_code{low} = 1e-05",
+                      f"transistor_alias_code{high}_dbc = {alias[2]}", f"model_alias_code{high}_dbc = {alias[3]}",
+                      f"transistor_skew_code{high}_ps = {transistor_high}", f"model_skew_code{high}_ps = {model_high}",
+                      f"transistor_gain_error_code{high} = -2e-05"]) + "\n"
+
+
+def write_corner(runs, corner, text):
+    folder = runs / corner / "spec" / "model" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    (runs / f"{corner}.log").write_text("row model, met\n")
+
+
+def run_comparison(tmp_path, corners):
+    out = tmp_path / "comparison.md"
+    status = model_records.main(["comparison", "--runs", str(tmp_path / "runs"), "--corners", *corners,
+                                 "--command", "make model-comparison", "--out", str(out)])
+    return status, out.read_text()
+
+
+@pytest.mark.parametrize("skews, difference", [((-22.1, -22.0, 21.3, 21.0), 0.3), ((-22.0, -22.4, 21.0, 21.1), 0.4)])
+def test_comparison_rows_take_both_codes(skews, difference):
+    figures = model_records.read_figures_text(comparison_log(skews))
+    rows = model_records.comparison_rows(figures, "log")
+    assert [row[0] for row in rows] == [11, 19]
+    assert max(abs(row[3] - row[4]) for row in rows) == pytest.approx(difference)
+    assert rows[1][5] == pytest.approx(-2e-5)
+
+
+def test_comparison_record_passes_within_both_bars(tmp_path):
+    write_corner(tmp_path / "runs", "ss_cold", comparison_log())
+    status, text = run_comparison(tmp_path, ["ss_cold"])
+    assert status == 0
+    assert "| ss_cold | 11 | -61.5 | -62.0 | -22.10 | -22.00 | 10 |" in text
+    assert "| ss_cold | 0.50 | 0.30 | 4 | 2.10 | 2.29 |" in text
+
+
+@pytest.mark.parametrize("skews, alias, reason", [((-22.1, -20.0, 21.3, 21.0), (-61.5, -62.0, -64.0, -64.5), "2.10 ps"),
+                                                  ((-22.1, -22.0, 21.0, 23.0), (-61.5, -62.0, -64.0, -64.5), "2.00 ps"),
+                                                  ((-22.1, -22.0, 21.3, 21.0), (-61.5, -65.0, -64.0, -64.5), "3.50 dB")])
+def test_comparison_record_fails_outside_a_bar(tmp_path, skews, alias, reason):
+    write_corner(tmp_path / "runs", "ff_hot", comparison_log(skews, alias))
+    status, text = run_comparison(tmp_path, ["ff_hot"])
+    assert status == 1
+    assert reason in text.split("## Failures")[1]
+
+
+@pytest.mark.parametrize("damage", [lambda text: text.replace("final_code = 15\n", ""),
+                                    lambda text: text.replace("model_skew_code19_ps = 21.0\n", ""),
+                                    lambda text: text.replace("= 21.0", "= x"),
+                                    lambda text: text + "final_code = 15\n"])
+def test_comparison_record_fails_on_a_missing_or_garbled_run(tmp_path, damage):
+    write_corner(tmp_path / "runs", "ss_cold", damage(comparison_log()))
+    status, text = run_comparison(tmp_path, ["ss_cold", "ff_hot"])
+    assert status == 1
+    failures = text.split("## Failures")[1]
+    assert "ss_cold:" in failures and "ff_hot:" in failures
