@@ -212,7 +212,11 @@ def hold_parameters(edges, path, value):
 
 def capacitances(folder):
     text = run_deck(folder, "model_cap", filled("model_cap.sp"))
-    return echoed(text, [f"capacitance_{side}_pf" for side in ("ap", "an", "bp", "bn")], "model_cap.log")
+    values = echoed(text, [f"capacitance_{side}_pf" for side in ("ap", "an", "bp", "bn")] + ["top_plate_v"],
+                    "model_cap.log")
+    if not 0 < values["top_plate_v"] < float(os.environ["SIGNOFF_VDD"]):
+        raise ModelError(f"model_cap.log: the top plates sit at {values['top_plate_v']} V, outside the supply")
+    return values
 
 
 def hold_noise(folder):
@@ -355,7 +359,7 @@ def main():
                  ("trim_step_mean_ps", (skews[CODE_MAX] - skews[CODE_MIN]) / (CODE_MAX - CODE_MIN)),
                  ("trim_step_max_ps", step_max), ("trim_step_min_ps", step_min),
                  ("capacitance_a_pf", paths["A"]["capacitance_pf"]),
-                 ("capacitance_b_pf", paths["B"]["capacitance_pf"]),
+                 ("capacitance_b_pf", paths["B"]["capacitance_pf"]), ("top_plate_v", capacitance["top_plate_v"]),
                  ("hold_noise_uvrms", noise * 1e6), ("sample_noise_uvrms", fitted.noise("A") * 1e6)]
         lines += report_figures(report)
         lines += [("alias_spur_dbc", figures.alias_spur_dbc), ("sfdr_db", figures.sfdr_db),

@@ -33,7 +33,7 @@ XBIAS vbp vbcp vbcn vbn vcmi vbd vdd 0 bias
 set num_threads=1
 op
 let top_plate_v = v(vcmi)
-echo "top_plate_v = $&top_plate_v"
+echo "top_plate_v = $$&top_plate_v"
 alter @vtap[dc] = top_plate_v
 alter @vtan[dc] = top_plate_v
 alter @vtbp[dc] = top_plate_v

@@ -44,8 +44,8 @@ The transistor record is the spectrum bench at tt with 10 mismatch samples, read
 | model | 30 | -81.9 | 4.6 | -97.4 to -75.8 | 15.5 | 1.4 | 13 to 19 |
 | transistors | 10 | -84.6 | 2.3 | -87.5 to -80.1 | 16.0 | 1.5 | 14 to 19 |
 
-The medians differ by 2.7 dB, within the specification's 3 dB for the model against the transistors.
+The medians differ by 2.7 dB. This record lists a gap of more than 3 dB as a failure. That is a looser test than the row model_agreement, which holds the model to the transistors on one circuit without mismatch, at the codes four steps from the model's optimum. Medians of two records with different seeds and sample counts can agree while single circuits do not.
 
 ## Failures
 
-Every sample's parameters were read, and the medians agree within the bar.
+Every sample's parameters were read, and the medians are within 3 dB of each other.
