@@ -15,7 +15,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from outphase_hold import model, spectrum, waveform  # noqa: E402
 from outphase_hold.capture import find_capture, split_captures  # noqa: E402
-from outphase_hold.constants import CODE_MAX, CODE_MIN, FIN, PERIOD, PHASE_OFFSET, SLOT_OFFSET, SPECTRUM_COUNT  # noqa: E402
+from outphase_hold.constants import (CODE_MAX, CODE_MID, CODE_MIN, FIN, PERIOD, PHASE_OFFSET, SLOT_OFFSET,  # noqa: E402
+                                     SPECTRUM_COUNT)
 from outphase_hold.errors import ModelError  # noqa: E402
 from outphase_hold.procedure import fit_path, report_figures, skew  # noqa: E402
 from outphase_hold.report import print_figures, run  # noqa: E402

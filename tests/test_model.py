@@ -334,3 +334,63 @@ def test_command_line_prints_the_code_and_alias(tmp_path, capsys):
     assert int(printed["final_code"]) == 14
     assert float(printed["alias_spur_dbc"]) < -80
     assert model.main([str(tmp_path / "missing.json")]) == 1
+
+
+def run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps, switch="0", seed="", corner="ff_hot", compared=None):
+    """The bench's main with every simulation replaced by known block results."""
+    bench = load_bench()
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.format(switch=switch))
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "cells.spice",
+                        "SIGNOFF_VDD": "1.9", "SIGNOFF_TEMP": "85", "SIGNOFF_CORNER": corner, "SIGNOFF_VCM": "0.95",
+                        "SIGNOFF_SEED": seed}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(bench.COMPARE_VARIABLE, raising=False)
+    paths = {"A": (1.0, 0.0, 0.0, -4e-4, 1.300e-9), "B": (1.0, 0.0, 0.0, -4e-4, 1.300e-9 + hold_skew_ps * 1e-12)}
+    skews = {code: 6.0 * (code - 16) + 1.5 for code in range(32)}
+    skews[5] += 9.0
+    capacitance = {f"capacitance_{side}_pf": 0.9 for side in ("ap", "an", "bp", "bn")}
+    monkeypatch.setattr(bench, "capacitances", lambda folder: dict(capacitance, top_plate_v=0.44))
+    monkeypatch.setattr(bench, "hold_noise", lambda folder: 150e-6)
+    monkeypatch.setattr(bench, "hold_samples", lambda folder, vcm: synthetic_hold(bench, paths))
+    monkeypatch.setattr(bench, "clock_skews", lambda folder: skews)
+    if compared is not None:
+        monkeypatch.setattr(bench, "compare", compared)
+    status = bench.main()
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}, captured.err
+
+
+def test_bench_prints_the_model_figures(monkeypatch, tmp_path, capsys):
+    status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=2.2)
+    assert status == 0
+    assert figures["skew_departure_ps"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["skew_code16_ps"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["trim_step_max_ps"] == pytest.approx(15.0)
+    assert figures["trim_step_min_ps"] == pytest.approx(-3.0)
+    assert figures["top_plate_v"] == pytest.approx(0.44)
+    assert "skew_error_ps" not in figures
+    assert json.loads((tmp_path / "model_parameters.json").read_text())["mismatch"] is False
+
+
+@pytest.mark.parametrize("hold_skew_ps", [2.6, 0.4])
+def test_bench_fails_when_mirrored_paths_leave_the_trim_table(monkeypatch, tmp_path, capsys, hold_skew_ps):
+    status, figures, errors = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=hold_skew_ps)
+    assert status == 1
+    assert "error:" in errors and "trim table" in errors
+    status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=hold_skew_ps, switch="1", seed="4")
+    assert status == 0
+
+
+def test_bench_compares_at_tt_without_mismatch(monkeypatch, tmp_path, capsys):
+    def compared(folder, fitted, optimum):
+        return [(optimum - 4, -62.0, -61.0, -20.0, -20.5, 1e-5), (optimum + 4, -64.0, -64.5, 21.3, 21.0, -1e-5)]
+
+    status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=2.2, corner="tt", compared=compared)
+    assert status == 0
+    assert figures["skew_error_ps"] == pytest.approx(0.5)
+    assert figures["alias_error_db"] == pytest.approx(1.0)
+    status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=2.2, switch="1", seed="2", corner="tt",
+                                   compared=compared)
+    assert "skew_error_ps" not in figures
