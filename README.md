@@ -111,13 +111,28 @@ with v the differential input, T = 50 ns, tau_A fixed at code 16, tau_B(code) = 
 
 | Parameters | Block simulation |
 |---|---|
-| G, offset, a2 and a3 of each path | hold block (clock generator at code 16, sampler, flip switches, OTA, CMFB and bias, no sequencer), seven DC levels and a cubic fit (benches/model_hold.sp) |
+| G, offset, a2 and a3 of each path | hold block (clock generator at code 16, sampler, flip switches, OTA, CMFB and bias, no sequencer), five DC levels and a cubic fit (benches/model_hold.sp, reltol 1e-5 and trtol 1 as in the trim deck) |
 | tau_A and tau_B(16) | the same run, a rising and a falling 40 mV/ns ramp centred on each path's sampling edge |
 | skew(code) at all 32 codes | the trim bench's deck (benches/trim.sp) |
-| Cs of each path | the sampler alone in hold, from an AC current (benches/model_cap.sp) |
+| Cs of each path | the sampler alone in hold with its top plates at VCMI from the bias block's operating point, from an AC current (benches/model_cap.sp) |
 | hold noise | the noise bench's deck (benches/noise.sp), .noise in hold |
 
-The production-test procedure then runs on the model's own captures, with their noise, and the model's alias spur at the code it chooses comes from a 1024-sample record (model.alias_spur_dbc). At tt the bench also simulates the whole circuit, with the extracted sampler, at the codes four above and four below that code, and prints the larger difference between model and transistors (model.alias_error_db). `python3 -m outphase_hold model FILE` runs the model on the parameter file that the bench writes.
+The production-test procedure then runs on the model's own captures, with their noise, and the model's alias spur at the code it chooses comes from a 1024-sample record (model.alias_spur_dbc). At tt the bench also simulates the whole circuit, with the extracted sampler, at the codes four above and four below that code. It prints the larger difference of the alias spur between model and transistors (model.alias_error_db), and the larger difference between the skew that the procedure's sine fit reads in those captures and the model's skew at the same codes (model.skew_error_ps). `python3 -m outphase_hold model FILE` runs the model on the parameter file that the bench writes.
+
+The bench reads whether the kit's mismatch is on from the MC_MM_SWITCH parameter in the header that signoff writes, and fails if SIGNOFF_SEED disagrees with it. Without mismatch the two paths are mirrors, so the hold block must read the clock skew alone, and the bench fails when its skew at code 16 leaves the trim table's by more than 1 ps (note "Tolerance of the model's hold deck"). The whole-circuit comparison is skipped in runs with mismatch.
+
+The model's own rows:
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| alias_spur_model (stretch) | model.alias_spur_dbc | at most -70 dBc | all |
+| model_agreement | model.alias_error_db | at most 3 dB | tt |
+| model_skew_agreement | model.skew_error_ps | at most 1.5 ps | tt |
+| model_trim_step | model.trim_step_max_ps, the largest step of the skew table that the model uses | at most 10 ps | ff_hot |
+
+model_trim_step runs at ff_hot, where the bench simulates no whole circuit, so the planted fault trim_unit_wide (bit 2's unit loads at twice the width) reruns a short bench. With that patch applied to a copy, `signoff sim signoff/outphase_hold.toml model --corner ff_hot -j 1` printed 17.34 ps and missed the row, against 6.48 ps without it (commit 7e9bd6f, 11.1 CPU min each).
+
+`MODEL_COMPARE=1` in the environment turns the whole-circuit comparison on at any corner. `make model-comparison` runs it at ss_cold and ff_hot, outside CI, and writes doc/model_comparison.md.
 
 The model carries the kT/C and hold noise that the transistor transients lack, about 240 uV rms a sample at tt. From the statistics of the sine fit on 32 samples a path, that noise moves the residual skew that the procedure reads from one 64-sample capture in mode both by about 3 ps rms, half a trim step. In the runs of doc/model_records.md the procedure read it 3.6 ps off the model's own skew at tt and 4.2 ps off at ff_hot. A tester that needs the best code should therefore average several captures at each code.
 
