@@ -73,7 +73,7 @@ The figures below come from one clean-clone CI run (`.ci/run` on commit c0508bc,
 
 Both configurations ended with SIGNOFF PASS: the sampler (DRC, LVS, extraction, track_skew and the planted layout fault) and the whole design (every row, and seven planted faults). The sampler's paths are exact mirrors, so its track_skew figure is numerical noise. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). doc/mismatch_tt.md gives ten seeds at tt (codes 14 to 19, alias spur -80.1 to -87.5 dBc, final residual skew within 2.8 ps), and doc/crossings.md the block benches at the crossing corners (28 runs, none failed).
 
-At tt the whole circuit gave -61.8 dBc at code 11 and -64.6 dBc at code 19, against -62.3 and -64.0 dBc from the model. The model's skew at code 16 is 2.96 ps at tt, where the transistors' procedure ended at code 16 with 1.86 ps. At the other corners, where no row compares them, the same pair is -2.70 against 2.52 ps at ss_cold and 1.05 against 1.65 ps at ff_hot, so the model's skew is 5 ps off at ss_cold. The model's procedure chose code 15 at tt, one below the transistors' code, because its captures carry noise (see Error model below).
+At tt the whole circuit gave -61.8 dBc at code 11 and -64.6 dBc at code 19, against -62.3 and -64.0 dBc from the model. In that run the model's hold deck still ran at the spectrum decks' tolerance, and its skew at code 16 read 2.96 ps at tt, -2.70 ps at ss_cold and 1.05 ps at ff_hot, where the transistors' procedure ended at code 16 with 1.86, 2.52 and 1.65 ps. The hold deck now runs at the trim deck's tolerance (see Error model below). The model's procedure chose code 15 at tt, one below the transistors' code, because its captures carry noise (see Error model below).
 
 Drawing the sampler moved the rows that it touches as follows (`signoff sim signoff/outphase_hold.toml BENCH --corner CORNER`, with `--schematic` for the left figure of each pair):
 
