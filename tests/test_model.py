@@ -9,7 +9,7 @@ import pytest
 
 from outphase_hold import model
 from outphase_hold.constants import FIN, PERIOD, SPECTRUM_COUNT
-from outphase_hold.errors import ModelError
+from outphase_hold.errors import ModelError, OutphaseError
 from outphase_hold.spectrum import bin_powers
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,6 +222,79 @@ def test_alias_error_takes_the_larger_difference(rows):
     assert load_bench().alias_error(rows) == pytest.approx(2.5)
 
 
+@pytest.mark.parametrize("rows", [[(12, -62.0, -61.0, -20.4, -20.0, 0.0), (20, -63.0, -65.5, 21.0, 22.2, 0.0)],
+                                  [(12, -62.0, -61.0, 22.2, 21.0, 0.0), (20, -63.0, -65.5, -20.0, -20.4, 0.0)]])
+def test_skew_error_takes_the_larger_difference(rows):
+    assert load_bench().skew_error(rows) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("skew_ps", [8.0, -8.0])
+def test_transistor_reading_gives_the_skew_of_the_capture(monkeypatch, tmp_path, skew_ps):
+    bench = load_bench()
+    fitted = build({"path_b": {"gain": 1.0 + 3e-4}}, skew_ps=skew_ps)
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, steps, last: model.record(fitted, "both", 12, 10, 64))
+    alias, skew, gain_error = bench.transistor_reading(tmp_path, 12)
+    assert skew * 1e12 == pytest.approx(fitted.skew(12) * 1e12, abs=1e-3)
+    assert fitted.skew(12) * 1e12 == pytest.approx(skew_ps - 26.0)
+    assert gain_error == pytest.approx(3e-4, rel=1e-3)
+    assert alias == pytest.approx(model.alias_spur(fitted, 12, count=SPECTRUM_COUNT, noise=False), abs=0.01)
+
+
+def test_transistor_reading_fails_without_its_capture(monkeypatch, tmp_path):
+    bench = load_bench()
+    fitted = build()
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, steps, last: model.record(fitted, "both", 13, 10, 64))
+    with pytest.raises(OutphaseError):
+        bench.transistor_reading(tmp_path, 12)
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, steps, last: model.record(fitted, "a", 12, 10, 64))
+    with pytest.raises(OutphaseError):
+        bench.transistor_reading(tmp_path, 12)
+
+
+HEADER = ".param MC_MM_SWITCH={switch}\n.param MC_PR_SWITCH=0\n.option seed=1\n.temp 27\n"
+
+
+@pytest.mark.parametrize("switch, seed, expected", [("0", "", False), ("0", "0", False), ("1", "3", True),
+                                                    ("1", " 12 ", True)])
+def test_mismatch_comes_from_the_header(switch, seed, expected):
+    assert load_bench().has_mismatch(HEADER.format(switch=switch), seed) is expected
+    assert load_bench().has_mismatch(HEADER.format(switch=switch).lower(), seed) is expected
+
+
+@pytest.mark.parametrize("header, seed", [(HEADER.format(switch="1"), ""), (HEADER.format(switch="0"), "2"),
+                                          (HEADER.format(switch="1"), "one"), (HEADER.format(switch="x"), ""),
+                                          (HEADER.format(switch="0") * 2, ""), (".temp 27\n", ""),
+                                          ("* .param MC_MM_SWITCH=0\n", "")])
+def test_mismatch_state_that_disagrees_or_is_missing_fails(header, seed):
+    with pytest.raises(ModelError):
+        load_bench().has_mismatch(header, seed)
+
+
+@pytest.mark.parametrize("corner, setting, expected", [("tt", None, True), ("ss_cold", None, False),
+                                                       ("ff_hot", "0", False), ("ff_hot", "1", True),
+                                                       ("tt", "0", True)])
+def test_comparison_runs_at_tt_or_on_request(monkeypatch, corner, setting, expected):
+    bench = load_bench()
+    monkeypatch.delenv(bench.COMPARE_VARIABLE, raising=False)
+    if setting is not None:
+        monkeypatch.setenv(bench.COMPARE_VARIABLE, setting)
+    assert bench.comparison_wanted(corner) is expected
+    monkeypatch.setenv(bench.COMPARE_VARIABLE, "yes")
+    with pytest.raises(ModelError):
+        bench.comparison_wanted(corner)
+
+
+@pytest.mark.parametrize("wide", [4, 28])
+def test_trim_steps_find_the_largest_and_smallest(wide):
+    skews = {code: 6.0 * code for code in range(32)}
+    for code in range(wide, 32):
+        skews[code] += 14.0
+    skews[10] -= 2.0
+    largest, smallest = load_bench().trim_steps(skews)
+    assert largest == pytest.approx(20.0)
+    assert smallest == pytest.approx(4.0)
+
+
 def test_echoed_figures_must_be_single_and_numeric():
     bench = load_bench()
     assert bench.echoed("a = 1.5\nb = -2e-3\n", ["a", "b"], "log") == {"a": 1.5, "b": -2e-3}
@@ -261,3 +334,77 @@ def test_command_line_prints_the_code_and_alias(tmp_path, capsys):
     assert int(printed["final_code"]) == 14
     assert float(printed["alias_spur_dbc"]) < -80
     assert model.main([str(tmp_path / "missing.json")]) == 1
+
+
+def run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps, switch="0", seed="", corner="ff_hot", compared=None):
+    """The bench's main with every simulation replaced by known block results."""
+    bench = load_bench()
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.format(switch=switch))
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "cells.spice",
+                        "SIGNOFF_VDD": "1.9", "SIGNOFF_TEMP": "85", "SIGNOFF_CORNER": corner, "SIGNOFF_VCM": "0.95",
+                        "SIGNOFF_SEED": seed}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(bench.COMPARE_VARIABLE, raising=False)
+    paths = {"A": (1.0, 0.0, 0.0, -4e-4, 1.300e-9), "B": (1.0, 0.0, 0.0, -4e-4, 1.300e-9 + hold_skew_ps * 1e-12)}
+    skews = {code: 6.0 * (code - 16) + 1.5 for code in range(32)}
+    skews[5] += 9.0
+    capacitance = {f"capacitance_{side}_pf": 0.9 for side in ("ap", "an", "bp", "bn")}
+    monkeypatch.setattr(bench, "capacitances", lambda folder: dict(capacitance, top_plate_v=0.44))
+    monkeypatch.setattr(bench, "hold_noise", lambda folder: 150e-6)
+    monkeypatch.setattr(bench, "hold_samples", lambda folder, vcm: synthetic_hold(bench, paths))
+    monkeypatch.setattr(bench, "clock_skews", lambda folder: skews)
+    if compared is not None:
+        monkeypatch.setattr(bench, "compare", compared)
+    status = bench.main()
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}, captured.err
+
+
+def test_bench_prints_the_model_figures(monkeypatch, tmp_path, capsys):
+    status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=2.2)
+    assert status == 0
+    assert figures["skew_departure_ps"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["skew_code16_ps"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["trim_step_max_ps"] == pytest.approx(15.0)
+    assert figures["trim_step_min_ps"] == pytest.approx(-3.0)
+    assert figures["top_plate_v"] == pytest.approx(0.44)
+    assert "skew_error_ps" not in figures
+    assert json.loads((tmp_path / "model_parameters.json").read_text())["mismatch"] is False
+
+
+@pytest.mark.parametrize("hold_skew_ps", [2.6, 0.4])
+def test_bench_fails_when_mirrored_paths_leave_the_trim_table(monkeypatch, tmp_path, capsys, hold_skew_ps):
+    status, figures, errors = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=hold_skew_ps)
+    assert status == 1
+    assert "error:" in errors and "trim table" in errors
+    status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=hold_skew_ps, switch="1", seed="4")
+    assert status == 0
+
+
+def test_bench_compares_at_tt_without_mismatch(monkeypatch, tmp_path, capsys):
+    def compared(folder, fitted, optimum):
+        return [(optimum - 4, -62.0, -61.0, -20.0, -20.5, 1e-5), (optimum + 4, -64.0, -64.5, 21.3, 21.0, -1e-5)]
+
+    status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=2.2, corner="tt", compared=compared)
+    assert status == 0
+    assert figures["skew_error_ps"] == pytest.approx(0.5)
+    assert figures["alias_error_db"] == pytest.approx(1.0)
+    status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=2.2, switch="1", seed="2", corner="tt",
+                                   compared=compared)
+    assert "skew_error_ps" not in figures
+
+
+@pytest.mark.parametrize("extracted", [True, False])
+def test_plain_deck_probes_the_flip_switches_under_their_netlist_names(monkeypatch, tmp_path, extracted):
+    netlist = tmp_path / "cells.spice"
+    marker = "* flip_switches, extracted by Magic\n" if extracted else "* flip_switches, schematic\n"
+    netlist.write_text(marker + ".subckt flip_switches A B\n.ends flip_switches\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    deck = load_bench().plain_deck("noise.sp", "title")
+    probe = "xflip.xs3ap_bt" if extracted else "xflip.xs3ap.bt"
+    other = "xflip.xs3ap.bt" if extracted else "xflip.xs3ap_bt"
+    assert probe in deck and other not in deck
+    assert "hold_setup.inc" not in deck
