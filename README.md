@@ -132,16 +132,28 @@ The model's own rows:
 
 model_trim_step runs at ff_hot, where the bench simulates no whole circuit, so the planted fault trim_unit_wide (bit 2's unit loads at twice the width) reruns a short bench. With that patch applied to a copy, `signoff sim signoff/outphase_hold.toml model --corner ff_hot -j 1` printed 17.34 ps and missed the row, against 6.48 ps without it (commit 7e9bd6f, 11.1 CPU min each).
 
+Without mismatch the model now reads the same skew and path gain error as the transistors. The model figures come from `make model-records` on commit d88c170 (hold deck at reltol 1e-5 and trtol 1), and the transistor gain errors from the whole-circuit captures of the same bench, in that run at tt and in `make model-comparison` on commit 889ddd2 at the other corners. The procedure's skew at code 16 is the spectrum bench's in the CI run of c0508bc.
+
+| Corner | Model skew at code 16 (ps) | Trim table at code 16 (ps) | Procedure at code 16 (ps) | Model path gain error (ppm) | Transistor path gain error at codes 11 and 19 (ppm) |
+|---|---|---|---|---|---|
+| tt | 1.94 | 1.83 | 1.86 | 5.3 | 6.2, 4.0 |
+| ss_cold | 2.27 | 2.29 | 2.52 | 2.1 | 3.9, 1.7 |
+| ff_hot | 1.66 | 1.38 | 1.65 | 7.0 | 4.2, 0.9 |
+
+Before the change the model read 2.96, -2.70 and 1.05 ps and 72, -169 and 15 ppm at the same corners (note "Tolerance of the model's hold deck"). At tt the rows model_agreement and model_skew_agreement read 0.22 dB and 0.20 ps in the same run. doc/model_comparison.md gives both differences at ss_cold and ff_hot (0.09 and 0.39 ps of skew, 0.11 and 0.29 dB).
+
+In that run the tighter hold deck took 3.8 to 4.6 CPU min a corner, against 1.8 CPU min at ff_hot before (`signoff sim signoff/outphase_hold.toml model --corner ff_hot -j 1` on commit 70407cf, 8.9 CPU min and 8.9 min of wall time in all). One run of the model bench took 18.9 CPU min and 15.1 min of wall time at tt, 9.7 and 9.8 min at ss_cold and 9.6 and 9.7 min at ff_hot, one corner at a time on the shared machine. The trim deck, run inside the bench, takes 5.5 to 6.0 CPU min of that. A whole-circuit comparison at another corner adds 9 to 11 CPU min.
+
 `MODEL_COMPARE=1` in the environment turns the whole-circuit comparison on at any corner. `make model-comparison` runs it at ss_cold and ff_hot, outside CI, and writes doc/model_comparison.md.
 
-The model carries the kT/C and hold noise that the transistor transients lack, about 240 uV rms a sample at tt. From the statistics of the sine fit on 32 samples a path, that noise moves the residual skew that the procedure reads from one 64-sample capture in mode both by about 3 ps rms, half a trim step. In the runs of doc/model_records.md the procedure read it 3.6 ps off the model's own skew at tt and 4.2 ps off at ff_hot. A tester that needs the best code should therefore average several captures at each code.
+The model carries the kT/C and hold noise that the transistor transients lack, about 240 uV rms a sample at tt. From the statistics of the sine fit on 32 samples a path, that noise moves the residual skew that the procedure reads from one 64-sample capture in mode both by about 3 ps rms, half a trim step. In the runs of doc/model_records.md the procedure read it 3.6, 3.1 and 4.2 ps off the model's own skew at tt, ss_cold and ff_hot, and chose code 15 at all three, where the transistors' procedure chose 16. A tester that needs the best code should therefore average several captures at each code.
 
 Two long records come from the model, each made once outside CI:
 
     make model-records
     make model-mismatch
 
-The first runs the model bench at the three corners and writes doc/model_records.md (alias spur against code at each corner with the transistor points at tt, and against fin from 1 to 10 MHz at tt). The second runs the block benches at tt with 30 mismatch samples and compares the model's alias spur after trim with the transistors' record in doc/mismatch_tt.md, writing doc/model_mismatch_tt.md.
+The first runs the model bench at the three corners and writes doc/model_records.md (alias spur against code at each corner with the transistor points at tt, and against fin from 1 to 10 MHz at tt). The second runs the block benches at tt with 30 mismatch samples and compares the model's alias spur after trim with the transistors' record in doc/mismatch_tt.md, writing doc/model_mismatch_tt.md. That record was made with the hold deck at the looser tolerance and has not been rerun since.
 
 ## Sign-off
 
@@ -199,5 +211,6 @@ At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim 8.1 min of CPU. A 
 - doc/mismatch_tt.md, ten mismatch samples of the spectrum bench at tt (generated)
 - doc/model_records.md, the error model's alias spur against code and against fin (generated)
 - doc/model_mismatch_tt.md, the error model over 30 mismatch samples of its block benches at tt, against the transistors (generated)
+- doc/model_comparison.md, the model against the whole circuit at ss_cold and ff_hot (generated)
 - doc/design_review.rst, the review of the plan and what covers each finding
 - doc/notes/, one note for each design failure met, with its cause and fix
