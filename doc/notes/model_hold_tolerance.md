@@ -26,6 +26,6 @@ benches/model_hold.sp now runs at reltol 1e-5 and trtol 1. The hold deck alone, 
 | ss_cold | 2.28 | 1.8 | -3.13e-4, -3.16e-4 | 1.1, 1.2 | 7.0 |
 | ff_hot | 1.64 | 5.9 | -4.25e-4, -4.29e-4 | 1.4, 1.5 | 5.2 |
 
-The tighter tolerance costs about three times the CPU time of the deck, so the stimulus now holds five DC levels (0, plus and minus 1/3 and 1/2 V) instead of seven. Refitting the same runs on those five levels moved the path gain error by less than 1 ppm at every corner.
+The tighter tolerance costs about three times the CPU time of the deck, so the stimulus now holds five DC levels (0, plus and minus 1/3 and 1/2 V) instead of seven. Refitting the same runs on those five levels moved the path gain error by less than 1 ppm at every corner. The committed bench then gave 1.94, 2.27 and 1.66 ps and 5.3, 2.1 and 7.0 ppm at tt, ss_cold and ff_hot in `make model-records` on commit d88c170, against trim-table skews of 1.83, 2.29 and 1.38 ps.
 
 The bench also fails when, without mismatch, the hold block's skew at code 16 leaves the trim table's by more than 1 ps. It reads whether mismatch is on from the MC_MM_SWITCH parameter of the header that signoff writes, and fails when that disagrees with SIGNOFF_SEED, so a run is never taken for one without mismatch by a wrong guess.
