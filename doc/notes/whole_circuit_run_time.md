@@ -1,0 +1,62 @@
+# Run time of the whole-circuit decks
+
+## What we saw
+
+The whole-circuit decks run at reltol 1e-4 with KLU and steps of up to 200 ps. ngspice lowers trtol to 1 in any deck with XSPICE devices, so the sequencer's d_cosim puts every deck at trtol 1. At tt without mismatch the spectrum bench took 15.4 CPU min: 6.0 for the captures deck and 4.6 and 4.8 for the mode-both decks at codes 15 and 16. At ss_cold it took 17.8 CPU min (8.3, 4.9 and 4.6).
+
+The function deck spends 114 of its 169 s in device evaluation and 25 s in the factor and solve of 3358 equations. It accepts 32115 time points and rejects 9856, with 3.3 Newton iterations a point. That is about 700 accepted points per 50 ns period.
+
+We ran the function deck for 420 ns with every node saved, and took for each accepted step the node with the largest trapezoidal truncation estimate (the third divided difference times the cube of the step). Over the five periods from 170 ns the points fall as follows.
+
+| Part of the period | Points per period | Node that limits most steps |
+|---|---|---|
+| 0 to 2 ns after the rising CLK edge | 247 | clock generator (divider, phase gates, break-before-make delays) |
+| 2 to 4 ns | 136 | delays of the flip switches, then the S1 gates of the sampler |
+| 24.5 to 27 ns, falling CLK edge | 99 | clock generator divider and PHASE |
+| Rest of the period | 220 | the 200 ps step limit |
+
+The clock generator limits about 300 of the 700 steps. Its edges set the sampling instants, so its steps are the ones the skew figures depend on.
+
+The schedule leaves no period unused. The captures deck needs the sequencer's fixed latencies for three captures, and each mode-both deck needs the result of the deck before it. Running the neighbour's mode-both deck beside the first one would only save wall time where the procedure asks for it. In the mismatch record at tt that was 2 runs of 11, and the other 9 would have paid for a deck they did not use.
+
+## Runs
+
+Every figure comes from the schematic with the extracted sampler (capacitance only), seed 1, without mismatch, on commit 95a6536. The machine ran other simulations at the same time (load 2 to 6 on 8 cores), so a CPU time can vary by 10 % or more between runs of the same deck. The point counts do not vary.
+
+The function trials reran the deck written by `signoff sim signoff/outphase_hold.toml function --corner tt -j 1` with ngspice on one thread, one setting changed at a time. The change is the rms difference of the 32 output samples from the committed deck.
+
+| Function deck at tt | CPU (s) | Accepted points | Rejected points | Change (uV rms) | SNDR (dB) | SFDR (dB) | Alias spur (dBc) |
+|---|---|---|---|---|---|---|---|
+| Committed | 166.5 | 32115 | 9856 | 0 | 80.00 | 81.51 | -85.36 |
+| Steps of up to 500 ps | 171.2 | 26469 | not printed | 2.04 | 80.00 | 81.58 | -85.19 |
+| Steps of up to 1 ns | 141.4 | 24682 | not printed | 1.70 | 79.97 | 81.59 | -85.06 |
+| `set xtrtol=2` | 182.5 | 27059 | 7448 | 4.52 | 80.19 | 81.57 | -85.88 |
+| `set xtrtol=7` (trtol of a plain deck) | 113.4 | 20501 | not printed | 14.54 | 80.06 | 81.21 | -87.31 |
+| chgtol 1e-13 | 120.4 | 19759 | 4266 | 35.20 | 75.96 | 81.92 | -78.03 |
+| Gear integration | 211.2 | 41108 | 13408 | 4.72 | 80.25 | 81.62 | -85.93 |
+
+Of the trials that moved the function samples by about 2 uV, steps of up to 1 ns removed the most points, so it was the one tried on the spectrum bench. It ran from an export of commit 95a6536 with only the step limit of the spectrum decks changed, with `signoff sim signoff/outphase_hold.toml spectrum --corner tt --samples 0 -j 1`.
+
+| Spectrum bench at tt | Committed | Steps of up to 1 ns |
+|---|---|---|
+| CPU, captures and mode-both decks (min) | 6.0 + 4.6 + 4.8 | 5.5 + 3.8 + 5.0 |
+| Accepted points | 82732 + 52864 + 52882 | 61078 + 40521 + 40586 |
+| Skew at code 8 (ps) | -45.675 | -45.708 |
+| Skew at code 24 (ps) | 52.461 | 52.433 |
+| Interpolated crossing | 15.447 | 15.452 |
+| Code from the single-path captures | 15 | 15 |
+| Residual skew at code 15 (ps) | -4.323 | -4.281 |
+| Residual skew at code 16 (ps) | 1.856 | 1.934 |
+| Final code | 16 | 16 |
+| Offsets of A and B (mV) | -0.14488, 0.068709 | -0.14524, 0.068808 |
+| Alias spur (dBc) | -85.542 | -85.181 |
+| SFDR (dB) | 81.978 | 81.814 |
+| SNDR (dB) | 80.382 | 80.161 |
+
+The committed decks at ss_cold (`--corner ss_cold`) gave skews of -40.059 and 47.217 ps, a crossing at 15.344, code 15 with -3.037 ps left, final code 16 with 2.437 ps, offsets of -0.12592 and 0.070716 mV, an alias spur of -83.174 dBc, an SFDR of 73.404 dB and an SNDR of 72.959 dB. The 1 ns trial was not run at ss_cold, because it had already moved the alias spur at tt.
+
+## Decision
+
+We require a change to keep the same codes, the skews within 0.1 ps, the offsets within 10 uV and the alias spur, SFDR and SNDR within 0.3 dB, at tt and at ss_cold. No trial met that, so the decks are unchanged.
+
+Every change of the step sequence moved the function samples by 1.7 uV rms or more. That is the size of the decks' own integration error (note "Integration tolerance of the spectrum decks"), and at tt it moved the alias spur by 0.36 dB. The mildest change, steps of up to 1 ns in the quiet part of the period, removed a quarter of the accepted points but only 15 % of the CPU time of the function deck and 7 % of a spectrum run. The settings that cut the function deck's time by about 30 % (xtrtol 7, chgtol 1e-13) moved its samples by 15 to 35 uV.
