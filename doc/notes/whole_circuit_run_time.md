@@ -21,13 +21,13 @@ The schedule leaves no period unused. The captures deck needs the sequencer's fi
 
 ## Runs
 
-Every figure comes from the schematic with the extracted sampler (capacitance only), seed 1, without mismatch, on commit 95a6536. The machine ran other simulations at the same time (load 2 to 6 on 8 cores), so a CPU time can vary by 10 % or more between runs of the same deck. The point counts do not vary.
+Every figure comes from the schematic with the extracted sampler (capacitance only), seed 1, without mismatch, on commit 95a6536. The machine ran other simulations at the same time (load 2 to 6 on 8 cores), so a CPU time can vary by 10 % between runs of the same deck (the committed function deck took 166.5 s and then 183.5 s). The point counts do not vary.
 
 The function trials reran the deck written by `signoff sim signoff/outphase_hold.toml function --corner tt -j 1` with ngspice on one thread, one setting changed at a time. The change is the rms difference of the 32 output samples from the committed deck.
 
 | Function deck at tt | CPU (s) | Accepted points | Rejected points | Change (uV rms) | SNDR (dB) | SFDR (dB) | Alias spur (dBc) |
 |---|---|---|---|---|---|---|---|
-| Committed | 166.5 | 32115 | 9856 | 0 | 80.00 | 81.51 | -85.36 |
+| Committed, two runs | 166.5, 183.5 | 32115 | 9856 | 0 | 80.00 | 81.51 | -85.36 |
 | Steps of up to 500 ps | 171.2 | 26469 | not printed | 2.04 | 80.00 | 81.58 | -85.19 |
 | Steps of up to 1 ns | 141.4 | 24682 | not printed | 1.70 | 79.97 | 81.59 | -85.06 |
 | `set xtrtol=2` | 182.5 | 27059 | 7448 | 4.52 | 80.19 | 81.57 | -85.88 |
