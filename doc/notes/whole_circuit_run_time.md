@@ -32,31 +32,33 @@ The function trials reran the deck written by `signoff sim signoff/outphase_hold
 | Steps of up to 1 ns | 141.4 | 24682 | not printed | 1.70 | 79.97 | 81.59 | -85.06 |
 | `set xtrtol=2` | 182.5 | 27059 | 7448 | 4.52 | 80.19 | 81.57 | -85.88 |
 | `set xtrtol=7` (trtol of a plain deck) | 113.4 | 20501 | not printed | 14.54 | 80.06 | 81.21 | -87.31 |
+| `set xtrtol=7`, chgtol 1.4e-15 | 192.0 | 29577 | 8651 | 4.38 | 80.12 | 81.61 | -85.53 |
 | chgtol 1e-13 | 120.4 | 19759 | 4266 | 35.20 | 75.96 | 81.92 | -78.03 |
 | Gear integration | 211.2 | 41108 | 13408 | 4.72 | 80.25 | 81.62 | -85.93 |
 
 Of the trials that moved the function samples by about 2 uV, steps of up to 1 ns removed the most points, so it was the one tried on the spectrum bench. It ran from an export of commit 95a6536 with only the step limit of the spectrum decks changed, with `signoff sim signoff/outphase_hold.toml spectrum --corner tt --samples 0 -j 1`.
 
-| Spectrum bench at tt | Committed | Steps of up to 1 ns |
-|---|---|---|
-| CPU, captures and mode-both decks (min) | 6.0 + 4.6 + 4.8 | 5.5 + 3.8 + 5.0 |
-| Accepted points | 82732 + 52864 + 52882 | 61078 + 40521 + 40586 |
-| Skew at code 8 (ps) | -45.675 | -45.708 |
-| Skew at code 24 (ps) | 52.461 | 52.433 |
-| Interpolated crossing | 15.447 | 15.452 |
-| Code from the single-path captures | 15 | 15 |
-| Residual skew at code 15 (ps) | -4.323 | -4.281 |
-| Residual skew at code 16 (ps) | 1.856 | 1.934 |
-| Final code | 16 | 16 |
-| Offsets of A and B (mV) | -0.14488, 0.068709 | -0.14524, 0.068808 |
-| Alias spur (dBc) | -85.542 | -85.181 |
-| SFDR (dB) | 81.978 | 81.814 |
-| SNDR (dB) | 80.382 | 80.161 |
+| Spectrum bench | tt, committed | tt, steps of up to 1 ns | ss_cold, committed | ss_cold, steps of up to 1 ns |
+|---|---|---|---|---|
+| CPU, captures and mode-both decks (min) | 6.0 + 4.6 + 4.8 | 5.5 + 3.8 + 5.0 | 8.3 + 4.9 + 4.6 | 7.4 + 4.4 + 3.9 |
+| Accepted points | 82732 + 52864 + 52882 | 61078 + 40521 + 40586 | 86212 + 55592 + 55600 | 65166 + 43615 + 43676 |
+| Skew at code 8 (ps) | -45.675 | -45.708 | -40.059 | -39.935 |
+| Skew at code 24 (ps) | 52.461 | 52.433 | 47.217 | 47.297 |
+| Interpolated crossing | 15.447 | 15.452 | 15.344 | 15.325 |
+| Code from the single-path captures | 15 | 15 | 15 | 15 |
+| Residual skew at code 15 (ps) | -4.323 | -4.281 | -3.037 | -3.110 |
+| Residual skew at code 16 (ps) | 1.856 | 1.934 | 2.437 | 2.442 |
+| Final code | 16 | 16 | 16 | 16 |
+| Offset of A (mV) | -0.14488 | -0.14524 | -0.12592 | -0.12531 |
+| Offset of B (mV) | 0.068709 | 0.068808 | 0.070716 | 0.069512 |
+| Alias spur (dBc) | -85.542 | -85.181 | -83.174 | -83.156 |
+| SFDR (dB) | 81.978 | 81.814 | 73.404 | 73.339 |
+| SNDR (dB) | 80.382 | 80.161 | 72.959 | 72.899 |
 
-The committed decks at ss_cold (`--corner ss_cold`) gave skews of -40.059 and 47.217 ps, a crossing at 15.344, code 15 with -3.037 ps left, final code 16 with 2.437 ps, offsets of -0.12592 and 0.070716 mV, an alias spur of -83.174 dBc, an SFDR of 73.404 dB and an SNDR of 72.959 dB. The 1 ns trial was not run at ss_cold, because it had already moved the alias spur at tt.
+The ss_cold runs add `--corner ss_cold` in place of `--corner tt`.
 
 ## Decision
 
 We require a change to keep the same codes, the skews within 0.1 ps, the offsets within 10 uV and the alias spur, SFDR and SNDR within 0.3 dB, at tt and at ss_cold. No trial met that, so the decks are unchanged.
 
-Every change of the step sequence moved the function samples by 1.7 uV rms or more. That is the size of the decks' own integration error (note "Integration tolerance of the spectrum decks"), and at tt it moved the alias spur by 0.36 dB. The mildest change, steps of up to 1 ns in the quiet part of the period, removed a quarter of the accepted points but only 15 % of the CPU time of the function deck and 7 % of a spectrum run. The settings that cut the function deck's time by about 30 % (xtrtol 7, chgtol 1e-13) moved its samples by 15 to 35 uV.
+Every change of the step sequence moved the function samples by 1.7 uV rms or more. That is the size of the decks' own integration error (note "Integration tolerance of the spectrum decks"), and it is enough to move the figures past the bar. Steps of up to 1 ns, the mildest change, moved the alias spur at tt by 0.36 dB and the skew at code 8 at ss_cold by 0.12 ps. It removed a quarter of the accepted points but only 15 % of the CPU time of the function deck and 7 % (tt) to 12 % (ss_cold) of a spectrum run. The settings that cut the function deck's time by about 30 % (xtrtol 7, chgtol 1e-13) moved its samples by 15 to 35 uV.
