@@ -191,7 +191,8 @@ def line(cell, x, y1, y2, width=0.4):
 
 CHANNEL_A = ["OUT", "VSS", "IN", "BB", "VDD", "Y", "G", "BT", "NOFF"]
 CHANNEL_B = ["G", "Y", "VDD", "TRACKB", "TRACK"]
-ROW_START = -24.94  # the main switch's two fingers end where its single finger did
+ROW_START = -21.23  # the main switch's two fingers end where its single finger did
+WELL_GAP = 0.4  # n-well ring to diffusion
 MAIN_FINGERS = 2
 
 
@@ -206,15 +207,17 @@ def bootstrap_switch(cell, shift, a_bottom):
     devices = {}
     wells = []
     for group, nwell, members in (
-            ("VDD", True, [("XMYUP", 1, "p", "Y", "TRACK", "VDD")]),
-            ("BT", True, [("XMTOP", 2, "p", "BT", "G", "VDD"), ("XMPASS", 4, "p", "G", "Y", "BT")]),
-            ("VSS", False, [("XMOFF", 2, "n", "NOFF", "TRACKB", "VSS"), ("XMOFFC", 2, "n", "G", "VDD", "NOFF"),
+            ("VDD", "ring", [("XMYUP", 1, "p", "Y", "TRACK", "VDD")]),
+            ("BT", "strip", [("XMPASS", 4, "p", "G", "Y", "BT"), ("XMTOP", 2, "p", "BT", "G", "VDD")]),
+            ("VSS", None, [("XMOFFC", 2, "n", "NOFF", "VDD", "G"), ("XMOFF", 2, "n", "VSS", "TRACKB", "NOFF"),
                            ("XMBOT", 2, "n", "BB", "TRACKB", "VSS"), ("XMYSTART", 1, "n", "Y", "TRACK", "BB"),
                            ("XMYHOLD", 1, "n", "Y", "G", "BB"), ("XMIN", 4, "n", "BB", "G", "IN"),
                            ("XMSW", 10, "n", "OUT", "G", "IN")])):
         start = x
-        if nwell:
-            x += 0.41 + 0.4 + 0.4
+        if nwell == "ring":
+            x += 0.41 + 0.4 + WELL_GAP - 0.4
+        elif nwell == "strip":
+            x += 0.41 + 0.4 - 0.1
         for name, width, polarity, drain, gate, source in members:
             x += 0.4
             if name == "XMSW":
@@ -229,11 +232,22 @@ def bootstrap_switch(cell, shift, a_bottom):
                 pins["columns"] = [(drain, pins["d"]), (source, pins["s"])]
                 x += 0.73 + 0.4
             devices[name] = (pins, drain, gate, source)
-        if nwell:
-            x += 0.4
-            tallest = max(w for _, w, *_ in members)
+        tallest = max(w for _, w, *_ in members)
+        if nwell == "ring":
+            x += WELL_GAP - 0.4
             wells.append((group, start + 0.41 + 0.4, x, tallest))
             x += 0.41 + 0.4 + 1.4
+        elif nwell == "strip":
+            # The BT well follows the boosted node, so its junction loads the boost. It is drawn as
+            # tight as the rules allow, with one tap strip on its outer side in place of a ring.
+            strip = (start + 0.4, 0.0, start + 0.81, tallest)
+            box(row, TAP, *strip)
+            box(row, LI, *strip)
+            box(row, NSDM, strip[0] - 0.125, -0.125, strip[2] + 0.125, tallest + 0.125)
+            cuts(row, LICON, 0.17, strip[0], 0.12, strip[2], tallest - 0.12, 0.5)
+            box(row, NWELL, strip[0] - 0.18, -0.18, x - 0.4 + 0.18, tallest + 0.18)
+            strip_tap = (group, (strip[0] + strip[2]) / 2)
+            x += 0.2
         else:
             x += 0.2
     row_end = x
@@ -249,6 +263,7 @@ def bootstrap_switch(cell, shift, a_bottom):
     for group, left, right, height in wells:
         ring(cell, left, row_y - 0.45, right, row_y + height + 0.68 + 0.45, "n")
         tap_points[group] = (left - 0.205 + 0.3, row_y - 0.45 - 0.205)
+    tap_points[strip_tap[0]] = (strip_tap[1], row_y + 0.3)
 
     b_bottom = ring_inner[3] + 0.41 + 0.8
     track_b = {net: b_bottom + i * TRACK_PITCH for i, net in enumerate(CHANNEL_B)}
@@ -259,8 +274,16 @@ def bootstrap_switch(cell, shift, a_bottom):
         for net, px in pins["columns"]:
             strap(cell, px, row_y + 0.0, row_y + pins["w"], track_a[net])
             spans.setdefault(("A", net), []).append(px)
+        if name == "XMTOP":
+            continue
         strap(cell, pins["g"], row_y + pins["top"], row_y + pins["top"] + 0.3, track_b[gate])
         spans.setdefault(("B", gate), []).append(pins["g"])
+
+    # XMTOP's gate joins XMPASS's drain in met1 above XMTOP's source, so channel B's G track need not
+    # reach back into the BT well.
+    top_pins, passing = devices["XMTOP"][0], devices["XMPASS"][0]
+    box(cell, MET1, passing["d"] - STRAP_WIDTH / 2, row_y + top_pins["w"] + 0.35,
+        top_pins["g"] + 0.165, row_y + top_pins["w"] + 0.68)
     for net, (px, py) in tap_points.items():
         box(cell, MCON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
         strap(cell, px, py - 0.1, py + 0.145, track_a[net])
@@ -276,15 +299,17 @@ def bootstrap_switch(cell, shift, a_bottom):
         spans[("B", net)].append(cx)
 
     # boost capacitor above channel B
+    # It sits over the BT well, so BT climbs straight from the well's own taps to the top plate and
+    # its channel A track stays within the well.
     boost_bottom = track_b["TRACK"] + 2.0
-    mim(cell, -12.0 + shift, boost_bottom, -5.0 + shift, boost_bottom + 7.0, pitch=0.8)
+    mim(cell, -17.0 + shift, boost_bottom, -10.0 + shift, boost_bottom + 7.0, pitch=0.8)
 
-    bb_x = -11.0 + shift
+    bb_x = -10.3 + shift
     via2(cell, bb_x, track_a["BB"])
     box(cell, MET3, bb_x - 0.2, track_a["BB"], bb_x + 0.2, boost_bottom)
     spans[("A", "BB")].append(bb_x)
 
-    bt_x = -6.0 + shift
+    bt_x = -14.4 + shift
     via2(cell, bt_x, track_a["BT"])
     box(cell, VIA3, bt_x - 0.1, track_a["BT"] - 0.1, bt_x + 0.1, track_a["BT"] + 0.1)
     box(cell, MET3, bt_x - 0.25, track_a["BT"] - 0.25, bt_x + 0.25, track_a["BT"] + 0.25)
