@@ -70,11 +70,12 @@ def mos(cell, x, width, kind):
     return {"s": x + 0.145, "d": x + 0.585, "g": gate, "top": width + 0.37, "w": width}
 
 
-def fingers(cell, x, y, count, width, kind, down=False):
+def fingers(cell, x, y, count, width, kind, down=False, left_only=False):
     # count fingers on one diffusion, which runs from y up to y + width
     # Poly rails join the fingers above and below the diffusion, contacted at every finger and
     # strapped by a met1 ring, so each finger is gated from both ends. With down set, the source
     # and drain straps leave downwards, so the lower rail keeps li only and meets the ring at its ends.
+    # With left_only set, the ring has no right side, which keeps the gate away from a guard ring there.
     length = 0.73 + (count - 1) * 0.44
     right = x + length
     box(cell, DIFF, x, y, right, y + width)
@@ -98,12 +99,13 @@ def fingers(cell, x, y, count, width, kind, down=False):
                 box(cell, MCON, gate - 0.085, low + 0.08, gate + 0.085, high - 0.08)
         else:
             box(cell, LI, x - 0.5, low, right + 0.5, high)
-            for end in (x - 0.35, right + 0.35):
+            for end in (x - 0.35,) if left_only else (x - 0.35, right + 0.35):
                 box(cell, MCON, end - 0.085, low + 0.08, end + 0.085, high - 0.08)
                 box(cell, MET1, end - 0.15, low, end + 0.15, high)
         rails.append((low + high) / 2)
     box(cell, MET1, x - 0.5, y - 0.68, x - 0.2, y + width + 0.68)
-    box(cell, MET1, right + 0.2, y - 0.68, right + 0.5, y + width + 0.68)
+    if not left_only:
+        box(cell, MET1, right + 0.2, y - 0.68, right + 0.5, y + width + 0.68)
 
     # source and drain columns, met1 on each
     columns = []
@@ -222,7 +224,7 @@ def bootstrap_switch(cell, shift, a_bottom):
             x += 0.4
             if name == "XMSW":
                 # two 5 um fingers, IN outside and OUT between them
-                main = fingers(row, x, 0.0, MAIN_FINGERS, width / MAIN_FINGERS, polarity, down=True)
+                main = fingers(row, x, 0.0, MAIN_FINGERS, width / MAIN_FINGERS, polarity, down=True, left_only=True)
                 columns = [(drain if i % 2 else source, column) for i, column in enumerate(main["columns"])]
                 pins = {"columns": columns, "g": (main["left"] + main["right"]) / 2,
                         "top": width / MAIN_FINGERS + 0.37, "w": width / MAIN_FINGERS}
