@@ -95,20 +95,20 @@ The rows not yet met, and the parts not built yet, are listed in signoff/pending
 
 ## Layout
 
-The sampler, the four S1 switches with their boost capacitors and the four 22 x 22 um sampling capacitors, is drawn by layout/sampler.py. One quadrant (path A, P side) is drawn and placed four times, so path B mirrors A about the vertical axis and N mirrors P about the horizontal axis. The input wires reach A and B over equal lengths, each path's phase lines run up its own outer edge, and the top plates stay on met4 with no clock line across them. Each switch has its own p-tap guard ring and two n-wells, one on the boosted node BT and one on VDD. The main device of each switch is two 5 um fingers with OUT between them, gated from both ends by poly rails above and below the diffusion, where one 10 um finger gated from one end had about 3.2 kOhm of poly. The row is 5 um lower than with the single finger, which shortens the G and BT wiring between the row and channel B.
+The sampler, the four S1 switches with their boost capacitors and the four 22 x 22 um sampling capacitors, is drawn by layout/sampler.py. One quadrant (path A, P side) is drawn and placed four times, so path B mirrors A about the vertical axis and N mirrors P about the horizontal axis. The input wires reach A and B over equal lengths, each path's phase lines run up its own outer edge, and the top plates stay on met4 with no clock line across them. Each switch has its own p-tap guard ring and two n-wells, one on the boosted node BT and one on VDD. The main device of each switch is two 5 um fingers with OUT between them, gated from both ends by poly rails above and below the diffusion, where one 10 um finger gated from one end had about 3.2 kOhm of poly. The row is 5 um lower than with the single finger, which shortens the G and BT wiring between the row and channel B. The wiring of G and BT is kept short because every femtofarad from them to a node that does not follow the input lowers the boost and makes S1's resistance follow the signal (note "SFDR lost to the wiring of the boosted nodes in the drawn sampler"). The boost capacitor sits above the BT well, the BT well has one tap strip in place of a ring, XMTOP's gate joins G inside the well, and the main switch's gate ring has no side next to the guard ring.
 
-signoff/sampler.toml judges the drawn sampler alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the capacitance extraction, and the row track_skew, the tracking delay of path A against path B at 9.0625 MHz (at most 5 ps). The extraction gives identical capacitances on all four switches, and the boost nodes couple less than 0.013 fF to the top plates. `signoff extract signoff/sampler.toml` gives these wiring capacitances for each switch before and after the main device was split into fingers (commits 09bd03c and 1a0e517):
+signoff/sampler.toml judges the drawn sampler alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the capacitance extraction, and the row track_skew, the tracking delay of path A against path B at 9.0625 MHz (at most 5 ps). The extraction gives identical capacitances on all four switches, and the boost nodes couple less than 0.013 fF to the top plates. `signoff extract signoff/sampler.toml` gives these wiring capacitances for each switch before and after the main device was split into fingers (commits 09bd03c and 1a0e517), and after the G and BT wiring was shortened (commit 07e0c43):
 
-| Node | Single finger (fF) | Two fingers (fF) |
-|---|---|---|
-| Boosted gate G, in all | 14.37 | 15.47 |
-| G to VSS | 4.14 | 4.33 |
-| BT, in all | 18.09 | 17.74 |
-| BT to VSS | 7.74 | 7.44 |
-| G and BT to nodes that do not follow the input (VSS, VDD, NOFF, phase lines) | 14.96 | 14.73 |
-| Input wire (INP) | 13.80 | 17.39 |
+| Node | Single finger (fF) | Two fingers (fF) | Short G and BT (fF) |
+|---|---|---|---|
+| Boosted gate G, in all | 14.37 | 15.47 | 11.41 |
+| G to VSS | 4.14 | 4.33 | 3.30 |
+| BT, in all | 18.09 | 17.74 | 12.11 |
+| BT to VSS | 7.74 | 7.44 | 4.20 |
+| G and BT to nodes that do not follow the input (VSS, VDD, NOFF, phase lines) | 14.96 | 14.73 | 10.10 |
+| Input wire (INP) | 13.80 | 17.39 | 16.42 |
 
-The gate rails add coupling from G to IN and BB, which follow the input while the switch is on and so do not take from the boost. The load on the boost is 0.2 fF lower, and the n-well on BT was left as it was. The extraction is capacitance only, so no simulation sees the lower gate resistance. `signoff run signoff/sampler.toml` on 1a0e517 gave SIGNOFF PASS, with track_skew at 6.0e-9, 8.5e-9 and 1.8e-7 ps at tt, ss_cold and ff_hot. In the whole circuit with the redrawn sampler, `signoff sim signoff/outphase_hold.toml settling --corner tt -j 1` on 086cf7a gave 13.975 ns of settling, 1.758 V on S2 and S4 and 1.373 V on S1 and S3, the tt figures of the Results table. No other whole-circuit bench has been run on the redrawn sampler. The whole circuit in signoff/outphase_hold.toml simulates this extraction in place of the sampler's schematic.
+The gate rails add coupling from G to IN and BB, which follow the input while the switch is on and so do not take from the boost. Splitting the main device took 0.2 fF off the load on the boost, and shortening the G and BT wiring took another 4.6 fF off, which brought HD3 of the extracted sampler's tracking at ss_cold from -72.8 to -80.2 dBc (the note above has the steps and the commands). The extraction is capacitance only, so no simulation sees the lower gate resistance. `signoff run signoff/sampler.toml` on 1a0e517 gave SIGNOFF PASS, with track_skew at 6.0e-9, 8.5e-9 and 1.8e-7 ps at tt, ss_cold and ff_hot. `signoff run signoff/sampler.toml -j 1` on 07e0c43 gave SIGNOFF PASS, with track_skew judged on three mismatch samples at tt: 0.49, 4.56 and 1.19 ps. The same samples of the sampler of ba92b39 (`signoff sim signoff/sampler.toml sampler_track --corner tt --samples 3 -j 1`) gave 2.59, 1.90 and 0.78 ps. Both layouts are exact mirrors, and without mismatch the skew of 07e0c43 at ss_cold is 2e-8 ps, so the spread comes from the mismatch draws, which the new netlist assigns afresh. The worst sample leaves 0.44 ps of margin. In the whole circuit with the redrawn sampler, `signoff sim signoff/outphase_hold.toml settling --corner tt -j 1` on 086cf7a gave 13.975 ns of settling, 1.758 V on S2 and S4 and 1.373 V on S1 and S3, the tt figures of the Results table. With the G and BT wiring shortened (07e0c43), `signoff sim signoff/outphase_hold.toml spectrum --corner ss_cold --samples 0 -j 1` gave an SFDR of 80.0 dB (worst spur HD3, code 16, alias spur -83.1 dBc), and `signoff sim signoff/outphase_hold.toml settling --corner ff_hot -j 1` gave 12.78 ns of settling, 1.817 V on S2 and S4 and 1.396 V on S1 and S3. The whole circuit in signoff/outphase_hold.toml simulates this extraction in place of the sampler's schematic.
 
 ![Sampler layout](doc/sampler_layout.png)
 
@@ -116,19 +116,21 @@ The flip switches (S2, S3 and S4 of both paths and the two S6 reset switches) ar
 
 As in the sampler, one quadrant is drawn and placed four times. S2 and S4 are four 3 um fingers each, side by side on the TAP track, and their poly rails above and below the fingers are contacted at every finger and strapped in met1, so every finger is gated from both ends. The phase lines run up each column's outer edge and are fed at y = 0, so PAE and PBE reach the four S2 gates over equal lengths. VCMI runs from the positive side's S2 to the negative side's along one line, symmetric about y = 0. VIP and VIN leave the bar on the centre line, where the two S6 switches sit. In each column VCMI runs between VIN and VIP, each with a VSS shield on its far side, and VIP runs as far up as VIN, so both OTA inputs carry the same wiring (note "OTA input lines in the drawn flip switches"). S3 is the sampler's bootstrapped switch, drawn by the same code with its own p-tap ring and n-wells on BT and VDD.
 
-signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and the capacitance extraction as for the sampler, and the row path_offset. Its bench holds a DC input at VCM with the clock generator's phases, loaded by the sampler's schematic and by the OTA with its bias and the CMFB, and reads the held differential output of eight holds. The figure is the offset of path A less that of path B. A path offset difference puts a tone at fs/2 of half its size, and the production-test procedure sees it as a path offset. We hold it to 1 mV, which keeps that tone at -60 dBc of the 1 Vpp differential full scale, the level the specification allows for the alias spur. The SFDR row leaves the fs/2 tone out. The mirrored layout alone gives 0.00008 mV at tt (`signoff sim signoff/flip_switches.toml flip_offset --corner tt --samples 0`), so the row is judged on five fixed-seed mismatch samples at each corner. `signoff run signoff/flip_switches.toml -j 2` on commit 1a0e517 gave SIGNOFF PASS (DRC, LVS, extraction, path_offset and the planted layout fault), with these figures from the extracted flip switches:
+S3 takes its phases from four minimum-length inverters driven by HA (HB on path B), which make it open after S4 (note "Step memory of the hold"). Each path has one chain, drawn outside its phase lines at y = 0, and path B's is the mirror of A's. HA enters the chain on a met2 track at y = 0, and HADB and HAD leave the drain straps of the third and fourth inverters on met2 tracks at equal heights above and below y = 0 (0.6 and 1.2 um), so each line reaches the two S3 of its path over equal lengths. The lines run in the order PAE, HADB and HAD outwards from HA, and only clock and supply tracks cross them. HAB and HBB now have no device in the cell, but their lines and labels stay where the floorplan expects the pins. LVS matches each of them as a labelled port with no device. The extraction gives 26.7 fF of wiring on HAD and 28.4 fF on HADB.
+
+signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and the capacitance extraction as for the sampler, and the row path_offset. Its bench holds a DC input at VCM with the clock generator's phases, loaded by the sampler's schematic and by the OTA with its bias and the CMFB, and reads the held differential output of eight holds. The figure is the offset of path A less that of path B. A path offset difference puts a tone at fs/2 of half its size, and the production-test procedure sees it as a path offset. We hold it to 1 mV, which keeps that tone at -60 dBc of the 1 Vpp differential full scale, the level the specification allows for the alias spur. The SFDR row leaves the fs/2 tone out. The mirrored layout alone gives 0.00008 mV at tt (`signoff sim signoff/flip_switches.toml flip_offset --corner tt --samples 0`), so the row is judged on five fixed-seed mismatch samples at each corner. `signoff run signoff/flip_switches.toml -j 1` on commit 07e0c43 gave SIGNOFF PASS (DRC, LVS, extraction, path_offset and the planted layout fault), with these figures from the extracted flip switches:
 
 | Corner | Path offset difference, samples 1 to 5 (mV) | Worst | Limit |
 |---|---|---|---|
-| tt | 0.363, 0.380, 0.024, 0.461, 0.070 | 0.461 | 1 |
-| ss_cold | 0.386, 0.369, 0.009, 0.365, 0.091 | 0.386 | 1 |
-| ff_hot | 0.407, 0.433, 0.021, 0.552, 0.102 | 0.552 | 1 |
+| tt | 0.006, 0.018, 0.225, 0.255, 0.115 | 0.255 | 1 |
+| ss_cold | 0.002, 0.010, 0.206, 0.220, 0.089 | 0.220 | 1 |
+| ff_hot | 0.018, 0.029, 0.267, 0.323, 0.121 | 0.323 | 1 |
 
-Splitting the main switches into fingers changed the extracted netlist and with it every mismatch draw, so these samples differ from those of the same run on f8be014, whose worst sample was 0.838 mV (ff_hot). The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stays within 0.07 mV in every sample of both runs, so most of the difference arrives once S4 closes, with the channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.6 fF on each input plate within the cell, and 57.0 fF on VIN and 57.7 fF on VIP, most of it to VCMI and VSS. The cell's bounding box is 14,362 um^2 and contains the sampler's 5,859 um^2.
+Every change of the extracted netlist reassigns the mismatch draws, so the samples of one commit can't be compared one by one with those of another. The worst samples were 0.838 mV on f8be014, 0.552 mV on 1a0e517 (before the delay chains), 0.265 mV on ba92b39 (delay chains drawn) and 0.323 mV on 07e0c43 (shorter G and BT wiring in S3), all at ff_hot. The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stayed within 0.07 mV in every sample of the runs on 1a0e517 and 07e0c43, so most of the difference arrives once S4 closes, with the channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.6 fF on each input plate within the cell, and 57.0 fF on VIN and 57.7 fF on VIP, most of it to VCMI and VSS. The cell's bounding box is 16,429 um^2 (14,362 um^2 before the delay chains) and contains the sampler's 5,859 um^2.
 
 ![Flip switches layout, with the sampler in its place](doc/flip_switches_layout.png)
 
-The picture is drawn by `make layout-plot` from the GDS files of commit 1a0e517.
+The picture is drawn by `make layout-plot` from the GDS files of commit 07e0c43.
 
 ## Error model
 

@@ -28,4 +28,43 @@ The two loads alone bring the schematic to the extracted figure. They are the ex
 
 ## Fix
 
-Not made yet. The boost capacitor can't simply grow, because the switch alone already reaches 1.921 V of oxide at ff_hot against 1.95 V. The wiring of G and BT must shrink first: shorter G and BT tracks in the switch, no met2 channel run for G, and a smaller BT n-well. S1 is also to be drawn as fingers gated from both ends. The SFDR row is still met at every corner (73.1 dB at ss_cold against 60 dB).
+The boost capacitor can't simply grow, because the switch alone already reaches 1.921 V of oxide at ff_hot against 1.95 V. We took the wiring off G and BT instead, in the bootstrapped switch drawing (layout/devices.py) that the sampler's S1 and the flip switches' S3 share. Device sizes and the boost capacitor are unchanged.
+
+- The boost capacitor sits above the BT well instead of above the middle of the row, so BT climbs on met4 straight from the well to the top plate. Its channel A track now runs between the well tap and the two PMOS only, 3 um instead of 13 um.
+- The BT well has a single n-tap strip on its outer side in place of a ring, and the PMOS sit 0.3 um from it. Its area fell from 34.1 to 14.5 um^2.
+- XMPASS comes before XMTOP in the well, and XMTOP's gate joins XMPASS's drain in met1 inside the well. Channel B's G track then starts at XMYHOLD, 3.3 um long instead of 15 um, and no longer runs beside the guard ring.
+- XMOFFC has its G side next to the BT well and shares its NOFF column with XMOFF, so no G or VSS strap crosses the NOFF track.
+- The gate ring of the main switch has no right side, which ran 0.1 um from the guard ring. The lower gate rail is still tied to the upper one through the left side.
+- The row is 2.1 um shorter. It starts further in, so the main switch, its IN and OUT columns and the outer lines stay where they were.
+
+`signoff extract signoff/sampler.toml` gives these wiring capacitances for each S1, before the change (commit ba92b39, the same sampler as 1a0e517) and after it (commit 07e0c43):
+
+| Node | Before (fF) | After (fF) |
+|---|---|---|
+| Boosted gate G, in all | 15.47 | 11.41 |
+| G to VSS | 4.33 | 3.30 |
+| BT, in all | 17.74 | 12.11 |
+| BT to VSS | 7.44 | 4.20 |
+| G and BT to nodes that do not follow the input (VSS, VDD, NOFF, phase lines, the other path) | 14.73 | 10.10 |
+
+The tracking distortion was measured as in Cause, with the same throw-away copy of the tracking deck, through a scratch configuration that includes signoff/sampler.toml (`signoff sim CONFIG BENCH --corner ss_cold -j 1`, extracted sampler):
+
+| Extracted sampler at ss_cold | HD2 (dBc) | HD3 (dBc) |
+|---|---|---|
+| Before (ba92b39) | -77.1 | -72.8 |
+| Boost capacitor over the BT well, compact well, short G tracks (fd51782) | -81.2 | -78.8 |
+| Gate ring without its right side as well (07e0c43) | -83.3 | -80.2 |
+
+HD3 gained 7.4 dB. The before figure is 1.2 dB worse than the -74 dBc of Cause, which came from the sampler with a single main finger (82e08ad). Most of the remaining 10.1 fF is G to VSS (3.3 fF, mostly the met1 of the gate straps and of the main switch's gate ring) and the BT well with the boost capacitor's top plate (4.2 fF to VSS), so the schematic's -121 dBc is still far off.
+
+## Results in the whole circuit
+
+With the sampler of 07e0c43, without mismatch:
+
+| Run | Figures |
+|---|---|
+| `signoff sim signoff/outphase_hold.toml spectrum --corner ss_cold --samples 0 -j 1` | SFDR 80.0 dB (worst spur bin 23, HD3), SNDR 78.2 dB, alias spur -83.1 dBc, code 15 chosen from the captures and 16 at the end |
+| `signoff sim signoff/outphase_hold.toml settling --corner ff_hot -j 1` | settling 12.78 ns, S2 and S4 oxide 1.817 V, S1 and S3 oxide 1.396 V (worst of -40 and 85 C) |
+
+The SFDR at ss_cold rose from the 73.1 dB of 82e08ad to 80.0 dB, and HD3 is still the worst spur. The boost is only a little higher, so the S1 and S3 oxide stays at 1.396 V against 1.95 V, as on the sampler before (1.395 V in the note "Step memory of the hold").
+
