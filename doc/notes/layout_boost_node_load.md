@@ -64,7 +64,7 @@ With the sampler of 07e0c43, without mismatch:
 | Run | Figures |
 |---|---|
 | `signoff sim signoff/outphase_hold.toml spectrum --corner ss_cold --samples 0 -j 1` | SFDR 80.0 dB (worst spur bin 23, HD3), SNDR 78.2 dB, alias spur -83.1 dBc, code 15 chosen from the captures and 16 at the end |
-| `signoff sim signoff/outphase_hold.toml settling --corner ff_hot -j 1` | settling 12.78 ns, S2 and S4 oxide 1.817 V, S1 and S3 oxide 1.396 V (worst of -40 and 85 C) |
+| `signoff sim signoff/outphase_hold.toml settling --corner ff_hot -j 1` | settling 12.78 ns, S2 and S4 oxide 1.817 V, S1 and S3 oxide 1.395 V (worst of -40 and 85 C) |
 
-The SFDR at ss_cold rose from the 73.1 dB of 82e08ad to 80.0 dB, and HD3 is still the worst spur. The boost is only a little higher, so the S1 and S3 oxide stays at 1.396 V against 1.95 V, as on the sampler before (1.395 V in the note "Step memory of the hold").
+The SFDR at ss_cold rose from the 73.1 dB of 82e08ad to 80.0 dB, and HD3 is still the worst spur. The S1 and S3 oxide stays at 1.395 V against 1.95 V. The note "Step memory of the hold" gave the same figure with the sampler before this change.
 
