@@ -25,9 +25,10 @@ XS3BP OUTP IBP HBD HBDB VDD VSS bootstrap_switch
 XS3BN OUTN IBN HBD HBDB VDD VSS bootstrap_switch
 
 * S3 PHASES, DELAYED
-* Three inverters make S3 open about 0.1 ns after S4. The boosted gate of S3 falls from the
-* output level plus the boost, and if S4 still conducts, the charge it kicks into the input
-* plate reaches the OTA input and is carried into the next path's hold.
+* Four inverters (HADB after three, HAD after four) make S3 open about 0.1 ns after S4. The
+* boosted gate of S3 falls from the output level plus the boost, and if S4 still conducts, the
+* charge it kicks into the input plate reaches the OTA input and is carried into the next
+* path's hold.
 XDA1P HAD1 HA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum length, PMOS twice the NMOS for even edges
 XDA1N HAD1 HA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDA2P HAD2 HAD1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -257,12 +257,124 @@ about 3 pA, and a disabled path's hold phases still get their reset pulses.
        from VBN, and the sense capacitors pass only about 0.15 of an output step to the CMFB node,
        so the first four or five samples after reset are off in common mode. No binding figure is
        read there.
-     - None yet. Tying the CMFB node during reset to a replica of the level the OTA needs, or
-       larger sense capacitors, would remove it. Listed in signoff/pending.
-     - none yet; a bench check of the first hold's common mode at ss_cold and ff_hot is to come
+     - Not removed. The first five holds after reset are declared invalid in the datasheet, and
+       a row judges the holds from the sixth on: within 5 mV of the settled common mode. A CMFB
+       reference from a replica of the folded-cascode half circuit would remove the cause.
+     - reset_common_mode on the settling bench, every corner at -40 and 85 C;
+       doc/notes/analog_reset_common_mode.md
    * - R11
      - minor
      - A run with the sampler's schematic (``signoff sim --schematic``) has no input-wire load,
        since the sampler's wire estimate left cells/wires.spice with its layout.
      - Stated in cells/wires.spice; about 3 ps of time constant behind the 100 Ohm source.
      - none
+
+Review of the built specification
+---------------------------------
+
+The release of the whole specification was reviewed from one clean-clone CI run, from the layout
+script, the extracted sampler, the model, the faults, the benches and the datasheet, and from the
+run's model parameters and settling waveforms. The findings and what now covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12
+     - serious
+     - A held sample carries about 0.17 % of the step from the previous sample (1.7 mV at tt,
+       85 C between alternating and steady input). The settling row times against its own end
+       value and the sine rows see a filter common to both paths, so no row saw it.
+     - Traced to the OTA inputs between two holds. S3's boosted gate started to fall one inverter
+       ahead of S4, and its kick into the input plate reached the OTA input, which carried it
+       into the next path's hold (an ideal short of VIP to VIN in that gap removed it). S3 now
+       takes its phases through four inverters and opens about 0.1 ns after S4. With the flip
+       switches' schematic the memory fell from 1.4 to 2.5 mV to 0.25 to 0.39 mV. With the
+       flip switches drawn it reads 1.02 mV at tt, -40 C, so the row stands in signoff/pending
+       with the next attempt named there.
+     - step_memory on the settling bench, every corner at -40 and 85 C;
+       doc/notes/analog_step_memory.md
+   * - R13
+     - serious
+     - The model's delay of B against A at code 16 and its path gain error sat at the hold
+       deck's numerical noise (2.96, -2.70 and 1.05 ps, 72, -169 and 15 ppm at tt, ss_cold and
+       ff_hot against a trim table of 1.83, 2.29 and 1.38 ps).
+     - The hold deck runs at the trim deck's tolerance (reltol 1e-5, trtol 1) with five DC
+       levels. The model bench reads whether a run has mismatch from its header and fails when,
+       without mismatch, its skew at code 16 leaves the trim table by more than 1 ps. Without
+       mismatch it now reads 1.94, 2.27 and 1.66 ps and 5.3, 2.1 and 7.0 ppm, against the
+       transistors' 1.86, 2.52 and 1.65 ps and 0.9 to 6.2 ppm. doc/model_records.md was made
+       again; doc/model_mismatch_tt.md still comes from the earlier hold deck.
+     - model bench (skew_departure_ps and its error exit); tests/test_model.py;
+       doc/notes/model_hold_tolerance.md
+   * - R14
+     - serious
+     - At codes 11 and 19 both sides read about 20 ps of skew from the same trim deck, so an
+       8 ps model skew error passed model_agreement.
+     - Own row comparing the residual skew that the procedure's fit reads in the two
+       whole-circuit decks with the model's skew at those codes. ``make model-comparison``
+       runs the same comparison at ss_cold and ff_hot: 0.09 and 0.39 ps.
+     - model_skew_agreement at tt (at most 1.5 ps); doc/model_comparison.md
+   * - R15
+     - serious
+     - The fault meant to move a model figure (trim_unit_wide) failed a transistor row, and no
+       model row was rerun under it.
+     - Own row on the largest step of the skew table the model uses, at ff_hot, where the model
+       bench simulates no whole circuit. Under the fault it reads 17.3 ps against 10 ps.
+     - model_trim_step; fault trim_unit_wide
+   * - R16
+     - moderate
+     - Drawing S1 cost 10 dB of SFDR at tt and 23 dB at ss_cold (96.5 to 73.1 dB), all HD3.
+     - The loss is in tracking. Adding the extracted load of the boosted gate (14.3 fF) and of
+       BT (7.7 fF) to the schematic reproduced it, so the boost fell and S1's resistance
+       followed the signal. The bootstrapped switch was redrawn with shorter G and BT wiring, a
+       compact BT well under the boost capacitor and no gate-ring side by the guard ring: G
+       from 15.5 to 11.4 fF and BT from 17.7 to 12.1 fF. Tracking HD3 at ss_cold went from
+       -72.8 to -80.2 dBc and the SFDR at ss_cold from 73.1 to 80.0 dB. The boost capacitor
+       was not grown.
+     - sfdr at every corner; doc/notes/layout_boost_node_load.md
+   * - R17
+     - moderate
+     - S1 was one 10 um finger gated from one end, about 3.2 kOhm of poly unseen by a C-only
+       extraction.
+     - S1 and S3 are two 5 um fingers and S2 and S4 four 3 um fingers, each gated from both ends.
+     - LVS of both drawn blocks; signoff/sampler.toml and signoff/flip_switches.toml
+   * - R18
+     - moderate
+     - track_skew read 1e-8 ps on a mirrored layout without mismatch, so it could not fail.
+     - track_skew and the flip switches' row are judged on fixed-seed mismatch samples (3 and 5).
+     - track_skew; path_offset
+   * - R19
+     - minor
+     - trim.sp lacked the clock wire estimate and the CMFB's clock loads; model_cap.sp biased
+       the top plates at 0.3 V; the model mismatch record called a gap of medians "within
+       3 dB".
+     - Both loads added to the trim deck (range at tt 86.7 and 96.3 ps, steps 4.25 to 6.57 ps,
+       against 86.7, 96.3 and 4.22 to 6.56 ps before). The capacitance deck takes VCMI from the
+       bias block's operating point. The record's wording was corrected.
+     - trim rows; model bench (top_plate_v)
+   * - R21
+     - moderate
+     - Found while tracing R12: in steady operation the output common mode settles 30.4 mV below
+       VCM at ss_cold, -40 C (19.7 mV below at tt, -40 C, 9.1 mV above at ff_hot, 85 C). The
+       ota_op bench holds its outputs at exactly VCM plus and minus the swing, so ota_saturation
+       (65.5 mV at ss_cold against 50 mV) does not include that shift.
+     - None yet. The ota_op bench should take its output common mode from a settled whole-circuit
+       hold, or the CMFB's reference should be corrected.
+     - none yet
+   * - CI
+     - serious
+     - 63.8 min against 30 min. The faults took 27.3 min, because each trim fault reran the
+       8 CPU min trim deck at three corners in turn.
+     - The trim faults now rerun a 2 min bench of the trim delay alone, driven and loaded as in
+       the clock generator (trim_bits_swapped) and the model bench at ff_hot alone
+       (trim_unit_wide). The model takes its skew table from that bench too. The drawn blocks'
+       configurations run beside the whole design's. No ngspice setting tried on the
+       whole-circuit decks kept their figures, so those decks are unchanged. ci_time stays in
+       signoff/pending.
+     - the README's run time; doc/notes/whole_circuit_run_time.md

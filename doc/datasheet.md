@@ -20,7 +20,7 @@ The main figure is the alias spur at fs/2 minus fin that path mismatch leaves af
 | RSTN | in | reset, active low (divider, phase generator, sequencer) |
 | TEST_EN | in | test mode enable, asynchronous |
 | MODE0, MODE1 | in | test mode select, asynchronous |
-| PHASE | out | high while the output holds path A's sample |
+| PHASE | out | high from the falling CLK edge before path A samples to the falling edge after it, half a period ahead of path A's hold |
 | CAPTURE | out | high while the output carries settled samples of the test mode in effect |
 
 ## Operating conditions

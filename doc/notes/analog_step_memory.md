@@ -20,7 +20,7 @@ The charge came from S3. Its bootstrapped gate sits at the output plus the boost
 
 ## Fix
 
-In flip_switches, S3 takes its phases from three inverters driven by HA and HB (nodes HAD, HADB, HBD and HBDB), so it opens and closes about 0.1 ns after S4. S4 has then cut the top plate from the OTA input before the S3 gate starts to fall, and the kick stays on the plates of the path that leaves the OTA, which tracks next. The port list is unchanged. The block has 16 more transistors, all minimum length. A single inverter of delay gave the same result at tt, but left only about 40 ps between S4 turning off and the S3 gate starting to fall.
+In flip_switches, S3 takes its phases from a chain of four inverters driven by HA and HB (HADB and HBDB after three, HAD and HBD after four), so it opens and closes about 0.1 ns after S4. S4 has then cut the top plate from the OTA input before the S3 gate starts to fall, and the kick stays on the plates of the path that leaves the OTA, which tracks next. The port list is unchanged. The block has 16 more transistors, all minimum length. A single inverter of delay gave the same result at tt, but left only about 40 ps between S4 turning off and the S3 gate starting to fall.
 
 What remains, 0.25 to 0.39 mV, is the difference of the virtual ground that finite OTA gain leaves in hold, plus a little charge from S4's own opening, carried over in the same way. At tt, 85 C the OTA inputs now differ by -0.79 and +0.98 mV when the next path joins them.
 
@@ -44,3 +44,7 @@ Settling is 0.1 to 0.25 ns longer because S3 closes later. The oxide rows moved 
 The function bench at tt (`signoff sim signoff/outphase_hold.toml function --corner tt -j 1`) gives an SNDR of 80.0 dB, against 79.5 dB with the flip_switches of commit 70407cf, and the held amplitude rose from 0.49815 to 0.49877 V. Near fs/2 every sample follows a step of almost full scale, so the memory had cut the amplitude by about twice its coefficient. The spectrum bench at tt without mismatch (`signoff sim signoff/outphase_hold.toml spectrum --corner tt --samples 0 -j 1`, commit ec31f3b) ended at code 16 with 1.86 ps of residual skew, an alias spur of -85.5 dBc and an SFDR of 82.0 dB. The path offsets that the procedure reads from the single-path captures are -0.145 mV for A and +0.069 mV for B. In those captures the idle path holds a stale sample, which the memory used to carry into every held sample of the active path.
 
 The added transistors leave the trim rows at tt as they were (range -86.71 and +96.25 ps, steps 4.23 to 6.55 ps, `signoff sim signoff/outphase_hold.toml trim clock_timing --corner tt -j 1`). The deck simulates the same 720 ns as before. Run side by side at tt, 85 C, it took 69.1 s of CPU against 64.0 s for the deck and circuit before the change, and 65.6 s with the new stimulus on the old circuit.
+
+## With the flip switches drawn
+
+Once the flip switches were drawn and simulated from their extraction in the whole circuit, the same bench at tt read 1.02 mV at -40 C and 0.91 mV at 85 C (`signoff sim signoff/outphase_hold.toml settling --corner tt -j 2` on commit 3e9bd96), so the row stands in signoff/pending. The extraction puts 57 fF of wiring on each OTA input against the 8 fF estimate, and more charge is carried across the hand-over on it. The ideal short above points to the next attempt: an equalising switch across VIP and VIN during the output reset between the holds.
