@@ -108,7 +108,7 @@ signoff/sampler.toml judges the drawn sampler alone: DRC in the kit's KLayout de
 | G and BT to nodes that do not follow the input (VSS, VDD, NOFF, phase lines) | 14.96 | 14.73 | 10.10 |
 | Input wire (INP) | 13.80 | 17.39 | 16.42 |
 
-The gate rails add coupling from G to IN and BB, which follow the input while the switch is on and so do not take from the boost. Splitting the main device took 0.2 fF off the load on the boost, and shortening the G and BT wiring took another 4.6 fF off, which brought HD3 of the extracted sampler's tracking at ss_cold from -72.8 to -80.2 dBc (the note above has the steps and the commands). The extraction is capacitance only, so no simulation sees the lower gate resistance. `signoff run signoff/sampler.toml` on 1a0e517 gave SIGNOFF PASS, with track_skew at 6.0e-9, 8.5e-9 and 1.8e-7 ps at tt, ss_cold and ff_hot. `signoff run signoff/sampler.toml -j 1` on 07e0c43 gave SIGNOFF PASS, with track_skew judged on three mismatch samples at tt: 0.49, 4.56 and 1.19 ps. The same samples of the sampler of ba92b39 (`signoff sim signoff/sampler.toml sampler_track --corner tt --samples 3 -j 1`) gave 2.59, 1.90 and 0.78 ps. Both layouts are exact mirrors, and without mismatch the skew of 07e0c43 at ss_cold is 2e-8 ps, so the spread comes from the mismatch draws, which the new netlist assigns afresh. The worst sample leaves 0.44 ps of margin. In the whole circuit with the redrawn sampler, `signoff sim signoff/outphase_hold.toml settling --corner tt -j 1` on 086cf7a gave 13.975 ns of settling, 1.758 V on S2 and S4 and 1.373 V on S1 and S3, the tt figures of the Results table. With the G and BT wiring shortened (07e0c43), `signoff sim signoff/outphase_hold.toml spectrum --corner ss_cold --samples 0 -j 1` gave an SFDR of 80.0 dB (worst spur HD3, code 16, alias spur -83.1 dBc), and `signoff sim signoff/outphase_hold.toml settling --corner ff_hot -j 1` gave 12.78 ns of settling, 1.817 V on S2 and S4 and 1.395 V on S1 and S3. The whole circuit in signoff/outphase_hold.toml simulates this extraction in place of the sampler's schematic.
+The gate rails add coupling from G to IN and BB, which follow the input while the switch is on and so do not take from the boost. Splitting the main device took 0.2 fF off the load on the boost, and shortening the G and BT wiring took another 4.6 fF off, which brought HD3 of the extracted sampler's tracking at ss_cold from -72.8 to -80.2 dBc (the note above has the steps and the commands). The extraction is capacitance only, so no simulation sees the lower gate resistance. `signoff run signoff/sampler.toml` on 1a0e517 gave SIGNOFF PASS, with track_skew at 6.0e-9, 8.5e-9 and 1.8e-7 ps at tt, ss_cold and ff_hot. `signoff run signoff/sampler.toml -j 1` on 07e0c43 gave SIGNOFF PASS, with track_skew judged on three mismatch samples at tt: 0.49, 4.56 and 1.19 ps. The same samples of the sampler of ba92b39 (`signoff sim signoff/sampler.toml sampler_track --corner tt --samples 3 -j 1`) gave 2.59, 1.90 and 0.78 ps. Both layouts are exact mirrors, and without mismatch the skew of 07e0c43 at ss_cold is 2e-8 ps, so the spread comes from the mismatch draws, which the new netlist assigns afresh. The worst sample leaves 0.44 ps of margin. In the whole circuit with the redrawn sampler, `signoff sim signoff/outphase_hold.toml settling --corner tt -j 1` on 086cf7a gave 13.975 ns of settling, 1.758 V on S2 and S4 and 1.373 V on S1 and S3, the tt figures of the Results table. With the G and BT wiring shortened (07e0c43), `signoff sim signoff/outphase_hold.toml spectrum --corner ss_cold --samples 0 -j 1` gave an SFDR of 80.0 dB (worst spur HD3, code 16, alias spur -83.1 dBc), against 72.7 dB with the sampler of ba92b39, and `signoff sim signoff/outphase_hold.toml settling --corner ff_hot -j 1` gave 12.78 ns of settling, 1.817 V on S2 and S4 and 1.395 V on S1 and S3. The whole circuit in signoff/outphase_hold.toml simulates this extraction in place of the sampler's schematic.
 
 ![Sampler layout](doc/sampler_layout.png)
 

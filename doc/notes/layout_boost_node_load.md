@@ -59,12 +59,12 @@ HD3 gained 7.4 dB. The before figure is 1.2 dB worse than the -74 dBc of Cause, 
 
 ## Results in the whole circuit
 
-With the sampler of 07e0c43, without mismatch:
+`signoff sim signoff/outphase_hold.toml spectrum --corner ss_cold --samples 0 -j 1`, extracted sampler, without mismatch:
 
-| Run | Figures |
-|---|---|
-| `signoff sim signoff/outphase_hold.toml spectrum --corner ss_cold --samples 0 -j 1` | SFDR 80.0 dB (worst spur bin 23, HD3), SNDR 78.2 dB, alias spur -83.1 dBc, code 15 chosen from the captures and 16 at the end |
-| `signoff sim signoff/outphase_hold.toml settling --corner ff_hot -j 1` | settling 12.78 ns, S2 and S4 oxide 1.817 V, S1 and S3 oxide 1.395 V (worst of -40 and 85 C) |
+| Sampler | SFDR (dB) | SNDR (dB) | Alias spur (dBc) | Worst spur |
+|---|---|---|---|---|
+| Before (ba92b39) | 72.7 | 72.3 | -83.2 | bin 23 (HD3) |
+| After (07e0c43) | 80.0 | 78.2 | -83.1 | bin 23 (HD3) |
 
-The SFDR at ss_cold rose from the 73.1 dB of 82e08ad to 80.0 dB, and HD3 is still the worst spur. The S1 and S3 oxide stays at 1.395 V against 1.95 V. The note "Step memory of the hold" gave the same figure with the sampler before this change.
+Both runs chose code 15 from the captures and ended at code 16. The SFDR gained 7.3 dB, close to the 7.4 dB that HD3 gained in tracking, and HD3 is still the worst spur. `signoff sim signoff/outphase_hold.toml settling --corner ff_hot -j 1` on 07e0c43 gave 12.78 ns of settling, 1.817 V of oxide on S2 and S4 and 1.395 V on S1 and S3 (worst of -40 and 85 C, at most 1.95 V). The S1 and S3 oxide stays at 1.395 V against 1.95 V. The note "Step memory of the hold" gave the same figure with the sampler before this change.
 
