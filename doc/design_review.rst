@@ -295,8 +295,8 @@ run's model parameters and settling waveforms. The findings and what now covers 
        into the next path's hold (an ideal short of VIP to VIN in that gap removed it). S3 now
        takes its phases through four inverters and opens about 0.1 ns after S4. With the flip
        switches' schematic the memory fell from 1.4 to 2.5 mV to 0.25 to 0.39 mV. With the
-       flip switches drawn it reads 1.02 mV at tt, -40 C, so the row stands in signoff/pending
-       with the next attempt named there.
+       flip switches drawn it reads up to 1.05 mV (ff_hot, -40 C, CI run of 041e5b6), so the
+       row stands in signoff/pending with the next attempt named there.
      - step_memory on the settling bench, every corner at -40 and 85 C;
        doc/notes/analog_step_memory.md
    * - R13
@@ -335,8 +335,8 @@ run's model parameters and settling waveforms. The findings and what now covers 
        followed the signal. The bootstrapped switch was redrawn with shorter G and BT wiring, a
        compact BT well under the boost capacitor and no gate-ring side by the guard ring: G
        from 15.5 to 11.4 fF and BT from 17.7 to 12.1 fF. Tracking HD3 at ss_cold went from
-       -72.8 to -80.2 dBc and the SFDR at ss_cold from 73.1 to 80.0 dB. The boost capacitor
-       was not grown.
+       -72.8 to -80.2 dBc, and the SFDR at ss_cold from 73.1 dB (CI run of c0508bc) to 80.1 dB
+       (CI run of 041e5b6, flip switches also extracted). The boost capacitor was not grown.
      - sfdr at every corner; doc/notes/layout_boost_node_load.md
    * - R17
      - moderate
@@ -374,7 +374,8 @@ run's model parameters and settling waveforms. The findings and what now covers 
      - The trim faults now rerun a 2 min bench of the trim delay alone, driven and loaded as in
        the clock generator (trim_bits_swapped) and the model bench at ff_hot alone
        (trim_unit_wide). The model takes its skew table from that bench too. The drawn blocks'
-       configurations run beside the whole design's. No ngspice setting tried on the
-       whole-circuit decks kept their figures, so those decks are unchanged. ci_time stays in
-       signoff/pending.
+       configurations run beside the whole design's. The faults now take 6.1 min. No ngspice
+       setting tried on the whole-circuit decks kept their figures, so those decks are
+       unchanged, and with the flip switches extracted they run slower. The CI run of 041e5b6
+       spent 58.4 min in make test, so ci_time stays in signoff/pending.
      - the README's run time; doc/notes/whole_circuit_run_time.md

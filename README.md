@@ -38,26 +38,29 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run` on commit c0508bc, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml). The sampler is simulated from its extracted layout (capacitance only) wherever a bench uses it, and every other block from its schematic with estimated wire loads. The bootstrap and ota_op benches use no sampler, so their figures are schematic alone. The model rows come from the error model with its parameters from block simulations in the same run. doc/datasheet.md gives the same figures as min, typ and max with their curves. The release run of 9bd2c3b (see Sign-off) printed the same text for every row of signoff/outphase_hold.toml as this run; the commits between them change how the trim deck hands its skew table to the model bench, the records scripts and the docs.
+The figures below come from one clean-clone CI run (`.ci/run` on commit 041e5b6, which ran `signoff run` on signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml). The sampler and the flip switches are simulated from their extracted layouts (capacitance only) wherever a bench uses them, and every other block from its schematic with estimated wire loads. The bootstrap, ota_op, trim_delay and clock_timing benches use neither drawn block, so their figures are schematic alone. The model rows come from the error model with its parameters from block simulations in the same run. doc/datasheet.md still gives the figures of the earlier run of c0508bc, before the flip switches were drawn.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Alias spur after trim, worst of mismatch seeds 1 to 3 | at most -60 dBc | -80.1 | -80.9 | -80.1 | spectrum |
-| Alias spur after trim, no mismatch | | -85.5 | -82.9 | -86.6 | spectrum |
-| SFDR without the alias and fs/2 tones, no mismatch | at least 60 dB | 81.2 | 73.1 | 83.3 | spectrum |
-| SNDR after trim, no mismatch | | 79.8 | 72.7 | 81.6 | spectrum |
-| Code chosen by the procedure, no mismatch | | 16 | 16 | 16 | spectrum |
-| SNDR at code 16, both paths, 9.375 MHz (function) | at least 40 dB | 79.5 | 72.5 | 81.3 | function |
-| Hold settling to 1 mV, worst of -40 and 85 C | at most 22 ns | 14.0 | 16.9 | 12.6 | settling |
-| S2 and S4 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.758 | 1.700 | 1.810 | settling |
-| S1 and S3 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.373 | 1.345 | 1.386 | settling |
-| Trim range below code 16 | at least 60 ps | 86.7 | 78.8 | 84.1 | trim |
+| Alias spur after trim, worst of mismatch seeds 1 to 3 | at most -60 dBc | -84.5 | -82.9 | -84.5 | spectrum |
+| Alias spur after trim, no mismatch | | -85.3 | -82.9 | -86.7 | spectrum |
+| SFDR without the alias and fs/2 tones, no mismatch | at least 60 dB | 86.6 | 80.1 | 85.7 | spectrum |
+| SNDR after trim, no mismatch | | 82.9 | 78.2 | 83.2 | spectrum |
+| Code chosen by the procedure, no mismatch, and the residual skew | | 16, 1.90 ps | 16, 2.50 ps | 16, 1.63 ps | spectrum |
+| SNDR at code 16, both paths, 9.375 MHz (function) | at least 40 dB | 82.8 | 78.0 | 82.9 | function |
+| Hold settling to 1 mV, worst of -40 and 85 C | at most 22 ns | 15.9 | 18.9 | 14.5 | settling |
+| Step memory, held value after a 1 V step against a steady input, worst of -40 and 85 C | at most 1 mV | 0.79 | 0.64 | 1.05 (pending) | settling |
+| Output common mode from the sixth hold after reset, against its settled value | at most 5 mV | 1.49 | 2.64 | 0.91 | settling |
+| S2 and S4 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.750 | 1.692 | 1.802 | settling |
+| S1 and S3 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.325 | 1.306 | 1.351 | settling |
+| Trim range below code 16 | at least 60 ps | 86.8 | 78.9 | 84.2 | trim |
 | Trim range above code 16 | at least 60 ps | 96.3 | 84.8 | 95.1 | trim |
-| Largest and smallest trim step | 0 to 10 ps | 4.22 to 6.56 | 4.13 to 5.77 | 3.90 to 6.48 | trim |
-| Differential output noise, 85 C (estimate from .noise plus kT/C) | at most 300 uVrms | | 262 | | noise |
-| Power, full-scale 9 MHz input | at most 3 mW | 1.37 | | | power |
-| Phase margin, differential | at least 60 deg | 80.1 | 78.6 | 80.2 | loop |
-| Phase margin, common mode | at least 45 deg | 87.1 | 82.3 | 88.5 | loop |
+| Largest and smallest trim step | 0 to 10 ps | 4.24 to 6.57 | 4.16 to 5.79 | 3.91 to 6.51 | trim |
+| Largest and smallest step of the trim delay alone | 0 to 10 ps | 4.29 to 6.57 | 4.22 to 5.77 | 3.95 to 6.46 | trim_delay |
+| Differential output noise, 85 C (estimate from .noise plus kT/C) | at most 300 uVrms | | 256 | | noise |
+| Power, full-scale 9 MHz input | at most 3 mW | 1.38 | | | power |
+| Phase margin, differential | at least 60 deg | 80.8 | 79.2 | 80.1 | loop |
+| Phase margin, common mode | at least 45 deg | 86.8 | 82.1 | 88.0 | loop |
 | Start-up after a 1 us supply ramp | at most 5 us | 0.50 | 0.63 | 0.34 | startup |
 | Smallest OTA margin over saturation in hold | at least 50 mV | 75.3 | 65.5 | 81.2 (76.8 at 1.7 V) | ota_op |
 | Bootstrap-switch oxide over a full-scale 9 MHz input (switch alone) | at most 1.95 V | 1.832 | 1.757 | 1.921 | bootstrap |
@@ -66,30 +69,31 @@ The figures below come from one clean-clone CI run (`.ci/run` on commit c0508bc,
 | PHASE after the falling CLK edge, latest and earliest | at most 5 ns, at least 0.2 ns | 0.49, 0.47 | 0.68, 0.63 | 0.39, 0.37 | clock_timing |
 | Enable changes 2 ns before a falling edge not taken at it | 0 | 0 | 0 | 0 | clock_timing |
 | Sequencer outputs through d_cosim against the timing tables, errors | 0 | 0 | 0 | 0 | sequencer_cosim |
-| Sampler tracking delay, path A against path B (sampler alone, extracted) | at most 5 ps | 1.2e-8 | 9.4e-9 | 2.5e-8 | sampler_track |
-| Alias spur after trim, model (stretch row) | at most -70 dBc | -82.2 | -81.7 | -87.0 | model |
-| Code chosen by the procedure on the model's captures | | 15 | 16 | 16 | model |
-| Model against transistors, codes 11 and 19 (four steps from the model's optimum) | within 3 dB | 0.62 | | | model |
+| Alias spur after trim, model (stretch row) | at most -70 dBc | -79.5 | -81.7 | -79.4 | model |
+| Model against transistors, codes four steps from the model's optimum, alias spur | within 3 dB | 0.24 | | | model |
+| Model against transistors, same codes, skew | within 1.5 ps | 0.25 | | | model |
+| Largest step of the model's skew table | at most 10 ps | | | 6.46 | model |
 
-Both configurations ended with SIGNOFF PASS: the sampler (DRC, LVS, extraction, track_skew and the planted layout fault) and the whole design (every row, and seven planted faults). These runs predate 1a0e517, which split the main device of each S1 into two fingers, so the whole-circuit figures in this section come from the sampler as drawn before that commit. The sampler's paths are exact mirrors, so its track_skew figure is numerical noise. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). doc/mismatch_tt.md gives ten seeds at tt (codes 14 to 19, alias spur -80.1 to -87.5 dBc, final residual skew within 2.8 ps), and doc/crossings.md the block benches at the crossing corners (28 runs, none failed).
+signoff/outphase_hold.toml ended SIGNOFF OPEN: every row but step_memory was met, step_memory stands in signoff/pending at 1.05 mV (ff_hot, -40 C), and all seven planted faults were caught. signoff/sampler.toml and signoff/flip_switches.toml ended SIGNOFF PASS (their rows are in Layout below). The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3); with the flip switches extracted the draws are assigned afresh, and the final codes of the nine mismatch runs range from 11 to 18. doc/mismatch_tt.md (ten seeds at tt) and doc/crossings.md (the block benches at the crossing corners) come from earlier commits, before the flip switches were drawn.
 
-At tt the whole circuit gave -61.8 dBc at code 11 and -64.6 dBc at code 19, against -62.3 and -64.0 dBc from the model. In that run the model's hold deck still ran at the spectrum decks' tolerance, and its skew at code 16 read 2.96 ps at tt, -2.70 ps at ss_cold and 1.05 ps at ff_hot, where the transistors' procedure ended at code 16 with 1.86, 2.52 and 1.65 ps. The hold deck now runs at the trim deck's tolerance (see Error model below). The model's procedure chose code 15 at tt, one below the transistors' code, because its captures carry noise (see Error model below).
+Drawing the flip switches and shortening the boosted-node wiring of the bootstrapped switch moved the rows as follows. The left figure of each pair is the clean-clone CI run of c0508bc, whose rows the release run of 9bd2c3b printed alike (sampler extracted with its first wiring, flip switches on their schematic), the right one the run of 041e5b6:
 
-Drawing the sampler moved the rows that it touches as follows (`signoff sim signoff/outphase_hold.toml BENCH --corner CORNER`, with `--schematic` for the left figure of each pair):
-
-| Row | tt, schematic / extracted | ss_cold, schematic / extracted | ff_hot, schematic / extracted |
+| Row, worst of its runs | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Hold settling (ns) | 13.9 / 14.0 | 16.7 / 16.9 | 12.5 / 12.6 |
-| S2 and S4 oxide (V) | 1.765 / 1.758 | 1.709 / 1.700 | 1.817 / 1.810 |
-| S1 and S3 oxide (V) | 1.513 / 1.373 | 1.481 / 1.345 | 1.530 / 1.386 |
-| Alias spur, no mismatch (dBc) | -85.3 / -85.5 | not run | not run |
-| SFDR, no mismatch (dB) | 91.6 / 81.2 | not run | not run |
+| Alias spur, no mismatch (dBc) | -85.5 / -85.3 | -82.9 / -82.9 | -86.6 / -86.7 |
+| SFDR, no mismatch (dB) | 81.2 / 86.6 | 73.1 / 80.1 | 83.3 / 85.7 |
+| Hold settling (ns) | 14.0 / 15.9 | 16.9 / 18.9 | 12.6 / 14.5 |
+| S2 and S4 oxide (V) | 1.758 / 1.750 | 1.700 / 1.692 | 1.810 / 1.802 |
+| S1 and S3 oxide (V) | 1.373 / 1.325 | 1.345 / 1.306 | 1.386 / 1.351 |
+| Trim range below and above code 16 (ps) | 86.7, 96.3 / 86.8, 96.3 | 78.8, 84.8 / 78.9, 84.8 | 84.1, 95.1 / 84.2, 95.1 |
+| Phase margin, differential (deg) | 80.1 / 80.8 | 78.6 / 79.2 | 80.2 / 80.1 |
+| Noise at 85 C (uVrms) | | 262 / 256 | |
 
-The extracted wiring of each boosted gate (14.3 fF) lowers the boost, so S1 sees less oxide stress and a little more resistance. The SFDR at tt fell by 10 dB with the drawn sampler, all of it in HD3, which fits a weaker boost making S1's resistance follow the signal more; no run has yet separated that cause from the others. The alias spur did not move. The schematic spectrum ran on commit ced84b4 (`signoff sim signoff/outphase_hold.toml spectrum --corner tt --schematic --samples 0 -j 1`).
+The run of c0508bc also had the step memory of note "Step memory of the hold" (1.7 mV at tt, 85 C), which the S3 delay chain removed before the flip switches were drawn; no row read it then. The settling time grew by about 2 ns because the extracted OTA input wiring (57 fF on each of VIP and VIN against an 8 fF estimate) loads the hold loop. The SFDR rose because the boosted nodes carry less wiring (note "SFDR lost to the wiring of the boosted nodes in the drawn sampler"); HD3 is still the largest spur. A schematic run of the whole circuit with both blocks on their schematics (`--schematic`) was not made on 041e5b6.
 
 ![Output spectrum after trim at tt](doc/datasheet_spectrum.png)
 
-The spectrum above is the tt run of that bench without mismatch in the CI run above, drawn by `make datasheet-plots` (alias spur in bin 3, HD3 in bin 23).
+The spectrum above is the tt run of that bench without mismatch in the CI run of c0508bc, drawn by `make datasheet-plots` (alias spur in bin 3, HD3 in bin 23); it has not been redrawn from the run of 041e5b6.
 
 The rows not yet met, and the parts not built yet, are listed in signoff/pending.
 
@@ -190,13 +194,7 @@ The first runs the model bench at the three corners and writes doc/model_records
 
 The project needs `signoff`, installed on the machine, which runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The release bars (`signoff run CONFIG --release`) were run once on each configuration:
-
-- signoff/sampler.toml, on a clean clone of c0508bc: SIGNOFF PASS (6 passed). Since then the device helpers of layout/sampler.py have moved into layout/devices.py (`strmxor` found no difference in the GDS), and the main device of each S1 has been split into fingers (1a0e517). On 086cf7a, in the working tree and not on a clean clone, the release bars gave SIGNOFF PASS (6 passed) on the redrawn sampler.
-- signoff/flip_switches.toml, on 086cf7a in the working tree: SIGNOFF PASS (6 passed), with the same path_offset figures as the run in Layout.
-- signoff/outphase_hold.toml, on a clean clone of 9bd2c3b, alone on the machine right after that clone's `.ci/run`: SIGNOFF PASS (33 of 33 rows met, 7 of 7 planted faults caught), 60.6 min of wall time and 320 CPU minutes.
-
-The clean-clone CI run of 9bd2c3b (`.ci/run` with an empty HOME) exited 0 with SIGNOFF PASS for both configurations.
+The clean-clone CI run of 041e5b6 (`.ci/run` with an empty HOME, beside the project's shared folder) exited 0. signoff/sampler.toml and signoff/flip_switches.toml ended SIGNOFF PASS (6 passed each). signoff/outphase_hold.toml ended SIGNOFF OPEN, with 38 of its 39 spec items met, step_memory open on the pending list, and all seven planted faults caught. No release run (`signoff run CONFIG --release`) has been made since the flip switches were drawn, and none can pass while step_memory is open. The last release runs were SIGNOFF PASS on signoff/outphase_hold.toml at 9bd2c3b and on signoff/sampler.toml at c0508bc.
 
 ## Commands
 
@@ -224,9 +222,11 @@ Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS)
 
 ## Run time
 
-The clean-clone CI run of 9bd2c3b (`.ci/run` with an empty HOME: installs, Python tests, the layout, both `signoff run`s and the pending list) took 61.0 min of wall time and 314 CPU minutes on this machine's 8 cores, with nothing else running. Its run folders were emptied by the release run that followed it, so the figures per bench come from that release run, which ran the same benches: the twelve spectrum runs took 10 to 18 CPU minutes each, the model bench 12 CPU minutes at ss_cold and ff_hot and 28 at tt (its two whole-circuit decks run side by side), and each planted trim fault reruns the trim bench at the three corners one after the other. That misses the 30 minutes CI aims at. The clean-clone run of c0508bc took 83.0 min and 433 CPU minutes, with its spectrum runs at 16 to 24 CPU minutes each; for its first 25 minutes one more simulation ran beside it. The run of 17eede0, before the model, the clock timing bench, the flow's DRC and LVS and four of the faults, took 41.4 min and 254 CPU minutes.
+The clean-clone CI run of 041e5b6 spent 58.4 min of wall time in `make test` on this machine's 8 cores: 52.1 min in the rows of signoff/outphase_hold.toml and 6.1 min in its planted faults, with signoff/sampler.toml (3.5 min of rows) and signoff/flip_switches.toml (7.9 min) running beside it. CPU time was not recorded for the whole run. For about its first 20 minutes one more spectrum simulation ran beside it. That still misses the 30 minutes CI aims at (ci_time in signoff/pending).
 
-signoff/flip_switches.toml came later than those runs. `signoff run signoff/flip_switches.toml -j 2` on 1a0e517 took 6.4 min of wall time and 11.9 CPU minutes, nearly all of it in the fifteen runs of the path_offset row (about 45 s each), while other jobs shared the machine. CI's `make test` runs it with the default core count.
+- The faults took 27.3 min before, because each trim fault reran the 8 CPU min trim deck at three corners in turn. trim_bits_swapped now reruns the trim delay bench (about 2 CPU min a corner), whose rows judge the trim delay alone, driven and loaded as in the clock generator. trim_unit_wide reruns the model bench at ff_hot alone, where a row judges the model's trim table. The model bench takes that table from the trim delay bench too.
+- The rows are now the long part. With the flip switches extracted, each spectrum captures deck took 9 to 13 CPU min and each mode-both deck about 6.5 (6.0 and 4.6 to 4.8 before at tt, on the flip switches' schematic).
+- No ngspice setting tried on the whole-circuit decks kept their figures within the bar set for them, so the decks are unchanged (note "Run time of the whole-circuit decks").
 
 The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 200 ps, because the default tolerance moved the chosen code (note "Integration tolerance of the spectrum decks"). Against the decks as they were, on one circuit at tt without mismatch (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`, commits 01ab027 and 577fe7e, extracted sampler):
 

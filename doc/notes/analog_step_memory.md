@@ -48,3 +48,5 @@ The added transistors leave the trim rows at tt as they were (range -86.71 and +
 ## With the flip switches drawn
 
 Once the flip switches were drawn and simulated from their extraction in the whole circuit, the same bench at tt read 1.02 mV at -40 C and 0.91 mV at 85 C (`signoff sim signoff/outphase_hold.toml settling --corner tt -j 2` on commit 3e9bd96), so the row stands in signoff/pending. The extraction puts 57 fF of wiring on each OTA input against the 8 fF estimate, and more charge is carried across the hand-over on it. The ideal short above points to the next attempt: an equalising switch across VIP and VIN during the output reset between the holds.
+
+With the shorter boost-node wiring of the bootstrapped switch as well, the clean-clone CI run of commit 041e5b6 read 0.79 mV at tt, 0.64 mV at ss_cold and 1.05 mV at ff_hot (worst of -40 and 85 C), so only ff_hot, -40 C misses the row.
