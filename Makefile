@@ -34,8 +34,8 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Every configuration always runs; the target fails if any verdict does.
-# The whole design runs beside the two drawn blocks, whose short runs fill the cores that its
-# planted faults leave idle; its log is printed once it ends.
+# The whole design runs in the background, so the two drawn blocks' short runs overlap its rows;
+# its log is printed once it ends.
 signoff: rtl layout
 	mkdir -p build/logs
 	signoff run $(CONFIG) > build/logs/whole.log 2>&1 & whole_pid=$$!; \
