@@ -10,4 +10,4 @@ Both cells draw their slewing current from mirrors on the same VBD node. Fired t
 
 ## Fix
 
-The bench now drives both cells from the clock generator's own front end (input buffer, divider, enable flip-flops and strobe gates), so they take turns as in the clock generator, and each drives its token-latch input. The table then agrees with the trim deck within 0.15 ps at code 16, at both ends of the range and in the largest and smallest steps, at tt, ss_cold and ff_hot (`signoff sim signoff/outphase_hold.toml trim_delay --corner CORNER -j 1` on commit 82e08ad, against the trim deck's figures of the same circuit). It takes about 2 CPU min a corner, against 8 for the trim deck.
+The bench now drives both cells from the clock generator's own front end (input buffer, divider, enable flip-flops and strobe gates), so they take turns as in the clock generator, and each drives its token-latch input. The table then agrees with the trim deck within 0.15 ps at code 16, at both ends of the range and in the largest and smallest steps, at tt, ss_cold and ff_hot (`signoff sim signoff/outphase_hold.toml trim_delay --corner CORNER -j 1` on commit 82e08ad, against the trim deck at tt on the same commit and at ss_cold and ff_hot in the CI runs of c0508bc and 041e5b6). It takes about 2 CPU min a corner, against 8 for the trim deck.
