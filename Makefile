@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/outphase_hold.toml
 
-.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record model-records model-runs model-mismatch model-comparison comparison-runs clean
+.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record model-records model-runs model-mismatch model-comparison comparison-runs schematic-compare clean
 
 all: rtl
 
@@ -146,6 +146,16 @@ comparison-runs: $(COMPARISON_LOGS)
 build/model_comparison/%.log:
 	mkdir -p $(@D)
 	MODEL_COMPARE=1 signoff sim $(CONFIG) model --corner $* -j 1 --out build/model_comparison/$* > $@ 2>&1 || true
+
+# SCHEMATIC AGAINST EXTRACTED: the figures that the drawn blocks move, against a signoff run's folder (RUN)
+COMPARE_JOBS ?= 6
+
+schematic-compare: rtl layout
+	rm -rf build/schematic_compare
+	signoff sim $(CONFIG) spectrum settling trim loop noise --corner tt,ss_cold,ff_hot --samples 0 --schematic \
+		-j $(COMPARE_JOBS) --out build/schematic_compare > build/schematic_compare.log 2>&1 || true
+	$(PYTHON) scripts/schematic_compare.py --schematic build/schematic_compare --extracted $(RUN) \
+		--command "make schematic-compare" --out doc/schematic_compare.md
 
 clean:
 	rm -rf build

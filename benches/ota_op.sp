@@ -143,6 +143,7 @@ let ota_ma = 1e3*(abs(@m.xdut.xtail.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x
 let supply_ma = -1e3*i(vdd)
 let vbd_ua = 1e6*@m.xbias.xdiode.msky130_fd_pr__nfet_01v8[id]
 let vcmi_v = v(vcmi)
+let out_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vcm))
 echo "worst device: $worst"
 echo "sat_margin_min_mv = $&sat_margin_min_mv"
 echo "gain_min_db = $&gain_min_db"
@@ -151,5 +152,6 @@ echo "ota_ma = $&ota_ma"
 echo "supply_ma = $&supply_ma"
 echo "vbd_ua = $&vbd_ua"
 echo "vcmi_v = $&vcmi_v"
+echo "out_cm_mv = $&out_cm_mv"
 .endc
 .end

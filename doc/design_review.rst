@@ -364,9 +364,13 @@ run's model parameters and settling waveforms. The findings and what now covers 
        VCM at ss_cold, -40 C (19.7 mV below at tt, -40 C, 9.1 mV above at ff_hot, 85 C). The
        ota_op bench holds its outputs at exactly VCM plus and minus the swing, so ota_saturation
        (65.5 mV at ss_cold against 50 mV) does not include that shift.
-     - None yet. The ota_op bench should take its output common mode from a settled whole-circuit
-       hold, or the CMFB's reference should be corrected.
-     - none yet
+     - None needed. The finding misread the bench: ota_op models the CMFB's sense capacitors,
+       and its operating point leaves nearly the same common-mode offset as the whole circuit, so
+       ota_saturation was already judged at the shifted outputs. The bench now prints that offset
+       as out_cm_mv.
+     - `signoff sim signoff/outphase_hold.toml ota_op --corner tt,ss_cold,ff_hot -j 1`: output
+       common mode -29.0 mV from VCM at ss_cold (-40 C), -8.0 mV at tt (27 C) and +9.9 mV at
+       ff_hot (85 C), with the margins of the CI run unchanged (65.5, 75.3 and 81.2 mV)
    * - CI
      - serious
      - 63.8 min against 30 min. The faults took 27.3 min, because each trim fault reran the
