@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -7,18 +6,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from outphase_hold import spectrum, waveform  # noqa: E402
 from outphase_hold.constants import FUNCTION_COUNT, FUNCTION_FIN, PERIOD  # noqa: E402
 from outphase_hold.errors import OutphaseError  # noqa: E402
-from outphase_hold.report import print_figures, run  # noqa: E402
+from outphase_hold.report import environment, print_figures, run  # noqa: E402
 
 FIRST_EDGE = 12  # first CLK index of the record, as in benches/function.sp
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-
     def body():
+        folder, = environment("SIGNOFF_DIR")
         table = waveform.read_waveform_samples(Path(folder) / "function.dat")
         if not (table.mode == "both").all():
             raise OutphaseError("the function record must run with both paths")

@@ -1,20 +1,15 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from outphase_hold import held  # noqa: E402
-from outphase_hold.report import print_figures, run  # noqa: E402
+from outphase_hold.report import environment, print_figures, run  # noqa: E402
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-
     def body():
+        folder, = environment("SIGNOFF_DIR")
         table = held.read_held(Path(folder) / "held.dat")
         memory = held.step_memory(table)
         worst = held.worst_memory(memory)

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -10,21 +9,15 @@ from outphase_hold.capture import find_capture, split_captures, write_samples  #
 from outphase_hold.constants import FIN, PERIOD, SPECTRUM_COUNT  # noqa: E402
 from outphase_hold.errors import ProcedureError  # noqa: E402
 from outphase_hold.procedure import report_figures, run_procedure  # noqa: E402
-from outphase_hold.report import print_figures, run  # noqa: E402
+from outphase_hold.report import environment, print_figures, run  # noqa: E402
 from whole_circuit import both_schedule, captures_schedule, prepare_sequencer, simulate  # noqa: E402
 
 
 # TRIM AND SPECTRUM
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-               if not os.environ.get(name)]
-    if missing:
-        print(f"error: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-
     def body():
+        folder = Path(environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")[0])
         prepare_sequencer(folder)
         table = simulate(folder, "spectrum_captures", *captures_schedule())
         write_samples(table, folder / "captures.csv")

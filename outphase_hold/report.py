@@ -1,3 +1,4 @@
+import os
 import sys
 
 from .errors import OutphaseError
@@ -17,6 +18,14 @@ def print_figures(figures, stream=None):
     for name, value in figures:
         print(f"{name} = {format_number(value)}", file=stream)
     stream.flush()
+
+
+def environment(*names):
+    """Values of the variables that signoff sets for a command, in order; a missing one is an error."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise OutphaseError(f"{', '.join(missing)} not set")
+    return [os.environ[name] for name in names]
 
 
 def run(body):

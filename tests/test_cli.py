@@ -193,3 +193,16 @@ def test_module_entry_points(tmp_path):
     done = subprocess.run([sys.executable, "-m", "outphase_hold.spectrum", str(CASES / "captures" / "nan_value.csv")],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "error:" in done.stderr
+
+
+def test_environment_gives_values_in_order_and_names_every_missing_one(monkeypatch):
+    from outphase_hold.errors import OutphaseError
+    from outphase_hold.report import environment
+
+    monkeypatch.setenv("SIGNOFF_DIR", "/runs/a")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert environment("SIGNOFF_VDD", "SIGNOFF_DIR") == ["1.8", "/runs/a"]
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "")
+    with pytest.raises(OutphaseError, match="SIGNOFF_HEADER, SIGNOFF_NETLIST not set"):
+        environment("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
