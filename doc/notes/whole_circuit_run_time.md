@@ -62,3 +62,17 @@ The ss_cold runs add `--corner ss_cold` in place of `--corner tt`.
 We require a change to keep the same codes, the skews within 0.1 ps, the offsets within 10 uV and the alias spur, SFDR and SNDR within 0.3 dB, at tt and at ss_cold. No trial met that, so the decks are unchanged.
 
 Every change of the step sequence moved the function samples by 1.7 uV rms or more. That is the size of the decks' own integration error (note "Integration tolerance of the spectrum decks"), and it is enough to move the figures past the bar. Steps of up to 1 ns, the mildest change, moved the alias spur at tt by 0.36 dB and the skew at code 8 at ss_cold by 0.12 ps. It removed a quarter of the accepted points but only 15 % of the CPU time of the function deck and 7 % (tt) to 12 % (ss_cold) of a spectrum run. The settings that cut the function deck's time by about 30 % (xtrtol 7, chgtol 1e-13) moved its samples by 15 to 35 uV.
+
+## Device bypass and the trim delay's units
+
+Two more trials ran on the function deck that the clean-clone CI run of commit 041e5b6 wrote (build/signoff/outphase_hold/spec/function/tt/run.sp, extracted sampler and flip switches), with ngspice on one thread, each variant side by side with an unchanged copy so that both saw the same load.
+
+| Function deck at tt | CPU (s) | Unchanged copy beside it (s) | Change (uV rms) | SNDR (dB) | SFDR (dB) | Alias spur (dBc) |
+|---|---|---|---|---|---|---|
+| Unchanged | | | 0 | 82.66 | 86.36 | -85.10 |
+| `.options bypass=1` | 122.4 | 151.1 | 59.9 | 79.95 | 85.39 | -84.42 |
+| Trim delay units merged, one device a bit with m and mult | 132.6 | 171.1 | 1.63 | 82.72 | 86.24 | -85.29 |
+
+Bypass skips the evaluation of a device whose terminal voltages barely moved, and at this circuit's tolerances that costs 60 uV rms, so it was dropped.
+
+The trim delay had 96 transistors in each of its two copies, a third of the whole circuit's 635. The units of a bit always switch together, so in the trial each bit's load units became one switch and one gate with m and mult at the unit count. The kit divides the mismatch of a device by the square root of mult, so each bit keeps the spread of its separate units. The number of time points stayed the same (30755 against 30748 rows) and the samples moved by 1.6 uV rms, the size of the deck's own integration error, while the deck ran 22 % faster. The committed cell also makes the sixteen current-source units one device with m=16 mult=16, which leaves 29 transistors in each copy of the trim delay. The trim deck and the trim delay bench at tt read the same range and steps within 0.02 ps after the change (`signoff sim signoff/outphase_hold.toml trim_delay trim --corner tt -j 2` on commit 4804567: range 86.75 and 96.30 ps, steps 4.25 to 6.59 ps, against 86.75, 96.29 and 4.24 to 6.57 ps in the CI run of 041e5b6).
