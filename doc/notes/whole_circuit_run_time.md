@@ -76,3 +76,5 @@ Two more trials ran on the function deck that the clean-clone CI run of commit 0
 Bypass skips the evaluation of a device whose terminal voltages barely moved, and at this circuit's tolerances that costs 60 uV rms, so it was dropped.
 
 The trim delay had 96 transistors in each of its two copies, a third of the whole circuit's 635. The units of a bit always switch together, so in the trial each bit's load units became one switch and one gate with m and mult at the unit count. The kit divides the mismatch of a device by the square root of mult, so each bit keeps the spread of its separate units. The number of time points stayed the same (30755 against 30748 rows) and the samples moved by 1.6 uV rms, the size of the deck's own integration error, while the deck ran 22 % faster. The committed cell also makes the sixteen current-source units one device with m=16 mult=16, which leaves 29 transistors in each copy of the trim delay. The trim deck and the trim delay bench at tt read the same range and steps within 0.02 ps after the change (`signoff sim signoff/outphase_hold.toml trim_delay trim --corner tt -j 2` on commit 4804567: range 86.75 and 96.30 ps, steps 4.25 to 6.59 ps, against 86.75, 96.29 and 4.24 to 6.57 ps in the CI run of 041e5b6).
+
+The spectrum bench at tt without mismatch (`signoff sim signoff/outphase_hold.toml spectrum --corner tt --samples 0 -j 1` on commit 4804567) meets the bar of the decision above against the CI run of 041e5b6: the skews at codes 8 and 24 moved by 0.03 and 0.02 ps, the residual skews at codes 15 and 16 by 0.012 and 0.001 ps, the path offsets by less than 1 uV, and the alias spur, SFDR and SNDR by 0.003, 0.03 and 0.02 dB (-85.34 dBc, 86.65 dB, 82.91 dB), with the same codes. Its three decks took 6.5, 4.3 and 3.9 CPU min while six other whole-circuit decks ran on the machine.
