@@ -1,9 +1,7 @@
 import json
 import os
 import re
-import resource
 import string
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,7 +18,7 @@ from outphase_hold.constants import (CODE_MAX, CODE_MID, CODE_MIN, FIN, PERIOD, 
 from outphase_hold.errors import ModelError  # noqa: E402
 from outphase_hold.procedure import fit_path, report_figures, skew  # noqa: E402
 from outphase_hold.report import print_figures, run  # noqa: E402
-from whole_circuit import FATAL, FIRST_EDGE, both_schedule, prepare_sequencer, simulate  # noqa: E402
+from whole_circuit import FATAL, FIRST_EDGE, both_schedule, prepare_sequencer, run_ngspice, simulate  # noqa: E402
 
 BENCHES = ROOT / "benches"
 EXTRACTED_FLIP = "* flip_switches, extracted by Magic"
@@ -90,13 +88,10 @@ def pwl_text(points, side, vcm):
 def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    status, minutes = run_ngspice(folder, deck.name, f"{name}.log")
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or FATAL.search(text):
-        raise ModelError(f"{deck.name} failed (exit {result.returncode}), see {name}.log")
-    minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
+    if status != 0 or FATAL.search(text):
+        raise ModelError(f"{deck.name} failed (exit {status}), see {name}.log")
     print(f"{deck.name}: {minutes:.1f} CPU min", file=sys.stderr)
     return text
 
@@ -336,11 +331,12 @@ def main():
     def body():
         mismatch = has_mismatch(Path(os.environ["SIGNOFF_HEADER"]).read_text(errors="replace"), seed)
         compared = comparison_wanted(corner) and not mismatch
-        capacitance = capacitances(folder)
-        noise = hold_noise(folder)
-        edges, path, value = hold_samples(folder, vcm)
+        # The block decks are independent, so they run side by side and the hold deck sets the time
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            jobs = [pool.submit(capacitances, folder), pool.submit(hold_noise, folder),
+                    pool.submit(hold_samples, folder, vcm), pool.submit(clock_skews, folder)]
+            capacitance, noise, (edges, path, value), skews = [job.result() for job in jobs]
         paths, a_parity = hold_parameters(edges, path, value)
-        skews = clock_skews(folder)
         for name in ("A", "B"):
             sides = [capacitance[f"capacitance_{name.lower()}{side}_pf"] for side in ("p", "n")]
             paths[name]["capacitance_pf"] = 2 / (1 / sides[0] + 1 / sides[1])

@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import shutil
 import string
 import subprocess
@@ -88,6 +87,16 @@ def prepare_sequencer(folder):
     (folder / "sequencer_cosim.spice").write_text(text.replace(IMAGE_REFERENCE, "./sequencer.vvp"))
 
 
+def run_ngspice(folder, deck, log):
+    """Run one deck in batch mode: its exit status, and the CPU minutes of that process alone, which
+    stay right while other decks run beside it."""
+    with open(Path(folder) / log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime / 60
+
+
 def simulate(folder, name, steps, last_edge):
     """Run one deck from reset and return its output samples, one row per CLK edge."""
     stop = edge_time(last_edge) + SLOT_OFFSET + 1e-9
@@ -99,13 +108,10 @@ def simulate(folder, name, steps, last_edge):
     deck = folder / f"{name}.sp"
     deck.write_text(string.Template(TEMPLATE.read_text()).substitute(fields))
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
+    status, minutes = run_ngspice(folder, deck.name, f"{name}.log")
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or FATAL.search(text):
-        raise OutphaseError(f"{deck.name} failed (exit {result.returncode}), see {name}.log")
+    if status != 0 or FATAL.search(text):
+        raise OutphaseError(f"{deck.name} failed (exit {status}), see {name}.log")
 
     record = waveform.read_wrdata(folder / f"{name}.dat")
     if record.time[-1] < stop - 1e-12:

@@ -2,6 +2,7 @@ import copy
 import importlib.util
 import json
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -408,3 +409,17 @@ def test_plain_deck_probes_the_flip_switches_under_their_netlist_names(monkeypat
     other = "xflip.xs3ap.bt" if extracted else "xflip.xs3ap_bt"
     assert probe in deck and other not in deck
     assert "hold_setup.inc" not in deck
+
+
+def test_ngspice_runs_report_their_own_exit_status_and_output(monkeypatch, tmp_path):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho \"deck $2\"\nexit 3\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    load_bench()
+    from whole_circuit import run_ngspice
+    status, minutes = run_ngspice(tmp_path, "a.sp", "a.log")
+    assert status == 3
+    assert 0 <= minutes < 1
+    assert (tmp_path / "a.log").read_text() == "deck a.sp\n"
