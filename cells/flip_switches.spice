@@ -46,6 +46,18 @@ XDB3N HBDB HBD2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XDB4P HBD HBDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDB4N HBD HBDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* OTA INPUTS EQUALISED BETWEEN THE HOLDS
+* Two crossed series pairs short VIP to VIN while HAB and HBB are both high, so neither S4
+* conducts. HAB and HBB fall one inverter ahead of HA and HB rise, so the short opens before the
+* next path's S4 closes. The charge on the OTA inputs that the last hold leaves behind is
+* otherwise carried into the next path's hold. In each pair the device that opens splits its
+* channel charge between an OTA input and the series node, and the crossing puts the larger part
+* on VIP in one pair and on VIN in the other, so what is left is common mode for both paths.
+XEQ1 VIP HAB EQ1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 130 fF differential on VIP and VIN, settled well inside the 0.1 ns gap
+XEQ2 EQ1 HBB VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEQ3 VIP HBB EQ2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEQ4 EQ2 HAB VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * OTA INPUTS TO VCMI DURING RESET
 * With the outputs held at VCM at the same time, path B leaves reset holding VCM - VCMI on
 * every capacitor, whatever charge they powered up with.

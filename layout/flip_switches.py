@@ -22,8 +22,8 @@ INNER_EDGE = -29.2
 # vertical met3 lines of path A, inner to outer
 # VCMI runs between VIN and VIP, and a VSS shield on the far side of each, so that the OTA inputs see
 # equal wiring and no output or phase line beside them.
-# HAB has no device left in the cell since S3 takes its phases from the delay chain, but its line and
-# label stay where the floorplan expects the pin.
+# HAB reaches only the equaliser under the bar, since S3 takes its phases from the delay chain. Its
+# line runs down there and keeps its label where the floorplan expects the pin.
 LINE_X = {"SHIELD": -54.9, "VIN": -55.7, "VCMI": -56.5, "VIP": -57.3, "VSS": -58.1, "OUTP": -58.9,
           "OUTN": -59.7, "VDD": -60.5, "HAB": -61.3, "HA": -62.1, "PAE": -62.9, "HADB": -63.7, "HAD": -64.5}
 
@@ -115,8 +115,7 @@ for net, bar_y in BAR_Y.items():
         line(top, sx * LINE_X[net], bar_y - 0.2, line_top[net] + 0.2)
 
 # phase lines, fed at y = 0 so both sides are reached over equal lengths
-phase_top = {"PAE": gate_y["S2"], "HA": gate_y["S4"], "HAB": gate_y["S4"], "HAD": switch["B"]["TRACK"],
-             "HADB": switch["B"]["TRACKB"]}
+phase_top = {"PAE": gate_y["S2"], "HA": gate_y["S4"], "HAD": switch["B"]["TRACK"], "HADB": switch["B"]["TRACKB"]}
 for net, y in phase_top.items():
     for sx in (1, -1):
         line(top, sx * LINE_X[net], -y - 0.2, y + 0.2)
@@ -212,6 +211,42 @@ rs_y = reset_y - pins["top"] - 2.1
 track(top, rs_y, reset_x + 0.065, -reset_x - 0.065)
 for sx in (1, -1):
     strap(top, sx * pins["g"], reset_y - pins["top"] - 0.3, reset_y - pins["top"], rs_y)
+
+# EQUALISER, OTA INPUTS SHORTED BETWEEN THE HOLDS
+# One series pair each side of the centre line, below the reset switches, gate contacts down. The
+# pairs are mirrors, VIP on the outer device and VIN on the inner one, and the mirror swaps HAB and
+# HBB, which makes the two pairs the crossed ones of the schematic. Each gate strap drops to its
+# own phase track, and the HAB and HBB lines come down the outer edges to them.
+equaliser = layout.create_cell("equaliser")
+EQUALISER_X = -6.2  # outer device, clear of the reset switch ring
+equaliser_gap = 0.6  # diffusion to diffusion
+outer = mos(equaliser, EQUALISER_X, 1.0, "n")
+inner = mos(equaliser, EQUALISER_X + 0.73 + equaliser_gap, 1.0, "n")
+box(equaliser, MET1, outer["d"] - 0.13, 0.0, inner["s"] + 0.13, 1.0)
+box(equaliser, NSDM, EQUALISER_X - 0.125, -0.125, inner["d"] + 0.27, 1.125)
+ring(equaliser, EQUALISER_X - 0.6, -0.6, inner["s"] - 0.145 + 1.33, outer["top"] + 0.81, "p")
+
+equaliser_y = -65.4
+PHASE_Y = {"HAB": -68.2, "HBB": -68.8}
+for sx, outer_gate, inner_gate in ((1, "HAB", "HBB"), (-1, "HBB", "HAB")):
+    trans = db.DTrans(db.DTrans.M0 if sx == 1 else db.DTrans.R180, db.DVector(0, equaliser_y))
+    top.insert(db.DCellInstArray(equaliser.cell_index(), trans))
+    strap(top, sx * outer["s"], equaliser_y - 1.0, equaliser_y, BAR_Y["VIP"])
+    strap(top, sx * inner["d"], equaliser_y - 1.0, equaliser_y, BAR_Y["VIN"])
+    gate_top = equaliser_y - outer["top"]
+    strap(top, sx * outer["g"], gate_top - 0.3, gate_top, PHASE_Y[outer_gate])
+    strap(top, sx * inner["g"], gate_top - 0.3, gate_top, PHASE_Y[inner_gate])
+    equaliser_tie_x = sx * (EQUALISER_X - 0.6 - 0.205)
+    box(top, MCON, equaliser_tie_x - 0.085, equaliser_y + 0.395, equaliser_tie_x + 0.085, equaliser_y + 0.565)
+    strap(top, equaliser_tie_x, equaliser_y + 0.3, equaliser_y + 0.565, BAR_Y["VSS"])
+
+# phase tracks from the outer lines, HAB on path A's side and HBB on path B's
+for net, sx in (("HAB", 1), ("HBB", -1)):
+    y = PHASE_Y[net]
+    far_gate = -sx * inner["g"]
+    track(top, y, sx * (LINE_X["HAB"] - 0.3), far_gate + sx * 0.3)
+    via2(top, sx * LINE_X["HAB"], y)
+    line(top, sx * LINE_X["HAB"], y - 0.2, gate_y["S4"] + 0.2)
 
 # PORT LABELS
 labels = [("RS", MET2, 0.0, rs_y)]
