@@ -47,13 +47,13 @@ XDB4P HBD HBDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XDB4N HBD HBDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OTA INPUTS EQUALISED BETWEEN THE HOLDS
-* Two crossed series pairs short VIP to VIN while HAB and HBB are both high, so neither S4
-* conducts. HAB and HBB fall one inverter ahead of HA and HB rise, so the short opens before the
-* next path's S4 closes. The charge on the OTA inputs that the last hold leaves behind is
-* otherwise carried into the next path's hold. In each pair the device that opens splits its
-* channel charge between an OTA input and the series node, and the crossing puts the larger part
-* on VIP in one pair and on VIN in the other, so what is left is common mode for both paths.
-XEQ1 VIP HAB EQ1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 130 fF differential on VIP and VIN, settled well inside the 0.1 ns gap
+* Two series pairs short VIP to VIN while HAB and HBB are both high, so that the difference the
+* last hold leaves on the OTA inputs is not carried into the next path's hold. HAB and HBB fall
+* one inverter ahead of HA and HB rise, so the short opens before the next S4 closes. The pairs
+* are crossed because the device that opens puts more of its channel charge on the OTA input
+* than on the series node. One pair puts it on VIP and the other on VIN, so it is common mode
+* for either path.
+XEQ1 VIP HAB EQ1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small charge, still removes about 70 % of the difference in the 0.15 ns it conducts alone at ff_hot
 XEQ2 EQ1 HBB VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEQ3 VIP HBB EQ2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEQ4 EQ2 HAB VIN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
