@@ -295,8 +295,9 @@ run's model parameters and settling waveforms. The findings and what now covers 
        into the next path's hold (an ideal short of VIP to VIN in that gap removed it). S3 now
        takes its phases through four inverters and opens about 0.1 ns after S4. With the flip
        switches' schematic the memory fell from 1.4 to 2.5 mV to 0.25 to 0.39 mV. With the
-       flip switches drawn it reads up to 1.05 mV (ff_hot, -40 C, CI run of 041e5b6), so the
-       row stands in signoff/pending with the next attempt named there.
+       flip switches drawn it read up to 1.05 mV (ff_hot, -40 C, CI run of 041e5b6). Two
+       crossed series pairs of NMOS gated by HAB and HBB now short VIP to VIN while neither
+       path holds, which brought it to 0.13 to 0.28 mV at the three corners (commit 9ef6004).
      - step_memory on the settling bench, every corner at -40 and 85 C;
        doc/notes/analog_step_memory.md
    * - R13

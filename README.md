@@ -27,7 +27,7 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 |---|---|---|
 | bootstrap_switch | cells/bootstrap_switch.spice | input switch S1 with its boost capacitor, about 0.75 VDD of boost |
 | sampler | cells/sampler.spice | four S1 and four cap_mim_m3_1, paths A and B, P and N; drawn by layout/sampler.py |
-| flip_switches | cells/flip_switches.spice | S2 and S4 at the top plates, S3 bootstrapped to the OTA output, OTA inputs to VCMI during reset; drawn by layout/flip_switches.py |
+| flip_switches | cells/flip_switches.spice | S2 and S4 at the top plates, S3 bootstrapped to the OTA output, OTA inputs shorted together between the holds and tied to VCMI during reset; drawn by layout/flip_switches.py |
 | ota | cells/ota.spice | folded-cascode OTA with a pfet_01v8_lvt input pair |
 | cmfb | cells/cmfb.spice | switched-capacitor common-mode feedback, output reset to VCM between the holds |
 | bias | cells/bias.spice | Vgs-over-R reference, start-up, OTA biases, VCMI |
@@ -74,7 +74,7 @@ The figures below come from one clean-clone CI run (`.ci/run` on commit 041e5b6,
 | Model against transistors, same codes, skew | within 1.5 ps | 0.25 | | | model |
 | Largest step of the model's skew table | at most 10 ps | | | 6.46 | model |
 
-signoff/outphase_hold.toml ended SIGNOFF OPEN: every row but step_memory was met, step_memory stands in signoff/pending at 1.05 mV (ff_hot, -40 C), and all seven planted faults were caught. signoff/sampler.toml and signoff/flip_switches.toml ended SIGNOFF PASS (their rows are in Layout below). The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3); with the flip switches extracted the draws are assigned afresh, and the final codes of the nine mismatch runs range from 11 to 18. doc/mismatch_tt.md (ten seeds at tt) and doc/crossings.md (the block benches at the crossing corners) come from earlier commits, before the flip switches were drawn.
+signoff/outphase_hold.toml ended SIGNOFF OPEN: every row but step_memory was met, step_memory stands in signoff/pending at 1.05 mV (ff_hot, -40 C), and all seven planted faults were caught. signoff/sampler.toml and signoff/flip_switches.toml ended SIGNOFF PASS (their rows are in Layout below). The flip switches have since gained an equaliser across the OTA inputs (commit 9ef6004), and the settling bench on that commit read a step memory of at most 0.22, 0.19 and 0.28 mV at tt, ss_cold and ff_hot, so step_memory has left the pending list (note "Step memory of the hold"). No clean-clone CI run has been made on that commit. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3); with the flip switches extracted the draws are assigned afresh, and the final codes of the nine mismatch runs range from 11 to 18. doc/mismatch_tt.md (ten seeds at tt) and doc/crossings.md (the block benches at the crossing corners) come from earlier commits, before the flip switches were drawn.
 
 Drawing the flip switches and shortening the boosted-node wiring of the bootstrapped switch moved the rows as follows. The left figure of each pair is the clean-clone CI run of c0508bc, whose rows the release run of 9bd2c3b printed alike (sampler extracted with its first wiring, flip switches on their schematic), the right one the run of 041e5b6:
 
@@ -120,7 +120,7 @@ The flip switches (S2, S3 and S4 of both paths and the two S6 reset switches) ar
 
 As in the sampler, one quadrant is drawn and placed four times. S2 and S4 are four 3 um fingers each, side by side on the TAP track, and their poly rails above and below the fingers are contacted at every finger and strapped in met1, so every finger is gated from both ends. The phase lines run up each column's outer edge and are fed at y = 0, so PAE and PBE reach the four S2 gates over equal lengths. VCMI runs from the positive side's S2 to the negative side's along one line, symmetric about y = 0. VIP and VIN leave the bar on the centre line, where the two S6 switches sit. In each column VCMI runs between VIN and VIP, each with a VSS shield on its far side, and VIP runs as far up as VIN, so both OTA inputs carry the same wiring (note "OTA input lines in the drawn flip switches"). S3 is the sampler's bootstrapped switch, drawn by the same code with its own p-tap ring and n-wells on BT and VDD.
 
-S3 takes its phases from four minimum-length inverters driven by HA (HB on path B), which make it open after S4 (note "Step memory of the hold"). Each path has one chain, drawn outside its phase lines at y = 0, and path B's is the mirror of A's. HA enters the chain on a met2 track at y = 0, and HADB and HAD leave the drain straps of the third and fourth inverters on met2 tracks at equal heights above and below y = 0 (0.6 and 1.2 um), so each line reaches the two S3 of its path over equal lengths. The lines run in the order PAE, HADB and HAD outwards from HA, and only clock and supply tracks cross them. HAB and HBB now have no device in the cell, but their lines and labels stay where the floorplan expects the pins. LVS matches each of them as a labelled port with no device. The extraction gives 26.7 fF of wiring on HAD and 28.4 fF on HADB.
+S3 takes its phases from four minimum-length inverters driven by HA (HB on path B), which make it open after S4 (note "Step memory of the hold"). Each path has one chain, drawn outside its phase lines at y = 0, and path B's is the mirror of A's. HA enters the chain on a met2 track at y = 0, and HADB and HAD leave the drain straps of the third and fourth inverters on met2 tracks at equal heights above and below y = 0 (0.6 and 1.2 um), so each line reaches the two S3 of its path over equal lengths. The lines run in the order PAE, HADB and HAD outwards from HA, and only clock and supply tracks cross them. HAB and HBB gate only the equaliser, two crossed series pairs of NMOS that short VIP to VIN while neither path holds (note "Step memory of the hold"). The pairs sit under the reset switches, one each side of the centre line and mirrors of each other, and the HAB and HBB lines come down the outer edges to two met2 tracks under them. The extraction gives 26.7 fF of wiring on HAD and 28.4 fF on HADB.
 
 signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and the capacitance extraction as for the sampler, and the row path_offset. Its bench holds a DC input at VCM with the clock generator's phases, loaded by the sampler's schematic and by the OTA with its bias and the CMFB, and reads the held differential output of eight holds. The figure is the offset of path A less that of path B. A path offset difference puts a tone at fs/2 of half its size, and the production-test procedure sees it as a path offset. We hold it to 1 mV, which keeps that tone at -60 dBc of the 1 Vpp differential full scale, the level the specification allows for the alias spur. The SFDR row leaves the fs/2 tone out. The mirrored layout alone gives 0.00008 mV at tt (`signoff sim signoff/flip_switches.toml flip_offset --corner tt --samples 0`), so the row is judged on five fixed-seed mismatch samples at each corner. `signoff run signoff/flip_switches.toml -j 1` on commit 07e0c43 gave SIGNOFF PASS (DRC, LVS, extraction, path_offset and the planted layout fault), with these figures from the extracted flip switches:
 
@@ -130,7 +130,7 @@ signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and th
 | ss_cold | 0.002, 0.010, 0.206, 0.220, 0.089 | 0.220 | 1 |
 | ff_hot | 0.018, 0.029, 0.267, 0.323, 0.121 | 0.323 | 1 |
 
-Every change of the extracted netlist reassigns the mismatch draws, so the samples of one commit can't be compared one by one with those of another. The worst samples were 0.838 mV on f8be014, 0.552 mV on 1a0e517 (before the delay chains), 0.265 mV on ba92b39 (delay chains drawn) and 0.323 mV on 07e0c43 (shorter G and BT wiring in S3), all at ff_hot. The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stayed within 0.07 mV in every sample of the runs on 1a0e517 and 07e0c43, so most of the difference arrives once S4 closes, with the channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.6 fF on each input plate within the cell, and 57.0 fF on VIN and 57.7 fF on VIP, most of it to VCMI and VSS. The cell's bounding box is 16,429 um^2 (14,362 um^2 before the delay chains) and contains the sampler's 5,859 um^2.
+Every change of the extracted netlist reassigns the mismatch draws, so the samples of one commit can't be compared one by one with those of another. The worst samples were 0.838 mV on f8be014, 0.552 mV on 1a0e517 (before the delay chains), 0.265 mV on ba92b39 (delay chains drawn) 0.323 mV on 07e0c43 (shorter G and BT wiring in S3) and 0.422 mV on 9ef6004 (equaliser drawn, `signoff run signoff/flip_switches.toml -j 1`, SIGNOFF PASS), all at ff_hot. The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stayed within 0.07 mV in every sample of the runs on 1a0e517 and 07e0c43, so most of the difference arrives once S4 closes, with the channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.6 fF on each input plate within the cell, and 59.6 fF on VIN and 60.9 fF on VIP, most of it to VCMI and VSS (57.0 and 57.7 fF before the equaliser). The cell's bounding box is 17,206 um^2 (16,429 um^2 before the equaliser and 14,362 um^2 before the delay chains) and contains the sampler's 5,859 um^2.
 
 ![Flip switches layout, with the sampler in its place](doc/flip_switches_layout.png)
 
@@ -194,7 +194,7 @@ The first runs the model bench at the three corners and writes doc/model_records
 
 The project needs `signoff`, installed on the machine, which runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The clean-clone CI run of 041e5b6 (`.ci/run` with an empty HOME, beside the project's shared folder) exited 0. signoff/sampler.toml and signoff/flip_switches.toml ended SIGNOFF PASS (6 passed each). signoff/outphase_hold.toml ended SIGNOFF OPEN, with 38 of its 39 spec items met, step_memory open on the pending list, and all seven planted faults caught. No release run (`signoff run CONFIG --release`) has been made since the flip switches were drawn, and none can pass while step_memory is open. The last release runs were SIGNOFF PASS on signoff/outphase_hold.toml at 9bd2c3b and on signoff/sampler.toml at c0508bc.
+The clean-clone CI run of 041e5b6 (`.ci/run` with an empty HOME, beside the project's shared folder) exited 0. signoff/sampler.toml and signoff/flip_switches.toml ended SIGNOFF PASS (6 passed each). signoff/outphase_hold.toml ended SIGNOFF OPEN, with 38 of its 39 spec items met, step_memory open on the pending list, and all seven planted faults caught. No release run (`signoff run CONFIG --release`) has been made since the flip switches were drawn. The last release runs were SIGNOFF PASS on signoff/outphase_hold.toml at 9bd2c3b and on signoff/sampler.toml at c0508bc.
 
 ## Commands
 

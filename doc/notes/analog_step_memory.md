@@ -50,3 +50,40 @@ The added transistors leave the trim rows at tt as they were (range -86.71 and +
 Once the flip switches were drawn and simulated from their extraction in the whole circuit, the same bench at tt read 1.02 mV at -40 C and 0.91 mV at 85 C (`signoff sim signoff/outphase_hold.toml settling --corner tt -j 2` on commit 3e9bd96), so the row stands in signoff/pending. The extraction puts 57 fF of wiring on each OTA input against the 8 fF estimate, and more charge is carried across the hand-over on it. The ideal short above points to the next attempt: an equalising switch across VIP and VIN during the output reset between the holds.
 
 With the shorter boost-node wiring of the bootstrapped switch as well, the clean-clone CI run of commit 041e5b6 read 0.79 mV at tt, 0.64 mV at ss_cold and 1.05 mV at ff_hot (worst of -40 and 85 C), so only ff_hot, -40 C misses the row.
+
+## Second fix: equalising the OTA inputs
+
+flip_switches now shorts VIP to VIN while neither path holds. Two series pairs of minimum-length NMOS (w = 1 um) join the OTA inputs, and each pair has one device gated by HAB and one by HBB, so it conducts only while both are high and neither S4 is closed. HAB and HBB were already ports of the cell, so no bench or top-level netlist changed. They fall one inverter ahead of HA and HB rise, so the short opens before the next path's S4 closes. In the layout the two pairs sit under the reset switches, one each side of the centre line and mirrors of each other, and the HAB and HBB lines come down the outer edges to two met2 tracks under them.
+
+The pairs are crossed, one running VIP, HAB, HBB, VIN and the other VIP, HBB, HAB, VIN. The device that opens puts more of its channel charge on the OTA input it touches than on the series node behind it. With both pairs in the same order that charge lands on VIP whenever path A takes the OTA and on VIN whenever path B does, which is a path offset. On the schematic at tt without mismatch (`signoff sim signoff/flip_switches.toml flip_offset --corner tt --samples 0 --schematic`), pairs in the same order gave a path offset difference of 0.139 mV (-0.070 mV on A, +0.069 mV on B, in a scratch copy), and the crossed pairs 7e-11 mV.
+
+### Edge timing
+
+We copied the -40 C decks of the settling runs below, saved HAB and HBB as well, and ran them with ngspice directly (same start-up file as signoff). The table gives the times after the rising CLK edge at which the phases cross VCMI + 0.5 V (0.94 V at ff_hot, 0.90 V at ss_cold), about where an NMOS with its source at the OTA input turns on. The three hand-overs of CLK edges 11 to 13 agree within 3 ps at ff_hot and 10 ps at ss_cold.
+
+| Event | ff_hot, -40 C (ns) | ss_cold, -40 C (ns) |
+|---|---|---|
+| Equaliser closes (old path's HAB or HBB rises) | 1.40 | 2.13 |
+| Old S4 opens (HA or HB falls) | 1.47 | 2.25 |
+| Equaliser opens (new path's HAB or HBB falls) | 1.62 | 2.48 to 2.49 |
+| New S4 closes (HA or HB rises) | 1.70 | 2.63 to 2.64 |
+| Equaliser open before the new S4 closes | 77 ps | 142 ps |
+
+Measured at VDD/2 instead, the margin is 77 ps at ff_hot and 133 ps at ss_cold. The equaliser conducts alone for 0.15 ns at ff_hot. In that time VIP - VIN went from 1.73, 1.47 and -1.18 mV as the old S4 opened to 0.90, 0.70 and 0.04 mV as the new one closed. From the two hand-overs to path A, about 30 % of the difference that the last hold left remains, on top of about 0.4 mV that does not depend on it and so carries no memory. A wider device would remove more but kicks more charge, and w = 1 um already leaves the row a wide margin.
+
+### Results
+
+`signoff sim signoff/outphase_hold.toml settling --corner CORNER -j 2` at each corner, with the sampler and the flip switches extracted and the other blocks on their schematics. After is commit 9ef6004 (85eaad0 changed only a comment and the layout picture). Before is commit b418bef, run on the same machine from a scratch clone. Step memory is the worse path.
+
+| Corner, temperature | Step memory before (mV) | Step memory after (mV) | Settling before (ns) | Settling after (ns) | Output common mode before (mV) | Output common mode after (mV) |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 0.79 | 0.17 | 12.08 | 12.13 | 1.25 | 1.24 |
+| tt, 85 C | 0.74 | 0.22 | 15.93 | 15.98 | 1.49 | 1.40 |
+| ss_cold, -40 C | 0.64 | 0.13 | 16.93 | 16.98 | 2.01 | 2.01 |
+| ss_cold, 85 C | 0.61 | 0.19 | 18.88 | 18.93 | 2.64 | 2.53 |
+| ff_hot, -40 C | 1.05 | 0.19 | 10.48 | 10.48 | 0.63 | 0.58 |
+| ff_hot, 85 C | 0.96 | 0.28 | 14.48 | 14.48 | 0.91 | 0.92 |
+
+The step memory now meets its row at all six points, with 0.72 mV to spare at the worst (ff_hot, 85 C). The output common mode row (at most 5 mV) fell by up to 0.10 mV and rose by no more than 0.02 mV, so the charge of the opening equaliser does not reach it. HAB and HBB now carry the equaliser's gates and 18.8 fF of wiring each (4.3 fF before), and HA and HB rise 40 ps (ff_hot) to 75 ps (ss_cold) later, at ff_hot, -40 C 1.697 ns after the CLK edge against 1.657 ns. Settling is up to 0.05 ns longer. S2 and S4 see at most 1.789 V (1.802 V before, ff_hot, -40 C), and S1 and S3 1.351 V as before.
+
+On the same commit the function bench at tt (`signoff sim signoff/outphase_hold.toml function --corner tt -j 1`) gave an SNDR of 82.7 dB with a held amplitude of 0.49871 V, against 82.8 dB in the CI run of 041e5b6. The loop bench (`signoff sim signoff/outphase_hold.toml loop --corner tt,ss_cold,ff_hot -j 1`) gave 80.8, 79.2 and 80.2 degrees differential and 86.7, 82.1 and 88.0 degrees common mode at tt, ss_cold and ff_hot, the same as that CI run to 0.1 degree. `signoff run signoff/flip_switches.toml -j 1` gave SIGNOFF PASS, with a worst path offset difference of 0.42 mV over its five mismatch samples (ff_hot), which are new draws on the new netlist. The spectrum and model benches were not run on this commit.
