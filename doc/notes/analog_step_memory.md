@@ -84,6 +84,6 @@ Measured at VDD/2 instead, the margin is 77 ps at ff_hot and 133 ps at ss_cold. 
 | ff_hot, -40 C | 1.05 | 0.19 | 10.48 | 10.48 | 0.63 | 0.58 |
 | ff_hot, 85 C | 0.96 | 0.28 | 14.48 | 14.48 | 0.91 | 0.92 |
 
-The step memory now meets its row at all six points, with 0.72 mV to spare at the worst (ff_hot, 85 C). The output common mode row (at most 5 mV) fell by up to 0.10 mV and rose by no more than 0.02 mV, so the charge of the opening equaliser does not reach it. HAB and HBB now carry the equaliser's gates and 18.8 fF of wiring each (4.3 fF before), and HA and HB rise 40 ps (ff_hot) to 75 ps (ss_cold) later, at ff_hot, -40 C 1.697 ns after the CLK edge against 1.657 ns. Settling is up to 0.05 ns longer. S2 and S4 see at most 1.789 V (1.802 V before, ff_hot, -40 C), and S1 and S3 1.351 V as before.
+The step memory now meets its row at all six points, with 0.72 mV to spare at the worst (ff_hot, 85 C). The output common mode row (at most 5 mV) fell by up to 0.10 mV and rose by no more than 0.02 mV, so the charge of the opening equaliser does not reach it. HAB and HBB now carry the equaliser's gates and 18.8 fF of wiring each (4.3 fF before), and HA and HB rise 40 ps (ff_hot) to 75 ps (ss_cold) later than before (1.697 against 1.657 ns after the CLK edge at ff_hot, -40 C). Settling is up to 0.05 ns longer. S2 and S4 see at most 1.789 V (1.802 V before, ff_hot, -40 C), and S1 and S3 1.351 V as before.
 
 On the same commit the function bench at tt (`signoff sim signoff/outphase_hold.toml function --corner tt -j 1`) gave an SNDR of 82.7 dB with a held amplitude of 0.49871 V, against 82.8 dB in the CI run of 041e5b6. The loop bench (`signoff sim signoff/outphase_hold.toml loop --corner tt,ss_cold,ff_hot -j 1`) gave 80.8, 79.2 and 80.2 degrees differential and 86.7, 82.1 and 88.0 degrees common mode at tt, ss_cold and ff_hot, the same as that CI run to 0.1 degree. `signoff run signoff/flip_switches.toml -j 1` gave SIGNOFF PASS, with a worst path offset difference of 0.42 mV over its five mismatch samples (ff_hot), which are new draws on the new netlist. The spectrum and model benches were not run on this commit.
