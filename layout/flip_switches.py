@@ -213,18 +213,16 @@ for sx in (1, -1):
     strap(top, sx * pins["g"], reset_y - pins["top"] - 0.3, reset_y - pins["top"], rs_y)
 
 # EQUALISER, OTA INPUTS SHORTED BETWEEN THE HOLDS
-# One series pair each side of the centre line, below the reset switches, gate contacts down. The
-# pairs are mirrors, VIP on the outer device and VIN on the inner one, and the mirror swaps HAB and
-# HBB, which makes the two pairs the crossed ones of the schematic. Each gate strap drops to its
-# own phase track, and the HAB and HBB lines come down the outer edges to them.
+# One series pair each side of the centre line, under the reset switches. The mirror swaps HAB and
+# HBB, which crosses the two pairs as in the schematic.
 equaliser = layout.create_cell("equaliser")
 EQUALISER_X = -6.2  # outer device, clear of the reset switch ring
-equaliser_gap = 0.6  # diffusion to diffusion
+inner_x = EQUALISER_X + 0.73 + 0.6
 outer = mos(equaliser, EQUALISER_X, 1.0, "n")
-inner = mos(equaliser, EQUALISER_X + 0.73 + equaliser_gap, 1.0, "n")
+inner = mos(equaliser, inner_x, 1.0, "n")
 box(equaliser, MET1, outer["d"] - 0.13, 0.0, inner["s"] + 0.13, 1.0)
-box(equaliser, NSDM, EQUALISER_X - 0.125, -0.125, inner["d"] + 0.27, 1.125)
-ring(equaliser, EQUALISER_X - 0.6, -0.6, inner["s"] - 0.145 + 1.33, outer["top"] + 0.81, "p")
+box(equaliser, NSDM, EQUALISER_X - 0.125, -0.125, inner_x + 0.855, 1.125)
+ring(equaliser, EQUALISER_X - 0.6, -0.6, inner_x + 1.33, outer["top"] + 0.81, "p")
 
 equaliser_y = -65.4
 PHASE_Y = {"HAB": -68.2, "HBB": -68.8}

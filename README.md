@@ -134,7 +134,7 @@ Every change of the extracted netlist reassigns the mismatch draws, so the sampl
 
 ![Flip switches layout, with the sampler in its place](doc/flip_switches_layout.png)
 
-The picture is drawn by `make layout-plot` from the GDS files of commit 07e0c43.
+The picture is drawn by `make layout-plot` from the GDS files of commit 9ef6004.
 
 ## Error model
 
