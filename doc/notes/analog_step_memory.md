@@ -59,17 +59,17 @@ The pairs are crossed, one running VIP, HAB, HBB, VIN and the other VIP, HBB, HA
 
 ### Edge timing
 
-We copied the -40 C decks of the settling runs below, saved HAB and HBB as well, and ran them with ngspice directly (same start-up file as signoff). The table gives the times after the rising CLK edge at which the phases cross VCMI + 0.5 V (0.94 V at ff_hot, 0.90 V at ss_cold), about where an NMOS with its source at the OTA input turns on. The three hand-overs of CLK edges 11 to 13 agree within 3 ps at ff_hot and 10 ps at ss_cold.
+We copied the decks of the settling runs below, saved HAB and HBB as well, and ran them with ngspice directly (same start-up file as signoff). The table gives the times after CLK edge 13 (a hand-over to path A) at which the phases cross VCMI + 0.5 V (0.90 to 0.94 V), about where an NMOS with its source at the OTA input turns on. The hand-overs of edges 11 and 12 agree within 10 ps. tt at 85 C was not probed.
 
-| Event | ff_hot, -40 C (ns) | ss_cold, -40 C (ns) |
-|---|---|---|
-| Equaliser closes (old path's HAB or HBB rises) | 1.40 | 2.13 |
-| Old S4 opens (HA or HB falls) | 1.47 | 2.25 |
-| Equaliser opens (new path's HAB or HBB falls) | 1.62 | 2.48 to 2.49 |
-| New S4 closes (HA or HB rises) | 1.70 | 2.63 to 2.64 |
-| Equaliser open before the new S4 closes | 77 ps | 142 ps |
+| Corner, temperature | Equaliser closes (ns) | Old S4 opens (ns) | Equaliser opens (ns) | New S4 closes (ns) | Margin (ps) |
+|---|---|---|---|---|---|
+| tt, -40 C | 1.67 | 1.76 | 1.94 | 2.04 | 103 |
+| ss_cold, -40 C | 2.14 | 2.25 | 2.49 | 2.63 | 142 |
+| ss_cold, 85 C | 2.08 | 2.20 | 2.45 | 2.58 | 134 |
+| ff_hot, -40 C | 1.40 | 1.47 | 1.62 | 1.70 | 77 |
+| ff_hot, 85 C | 1.44 | 1.52 | 1.68 | 1.75 | 78 |
 
-Measured at VDD/2 instead, the margin is 77 ps at ff_hot and 133 ps at ss_cold. The equaliser conducts alone for 0.15 ns at ff_hot. In that time VIP - VIN went from 1.73, 1.47 and -1.18 mV as the old S4 opened to 0.90, 0.70 and 0.04 mV as the new one closed. From the two hand-overs to path A, about 30 % of the difference that the last hold left remains, on top of about 0.4 mV that does not depend on it and so carries no memory. A wider device would remove more but kicks more charge, and w = 1 um already leaves the row a wide margin.
+The equaliser closes as the old path's HAB or HBB rises and opens as the new path's falls. The margin runs from its opening to the closing of the new S4. Measured at VDD/2 instead, the margin is about 77 ps at ff_hot and 125 to 134 ps at ss_cold. At ff_hot, -40 C the equaliser conducts alone for 0.15 ns. In that time VIP - VIN at edges 11 to 13 went from 1.73, 1.47 and -1.18 mV as the old S4 opened to 0.90, 0.70 and 0.04 mV as the new one closed. From the two hand-overs to path A, about 30 % of the difference that the last hold left remains, on top of about 0.4 mV that does not depend on it and so carries no memory. A wider device would remove more but kicks more charge, and w = 1 um already leaves the row a wide margin.
 
 ### Results
 
