@@ -86,4 +86,4 @@ The equaliser closes as the old path's HAB or HBB rises and opens as the new pat
 
 The step memory now meets its row at all six points, with 0.72 mV to spare at the worst (ff_hot, 85 C). The output common mode row (at most 5 mV) fell by up to 0.10 mV and rose by no more than 0.02 mV, so the charge of the opening equaliser does not reach it. HAB and HBB now carry the equaliser's gates and 18.8 fF of wiring each (4.3 fF before), and HA and HB rise 40 ps (ff_hot) to 75 ps (ss_cold) later than before (1.697 against 1.657 ns after the CLK edge at ff_hot, -40 C). Settling is up to 0.05 ns longer. S2 and S4 see at most 1.789 V (1.802 V before, ff_hot, -40 C), and S1 and S3 1.351 V as before.
 
-On the same commit the function bench at tt (`signoff sim signoff/outphase_hold.toml function --corner tt -j 1`) gave an SNDR of 82.7 dB with a held amplitude of 0.49871 V, against 82.8 dB in the CI run of 041e5b6. The loop bench (`signoff sim signoff/outphase_hold.toml loop --corner tt,ss_cold,ff_hot -j 1`) gave 80.8, 79.2 and 80.2 degrees differential and 86.7, 82.1 and 88.0 degrees common mode at tt, ss_cold and ff_hot, the same as that CI run to 0.1 degree. `signoff run signoff/flip_switches.toml -j 1` gave SIGNOFF PASS, with a worst path offset difference of 0.42 mV over its five mismatch samples (ff_hot), which are new draws on the new netlist. The spectrum and model benches were not run on this commit.
+On the same commit the function bench at tt (`signoff sim signoff/outphase_hold.toml function --corner tt -j 1`) gave an SNDR of 82.7 dB with a held amplitude of 0.49871 V, against 82.8 dB in the CI run of 041e5b6. The loop bench (`signoff sim signoff/outphase_hold.toml loop --corner tt,ss_cold,ff_hot -j 1`) gave 80.8, 79.2 and 80.2 degrees differential and 86.7, 82.1 and 88.0 degrees common mode at tt, ss_cold and ff_hot, the same as that CI run to 0.1 degree. `signoff run signoff/flip_switches.toml -j 1` gave SIGNOFF PASS, with a worst path offset difference of 0.42 mV over its five mismatch samples (ff_hot), which are new draws on the new netlist. `signoff sim signoff/outphase_hold.toml trim clock_timing --corner tt -j 2` gave trim ranges of 86.73 ps below and 96.31 ps above code 16, steps of 4.25 to 6.58 ps and PHASE 0.49 ns after the falling edge, as before, and `signoff sim signoff/sampler.toml sampler_track --corner tt -j 2`, which loads the sampler with the flip switches' schematic, gave the same three tracking skews as on 07e0c43 (0.49, 4.56 and 1.19 ps). Power and start-up at tt (`signoff sim signoff/outphase_hold.toml startup power --corner tt -j 2`) read 1.385 mW and 0.50 us, and the noise at ss_cold, 85 C (`signoff sim signoff/outphase_hold.toml noise --corner ss_cold -j 1`) 256 uVrms, the figures of that CI run. The spectrum and model benches were not run on this commit.
