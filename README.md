@@ -130,7 +130,7 @@ signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and th
 | ss_cold | 0.002, 0.010, 0.206, 0.220, 0.089 | 0.220 | 1 |
 | ff_hot | 0.018, 0.029, 0.267, 0.323, 0.121 | 0.323 | 1 |
 
-Every change of the extracted netlist reassigns the mismatch draws, so the samples of one commit can't be compared one by one with those of another. The worst samples were 0.838 mV on f8be014, 0.552 mV on 1a0e517 (before the delay chains), 0.265 mV on ba92b39 (delay chains drawn) 0.323 mV on 07e0c43 (shorter G and BT wiring in S3) and 0.422 mV on 9ef6004 (equaliser drawn, `signoff run signoff/flip_switches.toml -j 1`, SIGNOFF PASS), all at ff_hot. The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stayed within 0.07 mV in every sample of the runs on 1a0e517 and 07e0c43, so most of the difference arrives once S4 closes, with the channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.6 fF on each input plate within the cell, and 59.6 fF on VIN and 60.9 fF on VIP, most of it to VCMI and VSS (57.0 and 57.7 fF before the equaliser). The cell's bounding box is 17,206 um^2 (16,429 um^2 before the equaliser and 14,362 um^2 before the delay chains) and contains the sampler's 5,859 um^2.
+Every change of the extracted netlist reassigns the mismatch draws, so the samples of one commit can't be compared one by one with those of another. The worst samples were 0.838 mV on f8be014, 0.552 mV on 1a0e517 (before the delay chains), 0.265 mV on ba92b39 (delay chains drawn), 0.323 mV on 07e0c43 (shorter G and BT wiring in S3) and 0.422 mV on 9ef6004 (equaliser drawn, `signoff run signoff/flip_switches.toml -j 1`, SIGNOFF PASS), all at ff_hot. The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stayed within 0.07 mV in every sample of the runs on 1a0e517 and 07e0c43, so most of the difference arrives once S4 closes, with the channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.6 fF on each input plate within the cell, and 59.6 fF on VIN and 60.9 fF on VIP, most of it to VCMI and VSS (57.0 and 57.7 fF before the equaliser). The cell's bounding box is 17,206 um^2 (16,429 um^2 before the equaliser and 14,362 um^2 before the delay chains) and contains the sampler's 5,859 um^2.
 
 ![Flip switches layout, with the sampler in its place](doc/flip_switches_layout.png)
 
