@@ -148,7 +148,7 @@ with v the differential input, T = 50 ns, tau_A fixed at code 16, tau_B(code) = 
 |---|---|
 | G, offset, a2 and a3 of each path | hold block (clock generator at code 16, sampler, flip switches, OTA, CMFB and bias, no sequencer), five DC levels and a cubic fit (benches/model_hold.sp, reltol 1e-5 and trtol 1 as in the trim deck) |
 | tau_A and tau_B(16) | the same run, a rising and a falling 40 mV/ns ramp centred on each path's sampling edge |
-| skew(code) at all 32 codes | the trim bench's deck (benches/trim.sp) |
+| skew(code) at all 32 codes | the trim delay bench's deck (benches/trim_delay.sp): the clock generator's front end and both trim delays, which agree with the trim deck within 0.15 ps |
 | Cs of each path | the sampler alone in hold with its top plates at VCMI from the bias block's operating point, from an AC current (benches/model_cap.sp) |
 | hold noise | the noise bench's deck (benches/noise.sp), .noise in hold |
 
