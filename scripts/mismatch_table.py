@@ -88,28 +88,37 @@ def read_sample(folder):
     return {"failure": failure, "figures": figures, "seed": seed[1] if seed else "-"}
 
 
-def netlist_words(netlists, folder):
-    """Whether the sampler was simulated from its schematic, as signoff's closing line names it.
+DRAWN = {"sampler": "sampler", "flip_switches": "flip switches"}  # drawn blocks and their names in text
 
-    Where the line is cut short, the netlist that signoff wrote for the sampler decides: it names
-    a schematic sampler.schematic.spice and an extraction sampler.spice.
+
+def netlist_words(netlists, folder):
+    """Which drawn blocks were simulated from their extracted layouts, as signoff's closing line names them.
+
+    Where the line is cut short, the netlists that signoff wrote decide: it names a schematic
+    BLOCK.schematic.spice and an extraction BLOCK.spice.
     """
     if netlists == "Configured netlists":
-        return "the extracted sampler"
-    listed = netlists.removeprefix("Schematic of ")
-    if listed == netlists:
-        raise Unreadable(f"signoff's closing line does not name the netlists: {netlists!r}")
-    shown, more = re.fullmatch(r"(.*?)( and \d+ more)?", listed).groups()
-    if "sampler" in shown.split(", "):
+        extracted = list(DRAWN)
+    else:
+        listed = netlists.removeprefix("Schematic of ")
+        if listed == netlists:
+            raise Unreadable(f"signoff's closing line does not name the netlists: {netlists!r}")
+        shown, more = re.fullmatch(r"(.*?)( and \d+ more)?", listed).groups()
+        extracted = []
+        for block in DRAWN:
+            if block in shown.split(", "):
+                continue
+            if more:
+                schematic = (folder / f"{block}.schematic.spice").is_file()
+                if schematic == (folder / f"{block}.spice").is_file():
+                    raise Unreadable(f"signoff's closing line does not say whether {block} is extracted: "
+                                     f"{netlists!r}, and {folder} does not settle it")
+                if schematic:
+                    continue
+            extracted.append(block)
+    if not extracted:
         return "the schematic"
-    if not more:
-        return "the extracted sampler"
-    schematic = (folder / "sampler.schematic.spice").is_file()
-    extracted = (folder / "sampler.spice").is_file()
-    if schematic == extracted:
-        raise Unreadable(f"signoff's closing line does not say whether the sampler is extracted: {netlists!r}, "
-                         f"and {folder} does not settle it")
-    return "the schematic" if schematic else "the extracted sampler"
+    return "the extracted " + " and ".join(DRAWN[block] for block in extracted)
 
 
 # DOCUMENT

@@ -128,3 +128,33 @@ def test_cut_short_line_without_netlists_fails(case):
     status, text = write_record(case)
     assert status == 2
     assert text is None
+
+
+def test_both_drawn_blocks_extracted(case):
+    log = case / "spectrum.log"
+    log.write_text(log.read_text().replace("bootstrap_switch, sampler, flip_switches, ota, cmfb and 3 more",
+                                           "bootstrap_switch, ota, cmfb, bias, trim_delay, clockgen"))
+    status, text = write_record(case)
+    assert status == 0
+    assert "In this run the figures come from the extracted sampler and flip switches" in text
+
+
+@pytest.mark.parametrize("netlists, words", [(["sampler.spice", "flip_switches.spice"],
+                                              "the extracted sampler and flip switches"),
+                                             (["sampler.schematic.spice", "flip_switches.spice"],
+                                              "the extracted flip switches"),
+                                             (["sampler.spice"], None)])
+def test_cut_short_line_with_both_drawn_blocks_hidden(case, netlists, words):
+    short = "Schematic of bootstrap_switch, ota, cmfb, bias, trim_delay and 1 more"
+    log = case / "spectrum.log"
+    log.write_text(log.read_text().replace("Schematic of bootstrap_switch, sampler, flip_switches, ota, cmfb and 3 more",
+                                           short))
+    (case / "run" / "netlists").mkdir()
+    for name in netlists:
+        (case / "run" / "netlists" / name).write_text("* netlist\n")
+    status, text = write_record(case)
+    if words is None:
+        assert (status, text) == (2, None)
+    else:
+        assert status == 0
+        assert f"the figures come from {words} (signoff: {short})" in text
