@@ -310,7 +310,10 @@ run's model parameters and settling waveforms. The findings and what now covers 
        without mismatch, its skew at code 16 leaves the trim table by more than 1 ps. Without
        mismatch it now reads 1.94, 2.27 and 1.66 ps and 5.3, 2.1 and 7.0 ppm, against the
        transistors' 1.86, 2.52 and 1.65 ps and 0.9 to 6.2 ppm. doc/model_records.md was made
-       again; doc/model_mismatch_tt.md still comes from the earlier hold deck.
+       again, and doc/model_mismatch_tt.md and the transistor record doc/mismatch_tt.md were
+       both made on commit b418bef: the median alias spurs of the 30 model samples and the 10
+       transistor samples are -85.4 and -85.0 dBc (-81.9 and -84.6 dBc before), with gain
+       errors of the model samples within 44 ppm (330 ppm before).
      - model bench (skew_departure_ps and its error exit); tests/test_model.py;
        doc/notes/model_hold_tolerance.md
    * - R14
