@@ -177,7 +177,7 @@ Without mismatch the model now reads the same skew and path gain error as the tr
 
 Before the change the model read 2.96, -2.70 and 1.05 ps and 72, -169 and 15 ppm at the same corners (note "Tolerance of the model's hold deck"). At tt the rows model_agreement and model_skew_agreement read 0.22 dB and 0.20 ps in the same run. doc/model_comparison.md gives both differences at ss_cold and ff_hot (0.09 and 0.39 ps of skew, 0.11 and 0.29 dB).
 
-In that run the tighter hold deck took 3.8 to 4.6 CPU min a corner, against 1.8 CPU min at ff_hot before (`signoff sim signoff/outphase_hold.toml model --corner ff_hot -j 1` on commit 70407cf, 8.9 CPU min and 8.9 min of wall time in all). One run of the model bench took 18.9 CPU min and 15.1 min of wall time at tt, 9.7 and 9.8 min at ss_cold and 9.6 and 9.7 min at ff_hot, one corner at a time on the shared machine. The trim deck, run inside the bench, takes 5.5 to 6.0 CPU min of that. A whole-circuit comparison at another corner adds 9 to 11 CPU min.
+In that run the tighter hold deck took 3.8 to 4.6 CPU min a corner, against 1.8 CPU min at ff_hot before (`signoff sim signoff/outphase_hold.toml model --corner ff_hot -j 1` on commit 70407cf). The bench now runs its four block decks side by side, so its time is the hold deck's: at ff_hot on commit 338e739 it took 4.2 min of wall time, with 4.1 CPU min in the hold deck and 1.0 CPU min in the trim delay deck. At tt the two whole-circuit decks of the comparison also run side by side.
 
 `MODEL_COMPARE=1` in the environment turns the whole-circuit comparison on at any corner. `make model-comparison` runs it at ss_cold and ff_hot, outside CI, and writes doc/model_comparison.md.
 
@@ -188,7 +188,7 @@ Two long records come from the model, each made once outside CI:
     make model-records
     make model-mismatch
 
-The first runs the model bench at the three corners and writes doc/model_records.md (alias spur against code at each corner with the transistor points at tt, and against fin from 1 to 10 MHz at tt). The second runs the block benches at tt with 30 mismatch samples and compares the model's alias spur after trim with the transistors' record in doc/mismatch_tt.md, writing doc/model_mismatch_tt.md. That record was made with the hold deck at the looser tolerance and has not been rerun since.
+The first runs the model bench at the three corners and writes doc/model_records.md (alias spur against code at each corner with the transistor points at tt, and against fin from 1 to 10 MHz at tt). The second runs the block benches at tt with 30 mismatch samples and compares the model's alias spur after trim with the transistors' record in doc/mismatch_tt.md, writing doc/model_mismatch_tt.md. Both mismatch records were last made on commit b418bef, before the trim delay's units were merged and the equaliser was added. The median alias spur after trim is -85.4 dBc over the 30 model samples and -85.0 dBc over the 10 transistor samples.
 
 ## Sign-off
 
@@ -218,7 +218,11 @@ Two records are made once, outside CI. The first runs the block benches (bootstr
     make crossings
     make mismatch-record
 
-Both keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS). CROSSINGS and CROSSING_BENCHES narrow the crossings run, and the document then names the narrower command.
+The first two keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS). A third record runs the spectrum, settling, trim, loop and noise benches at the three corners with every block on its schematic, and tabulates their figures against the folder of a signoff run (RUN, by default build/signoff/outphase_hold), where the sampler and the flip switches are extracted, in doc/schematic_compare.md:
+
+    make schematic-compare RUN=FOLDER
+
+CROSSINGS and CROSSING_BENCHES narrow the crossings run, and the document then names the narrower command.
 
 ## Run time
 
@@ -243,6 +247,7 @@ At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim 8.1 min of CPU. A 
 - doc/sequencer.md, the sequencer's modes and timing
 - doc/crossings.md, the block benches at the crossing corners (generated)
 - doc/mismatch_tt.md, ten mismatch samples of the spectrum bench at tt (generated)
+- doc/schematic_compare.md, the figures that the drawn blocks move, schematic against extracted (generated)
 - doc/model_records.md, the error model's alias spur against code and against fin (generated)
 - doc/model_mismatch_tt.md, the error model over 30 mismatch samples of its block benches at tt, against the transistors (generated)
 - doc/model_comparison.md, the model against the whole circuit at ss_cold and ff_hot (generated)
