@@ -85,6 +85,7 @@ def main(argv=None):
     parser.add_argument("--extracted", required=True, help="folder of signoff run or signoff sim")
     parser.add_argument("--command", required=True)
     parser.add_argument("--commit")
+    parser.add_argument("--about", default="", help="a sentence on where the two runs come from")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
 
@@ -101,7 +102,8 @@ def main(argv=None):
              "simulated from its schematic with estimated wire loads. The extracted column comes from "
              f"{cell(arguments.extracted)}, where the sampler and the flip switches are simulated from their "
              "extracted layouts (capacitance only) and every other block from its schematic. Both are without "
-             "mismatch. The spectrum figures are taken at the code that the procedure chose in each run.", "",
+             "mismatch. The spectrum figures are taken at the code that the procedure chose in each run."
+             + (f" {arguments.about}" if arguments.about else ""), "",
              "| Bench | Point | Figure | Schematic | Extracted | Extracted less schematic |",
              "|---|---|---|---|---|---|"]
     lines += [f"| {bench} | {point} | {name} | {number(before)} | {number(after)} | {number(after - before)} |"
