@@ -78,3 +78,22 @@ Bypass skips the evaluation of a device whose terminal voltages barely moved, an
 The trim delay had 96 transistors in each of its two copies, a third of the whole circuit's 635. The units of a bit always switch together, so in the trial each bit's load units became one switch and one gate with m and mult at the unit count. The kit divides the mismatch of a device by the square root of mult, so each bit keeps the spread of its separate units. The number of time points stayed the same (30755 against 30748 rows) and the samples moved by 1.6 uV rms, the size of the deck's own integration error, while the deck ran 22 % faster. The committed cell also makes the sixteen current-source units one device with m=16 mult=16, which leaves 29 transistors in each copy of the trim delay. The trim deck and the trim delay bench at tt read the same range and steps within 0.02 ps after the change (`signoff sim signoff/outphase_hold.toml trim_delay trim --corner tt -j 2` on commit 4804567: range 86.75 and 96.30 ps, steps 4.25 to 6.59 ps, against 86.75, 96.29 and 4.24 to 6.57 ps in the CI run of 041e5b6).
 
 The spectrum bench at tt without mismatch (`signoff sim signoff/outphase_hold.toml spectrum --corner tt --samples 0 -j 1` on commit 4804567) meets the bar of the decision above against the CI run of 041e5b6: the skews at codes 8 and 24 moved by 0.03 and 0.02 ps, the residual skews at codes 15 and 16 by 0.012 and 0.001 ps, the path offsets by less than 1 uV, and the alias spur, SFDR and SNDR by 0.003, 0.03 and 0.02 dB (-85.34 dBc, 86.65 dB, 82.91 dB), with the same codes. Its three decks took 6.5, 4.3 and 3.9 CPU min while six other whole-circuit decks ran on the machine.
+
+## The clean-clone CI run of 3c908e9
+
+With the merged trim delay units, the model bench's block decks side by side and the equaliser in the flip switches, the clean-clone CI run of commit 3c908e9 (`.ci/run` beside the shared folder with an empty HOME, timed with /usr/bin/time) spent 37.3 min in `make test` and 271.6 CPU min in all, against 58.4 min for 041e5b6. All three configurations ended SIGNOFF PASS. The rows of signoff/outphase_hold.toml took 33.3 min and its faults 3.8 min (6.1 min before, the model bench at ff_hot now takes 4.2 min of wall time).
+
+The decks of that run printed their own CPU time:
+
+| Decks | Runs | CPU (min) |
+|---|---|---|
+| spectrum captures, 6.42 us each | 12 | 85.4 |
+| spectrum mode-both, 3.77 us each | 17 | 68.5 |
+| model hold, trim delay, capacitance and noise decks | 3 corners | 19.2 |
+| model whole-circuit comparison at tt, 3.77 us each | 2 | 7.9 |
+
+The rest, about 90 CPU min, is spread over the trim deck (about 7 CPU min at each corner, the longest of the plain decks), the settling, function, clock timing, trim delay, power and start-up decks, the two drawn blocks' configurations, the logic flow and the faults.
+
+## What 30 minutes would take
+
+The locked rows alias_spur (three mismatch samples at each of three corners) and sfdr (each corner without mismatch) need twelve runs of the production-test procedure on the whole circuit. Each run simulates the captures deck and one or two mode-both decks, at least 10.2 us of transient, and together they took 154 CPU min. At full use of the 8 cores that alone is 19 min, and the whole run's 272 CPU min is 34 min. CI therefore reaches 30 min only if every whole-circuit deck gets about a fifth cheaper again without moving its figures, or if the procedure needs fewer captures. The second would change the product: the single-path captures and the neighbour check are what a tester runs, and their lengths are set for the tester's noise, not for the simulator. The ngspice settings above either moved the figures or saved little, and the circuit has no more groups of devices that always switch together. ci_time stays in signoff/pending with this run's 37.3 min as its best figure.
