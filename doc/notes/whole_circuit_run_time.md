@@ -89,11 +89,11 @@ The decks of that run printed their own CPU time:
 |---|---|---|
 | spectrum captures, 6.42 us each | 12 | 85.4 |
 | spectrum mode-both, 3.77 us each | 17 | 68.5 |
-| model hold, trim delay, capacitance and noise decks | 3 corners | 19.2 |
+| model hold, trim delay, capacitance and noise decks | 3 corners | 18.6 |
 | model whole-circuit comparison at tt, 3.77 us each | 2 | 7.9 |
 
 The rest, about 90 CPU min, is spread over the trim deck (about 7 CPU min at each corner, the longest of the plain decks), the settling, function, clock timing, trim delay, power and start-up decks, the two drawn blocks' configurations, the logic flow and the faults.
 
 ## What 30 minutes would take
 
-The locked rows alias_spur (three mismatch samples at each of three corners) and sfdr (each corner without mismatch) need twelve runs of the production-test procedure on the whole circuit. Each run simulates the captures deck and one or two mode-both decks, at least 10.2 us of transient, and together they took 154 CPU min. At full use of the 8 cores that alone is 19 min, and the whole run's 272 CPU min is 34 min. CI therefore reaches 30 min only if every whole-circuit deck gets about a fifth cheaper again without moving its figures, or if the procedure needs fewer captures. The second would change the product: the single-path captures and the neighbour check are what a tester runs, and their lengths are set for the tester's noise, not for the simulator. The ngspice settings above either moved the figures or saved little, and the circuit has no more groups of devices that always switch together. ci_time stays in signoff/pending with this run's 37.3 min as its best figure.
+The locked rows alias_spur (three mismatch samples at each of three corners) and sfdr (each corner without mismatch) need twelve runs of the production-test procedure on the whole circuit. Each run simulates the captures deck and one or two mode-both decks, at least 10.2 us of transient, and together they took 154 CPU min. At full use of the 8 cores that alone is 19 min, and the whole run's 272 CPU min is 34 min. CI therefore reaches 30 min only if every whole-circuit deck gets about a fifth cheaper again without moving its figures, or if the procedure needs fewer captures. The second would change the product: the single-path captures and the neighbour check are what a tester runs, and their lengths are set for the tester's noise, not for the simulator. The ngspice settings above either moved the figures or saved little, and the schematic cells hold no other group of identical devices that always switch together. ci_time stays in signoff/pending with this run's 37.3 min as its best figure.
