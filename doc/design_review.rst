@@ -382,8 +382,11 @@ run's model parameters and settling waveforms. The findings and what now covers 
      - The trim faults now rerun a 2 min bench of the trim delay alone, driven and loaded as in
        the clock generator (trim_bits_swapped) and the model bench at ff_hot alone
        (trim_unit_wide). The model takes its skew table from that bench too. The drawn blocks'
-       configurations run beside the whole design's. The faults now take 6.1 min. No ngspice
-       setting tried on the whole-circuit decks kept their figures, so those decks are
-       unchanged, and with the flip switches extracted they run slower. The CI run of 041e5b6
-       spent 58.4 min in make test, so ci_time stays in signoff/pending.
+       configurations run beside the whole design's. Each bit of the trim delay's load units,
+       and its current source, is one device with m and mult, which made every whole-circuit
+       deck about a fifth faster with its figures unchanged, and the model bench runs its block
+       decks side by side. The clean-clone CI run of 3c908e9 spent 37.3 min in make test (33.3
+       min of rows, 3.8 min of faults) and 272 CPU min in all, against 58.4 min on 041e5b6. The twelve
+       spectrum runs of the locked rows take 154 of those CPU minutes, so ci_time stays in
+       signoff/pending with its three attempts recorded.
      - the README's run time; doc/notes/whole_circuit_run_time.md
