@@ -38,29 +38,29 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 
 ## Results
 
-The figures below come from one clean-clone CI run (`.ci/run` on commit 041e5b6, which ran `signoff run` on signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml). The sampler and the flip switches are simulated from their extracted layouts (capacitance only) wherever a bench uses them, and every other block from its schematic with estimated wire loads. The bootstrap, ota_op, trim_delay and clock_timing benches use neither drawn block, so their figures are schematic alone. The model rows come from the error model with its parameters from block simulations in the same run. doc/datasheet.md still gives the figures of the earlier run of c0508bc, before the flip switches were drawn.
+The figures below come from one clean-clone CI run (`.ci/run` on commit 3c908e9, which ran `signoff run` on signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml). The sampler and the flip switches are simulated from their extracted layouts (capacitance only) wherever a bench uses them, and every other block from its schematic with estimated wire loads. The bootstrap, ota_op, trim_delay and clock_timing benches use neither drawn block, so their figures are schematic alone. The model rows come from the error model with its parameters from block simulations in the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Alias spur after trim, worst of mismatch seeds 1 to 3 | at most -60 dBc | -84.5 | -82.9 | -84.5 | spectrum |
-| Alias spur after trim, no mismatch | | -85.3 | -82.9 | -86.7 | spectrum |
-| SFDR without the alias and fs/2 tones, no mismatch | at least 60 dB | 86.6 | 80.1 | 85.7 | spectrum |
-| SNDR after trim, no mismatch | | 82.9 | 78.2 | 83.2 | spectrum |
-| Code chosen by the procedure, no mismatch, and the residual skew | | 16, 1.90 ps | 16, 2.50 ps | 16, 1.63 ps | spectrum |
-| SNDR at code 16, both paths, 9.375 MHz (function) | at least 40 dB | 82.8 | 78.0 | 82.9 | function |
-| Hold settling to 1 mV, worst of -40 and 85 C | at most 22 ns | 15.9 | 18.9 | 14.5 | settling |
-| Step memory, held value after a 1 V step against a steady input, worst of -40 and 85 C | at most 1 mV | 0.79 | 0.64 | 1.05 (pending) | settling |
-| Output common mode from the sixth hold after reset, against its settled value | at most 5 mV | 1.49 | 2.64 | 0.91 | settling |
-| S2 and S4 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.750 | 1.692 | 1.802 | settling |
+| Alias spur after trim, worst of mismatch seeds 1 to 3 | at most -60 dBc | -83.8 | -84.1 | -85.9 | spectrum |
+| Alias spur after trim, no mismatch | | -85.5 | -83.0 | -86.6 | spectrum |
+| SFDR without the alias and fs/2 tones, no mismatch | at least 60 dB | 87.2 | 80.2 | 86.8 | spectrum |
+| SNDR after trim, no mismatch | | 83.1 | 78.3 | 83.3 | spectrum |
+| Code chosen by the procedure, no mismatch, and the residual skew | | 16, 1.87 ps | 16, 2.48 ps | 16, 1.64 ps | spectrum |
+| SNDR at code 16, both paths, 9.375 MHz (function) | at least 40 dB | 82.8 | 77.8 | 83.1 | function |
+| Hold settling to 1 mV, worst of -40 and 85 C | at most 22 ns | 16.0 | 18.9 | 14.5 | settling |
+| Step memory, held value after a 1 V step against a steady input, worst of -40 and 85 C | at most 1 mV | 0.22 | 0.19 | 0.28 | settling |
+| Output common mode from the sixth hold after reset, against its settled value | at most 5 mV | 1.40 | 2.53 | 0.92 | settling |
+| S2 and S4 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.737 | 1.679 | 1.789 | settling |
 | S1 and S3 gate to terminal from reset release, worst of -40 and 85 C | at most 1.95 V | 1.325 | 1.306 | 1.351 | settling |
-| Trim range below code 16 | at least 60 ps | 86.8 | 78.9 | 84.2 | trim |
+| Trim range below code 16 | at least 60 ps | 86.7 | 78.9 | 84.2 | trim |
 | Trim range above code 16 | at least 60 ps | 96.3 | 84.8 | 95.1 | trim |
-| Largest and smallest trim step | 0 to 10 ps | 4.24 to 6.57 | 4.16 to 5.79 | 3.91 to 6.51 | trim |
-| Largest and smallest step of the trim delay alone | 0 to 10 ps | 4.29 to 6.57 | 4.22 to 5.77 | 3.95 to 6.46 | trim_delay |
+| Largest and smallest trim step | 0 to 10 ps | 4.23 to 6.57 | 4.15 to 5.77 | 3.92 to 6.50 | trim |
+| Largest and smallest step of the trim delay alone | 0 to 10 ps | 4.29 to 6.56 | 4.22 to 5.77 | 3.94 to 6.46 | trim_delay |
 | Differential output noise, 85 C (estimate from .noise plus kT/C) | at most 300 uVrms | | 256 | | noise |
 | Power, full-scale 9 MHz input | at most 3 mW | 1.38 | | | power |
-| Phase margin, differential | at least 60 deg | 80.8 | 79.2 | 80.1 | loop |
-| Phase margin, common mode | at least 45 deg | 86.8 | 82.1 | 88.0 | loop |
+| Phase margin, differential | at least 60 deg | 80.8 | 79.2 | 80.2 | loop |
+| Phase margin, common mode | at least 45 deg | 86.7 | 82.1 | 88.0 | loop |
 | Start-up after a 1 us supply ramp | at most 5 us | 0.50 | 0.63 | 0.34 | startup |
 | Smallest OTA margin over saturation in hold | at least 50 mV | 75.3 | 65.5 | 81.2 (76.8 at 1.7 V) | ota_op |
 | Bootstrap-switch oxide over a full-scale 9 MHz input (switch alone) | at most 1.95 V | 1.832 | 1.757 | 1.921 | bootstrap |
@@ -69,33 +69,38 @@ The figures below come from one clean-clone CI run (`.ci/run` on commit 041e5b6,
 | PHASE after the falling CLK edge, latest and earliest | at most 5 ns, at least 0.2 ns | 0.49, 0.47 | 0.68, 0.63 | 0.39, 0.37 | clock_timing |
 | Enable changes 2 ns before a falling edge not taken at it | 0 | 0 | 0 | 0 | clock_timing |
 | Sequencer outputs through d_cosim against the timing tables, errors | 0 | 0 | 0 | 0 | sequencer_cosim |
-| Alias spur after trim, model (stretch row) | at most -70 dBc | -79.5 | -81.7 | -79.4 | model |
-| Model against transistors, codes four steps from the model's optimum, alias spur | within 3 dB | 0.24 | | | model |
-| Model against transistors, same codes, skew | within 1.5 ps | 0.25 | | | model |
+| Alias spur after trim, model (stretch row) | at most -70 dBc | -79.6 | -81.7 | -79.5 | model |
+| Model against transistors, codes four steps from the model's optimum, alias spur | within 3 dB | 0.27 | | | model |
+| Model against transistors, same codes, skew | within 1.5 ps | 0.27 | | | model |
 | Largest step of the model's skew table | at most 10 ps | | | 6.46 | model |
 
-signoff/outphase_hold.toml ended SIGNOFF OPEN: every row but step_memory was met, step_memory stands in signoff/pending at 1.05 mV (ff_hot, -40 C), and all seven planted faults were caught. signoff/sampler.toml and signoff/flip_switches.toml ended SIGNOFF PASS (their rows are in Layout below). The flip switches have since gained an equaliser across the OTA inputs (commit 9ef6004), and the settling bench on that commit read a step memory of at most 0.22, 0.19 and 0.28 mV at tt, ss_cold and ff_hot, so step_memory has left the pending list (note "Step memory of the hold"). No clean-clone CI run has been made on that commit. The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3); with the flip switches extracted the draws are assigned afresh, and the final codes of the nine mismatch runs range from 11 to 18. doc/mismatch_tt.md (ten seeds at tt) and doc/crossings.md (the block benches at the crossing corners) come from earlier commits, before the flip switches were drawn.
+All three configurations ended SIGNOFF PASS: signoff/outphase_hold.toml with its 39 spec items met and all seven planted faults caught, signoff/sampler.toml and signoff/flip_switches.toml with their own rows, DRC, LVS, extraction and layout faults (their rows are in Layout below). The spectrum bench chooses the code with the production-test procedure from captures of path A alone at code 16 and path B alone at codes 8 and 24 in one transient, then simulates both paths at that code and steps to a neighbouring code while the residual skew exceeds half a step. Mismatch runs use the kit's fixed-seed mismatch models (seeds 1 to 3). Merging the trim delay's units reassigned the draws, and the final codes of the nine mismatch runs range from 14 to 20. Without mismatch the procedure reads path offsets of -0.33 and +0.14 mV at tt from the single-path captures, where the idle path holds a stale sample (-0.55 and +0.24 mV on 041e5b6, before the equaliser).
 
-Drawing the flip switches and shortening the boosted-node wiring of the bootstrapped switch moved the rows as follows. The left figure of each pair is the clean-clone CI run of c0508bc, whose rows the release run of 9bd2c3b printed alike (sampler extracted with its first wiring, flip switches on their schematic), the right one the run of 041e5b6:
+doc/crossings.md (the block benches at the crossing corners) comes from commit 7fdaaf9, whose circuits are those of 3c908e9, and every crossing met its rows. doc/mismatch_tt.md (ten seeds at tt) and doc/model_mismatch_tt.md come from commit b418bef, before the trim delay's units were merged and the equaliser was added.
 
-| Row, worst of its runs | tt | ss_cold | ff_hot |
+The drawn blocks move the rows as follows (doc/schematic_compare.md, `make schematic-compare`). The left figure of each pair is the whole circuit with every block on its schematic (`signoff sim ... --schematic` on commit 7fdaaf9), the right one the CI run of 3c908e9 with the sampler and the flip switches extracted, both without mismatch:
+
+| Row | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Alias spur, no mismatch (dBc) | -85.5 / -85.3 | -82.9 / -82.9 | -86.6 / -86.7 |
-| SFDR, no mismatch (dB) | 81.2 / 86.6 | 73.1 / 80.1 | 83.3 / 85.7 |
-| Hold settling (ns) | 14.0 / 15.9 | 16.9 / 18.9 | 12.6 / 14.5 |
-| S2 and S4 oxide (V) | 1.758 / 1.750 | 1.700 / 1.692 | 1.810 / 1.802 |
-| S1 and S3 oxide (V) | 1.373 / 1.325 | 1.345 / 1.306 | 1.386 / 1.351 |
-| Trim range below and above code 16 (ps) | 86.7, 96.3 / 86.8, 96.3 | 78.8, 84.8 / 78.9, 84.8 | 84.1, 95.1 / 84.2, 95.1 |
-| Phase margin, differential (deg) | 80.1 / 80.8 | 78.6 / 79.2 | 80.2 / 80.1 |
-| Noise at 85 C (uVrms) | | 262 / 256 | |
+| Alias spur after trim (dBc) | -85.6 / -85.5 | -83.3 / -83.0 | -86.8 / -86.6 |
+| SFDR (dB) | 93.3 / 87.2 | 96.3 / 80.2 | 89.8 / 86.8 |
+| SNDR (dB) | 84.9 / 83.1 | 83.0 / 78.3 | 85.0 / 83.3 |
+| Residual skew at the final code 16 (ps) | 1.85 / 1.87 | 2.40 / 2.48 | 1.61 / 1.64 |
+| Hold settling, worst of -40 and 85 C (ns) | 14.0 / 16.0 | 17.0 / 18.9 | 12.6 / 14.5 |
+| Step memory, worst of -40 and 85 C (mV) | 0.07 / 0.22 | 0.06 / 0.19 | 0.09 / 0.28 |
+| S2 and S4 oxide (V) | 1.771 / 1.737 | 1.719 / 1.679 | 1.824 / 1.789 |
+| S1 and S3 oxide (V) | 1.509 / 1.325 | 1.480 / 1.306 | 1.526 / 1.351 |
+| Trim range below and above code 16 (ps) | 86.7, 96.3 / 86.7, 96.3 | 78.9, 84.8 / 78.9, 84.8 | 84.1, 95.1 / 84.2, 95.1 |
+| Phase margin, differential and common mode (deg) | 80.2, 87.1 / 80.8, 86.7 | 78.6, 82.3 / 79.2, 82.1 | 80.3, 88.5 / 80.2, 88.0 |
+| Noise at 85 C (uVrms) | | 264 / 256 | |
 
-The run of c0508bc also had the step memory of note "Step memory of the hold" (1.7 mV at tt, 85 C), which the S3 delay chain removed before the flip switches were drawn; no row read it then. The settling time grew by about 2 ns because the extracted OTA input wiring (57 fF on each of VIP and VIN against an 8 fF estimate) loads the hold loop. The SFDR rose because the boosted nodes carry less wiring (note "SFDR lost to the wiring of the boosted nodes in the drawn sampler"); HD3 is still the largest spur. A schematic run of the whole circuit with both blocks on their schematics (`--schematic`) was not made on 041e5b6.
+The extracted wiring costs SFDR, all of it HD3, most at ss_cold: every femtofarad on the boosted nodes of S1 to a node that does not follow the input lowers the boost and makes the switch's resistance follow the signal (note "SFDR lost to the wiring of the boosted nodes in the drawn sampler"). The same load lowers the boosted gates, so S1 and S3 see about 0.18 V less oxide stress. Settling grows by about 2 ns because the extracted OTA input wiring (about 60 fF on each of VIP and VIN against an 8 fF estimate) loads the hold loop, and the step memory grows with that wiring too (note "Step memory of the hold"). The trim and the alias spur after trim hardly move, because both paths are drawn as mirrors.
 
 ![Output spectrum after trim at tt](doc/datasheet_spectrum.png)
 
-The spectrum above is the tt run of that bench without mismatch in the CI run of c0508bc, drawn by `make datasheet-plots` (alias spur in bin 3, HD3 in bin 23); it has not been redrawn from the run of 041e5b6.
+The spectrum above is the tt run of that bench without mismatch in the CI run of 3c908e9, drawn by `make datasheet-plots` (alias spur in bin 3, HD3 in bin 23).
 
-The rows not yet met, and the parts not built yet, are listed in signoff/pending.
+The only item on signoff/pending is ci_time, the 30 minutes that CI aims at (see Run time).
 
 ## Layout
 
@@ -122,15 +127,15 @@ As in the sampler, one quadrant is drawn and placed four times. S2 and S4 are fo
 
 S3 takes its phases from four minimum-length inverters driven by HA (HB on path B), which make it open after S4 (note "Step memory of the hold"). Each path has one chain, drawn outside its phase lines at y = 0, and path B's is the mirror of A's. HA enters the chain on a met2 track at y = 0, and HADB and HAD leave the drain straps of the third and fourth inverters on met2 tracks at equal heights above and below y = 0 (0.6 and 1.2 um), so each line reaches the two S3 of its path over equal lengths. The lines run in the order PAE, HADB and HAD outwards from HA, and only clock and supply tracks cross them. HAB and HBB gate only the equaliser, two crossed series pairs of NMOS that short VIP to VIN while neither path holds (note "Step memory of the hold"). The pairs sit under the reset switches, one each side of the centre line and mirrors of each other, and the HAB and HBB lines come down the outer edges to two met2 tracks under them. The extraction gives 26.7 fF of wiring on HAD and 28.4 fF on HADB.
 
-signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and the capacitance extraction as for the sampler, and the row path_offset. Its bench holds a DC input at VCM with the clock generator's phases, loaded by the sampler's schematic and by the OTA with its bias and the CMFB, and reads the held differential output of eight holds. The figure is the offset of path A less that of path B. A path offset difference puts a tone at fs/2 of half its size, and the production-test procedure sees it as a path offset. We hold it to 1 mV, which keeps that tone at -60 dBc of the 1 Vpp differential full scale, the level the specification allows for the alias spur. The SFDR row leaves the fs/2 tone out. The mirrored layout alone gives 0.00008 mV at tt (`signoff sim signoff/flip_switches.toml flip_offset --corner tt --samples 0`), so the row is judged on five fixed-seed mismatch samples at each corner. `signoff run signoff/flip_switches.toml -j 1` on commit 07e0c43 gave SIGNOFF PASS (DRC, LVS, extraction, path_offset and the planted layout fault), with these figures from the extracted flip switches:
+signoff/flip_switches.toml judges the drawn flip switches alone: DRC, LVS and the capacitance extraction as for the sampler, and the row path_offset. Its bench holds a DC input at VCM with the clock generator's phases, loaded by the sampler's schematic and by the OTA with its bias and the CMFB, and reads the held differential output of eight holds. The figure is the offset of path A less that of path B. A path offset difference puts a tone at fs/2 of half its size, and the production-test procedure sees it as a path offset. We hold it to 1 mV, which keeps that tone at -60 dBc of the 1 Vpp differential full scale, the level the specification allows for the alias spur. The SFDR row leaves the fs/2 tone out. The mirrored layout alone gives 0.00008 mV at tt (`signoff sim signoff/flip_switches.toml flip_offset --corner tt --samples 0`), so the row is judged on five fixed-seed mismatch samples at each corner. In the clean-clone CI run of 3c908e9 it ended SIGNOFF PASS (DRC, LVS, extraction, path_offset and the planted layout fault), with these figures from the extracted flip switches:
 
 | Corner | Path offset difference, samples 1 to 5 (mV) | Worst | Limit |
 |---|---|---|---|
-| tt | 0.006, 0.018, 0.225, 0.255, 0.115 | 0.255 | 1 |
-| ss_cold | 0.002, 0.010, 0.206, 0.220, 0.089 | 0.220 | 1 |
-| ff_hot | 0.018, 0.029, 0.267, 0.323, 0.121 | 0.323 | 1 |
+| tt | 0.068, 0.121, 0.110, 0.005, 0.102 | 0.121 | 1 |
+| ss_cold | 0.022, 0.105, 0.086, 0.005, 0.075 | 0.105 | 1 |
+| ff_hot | 0.083, 0.134, 0.125, 0.003, 0.127 | 0.134 | 1 |
 
-Every change of the extracted netlist reassigns the mismatch draws, so the samples of one commit can't be compared one by one with those of another. The worst samples were 0.838 mV on f8be014, 0.552 mV on 1a0e517 (before the delay chains), 0.265 mV on ba92b39 (delay chains drawn), 0.323 mV on 07e0c43 (shorter G and BT wiring in S3) and 0.422 mV on 9ef6004 (equaliser drawn, `signoff run signoff/flip_switches.toml -j 1`, SIGNOFF PASS), all at ff_hot. The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stayed within 0.07 mV in every sample of the runs on 1a0e517 and 07e0c43, so most of the difference arrives once S4 closes, with the channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.6 fF on each input plate within the cell, and 59.6 fF on VIN and 60.9 fF on VIP, most of it to VCMI and VSS (57.0 and 57.7 fF before the equaliser). The cell's bounding box is 17,206 um^2 (16,429 um^2 before the equaliser and 14,362 um^2 before the delay chains) and contains the sampler's 5,859 um^2.
+Every change of the extracted netlist reassigns the mismatch draws, so the samples of one commit can't be compared one by one with those of another. The worst samples were 0.838 mV on f8be014, 0.552 mV on 1a0e517 (before the delay chains), 0.265 mV on ba92b39 (delay chains drawn), 0.323 mV on 07e0c43 (shorter G and BT wiring in S3), 0.422 mV on 9ef6004 (equaliser drawn, `signoff run signoff/flip_switches.toml -j 1`, SIGNOFF PASS) and 0.134 mV on 3c908e9 (trim delay units merged, which reassigned the draws), all at ff_hot. The bench also prints the part of the difference that is already across the capacitors before S4 conducts, which is what S2 leaves as it opens (s2_share_mv). It stayed within 0.07 mV in every sample of the runs on 1a0e517 and 07e0c43, so most of the difference arrives once S4 closes, with the channel charge that each hold traps on the OTA inputs. The extraction gives the same capacitances on all four paths: 6.4 fF on each top plate and 3.6 fF on each input plate within the cell, and 59.6 fF on VIN and 60.9 fF on VIP, most of it to VCMI and VSS (57.0 and 57.7 fF before the equaliser). The cell's bounding box is 17,206 um^2 (16,429 um^2 before the equaliser and 14,362 um^2 before the delay chains) and contains the sampler's 5,859 um^2.
 
 ![Flip switches layout, with the sampler in its place](doc/flip_switches_layout.png)
 
@@ -194,43 +199,15 @@ The first runs the model bench at the three corners and writes doc/model_records
 
 The project needs `signoff`, installed on the machine, which runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The clean-clone CI run of 041e5b6 (`.ci/run` with an empty HOME, beside the project's shared folder) exited 0. signoff/sampler.toml and signoff/flip_switches.toml ended SIGNOFF PASS (6 passed each). signoff/outphase_hold.toml ended SIGNOFF OPEN, with 38 of its 39 spec items met, step_memory open on the pending list, and all seven planted faults caught. No release run (`signoff run CONFIG --release`) has been made since the flip switches were drawn. The last release runs were SIGNOFF PASS on signoff/outphase_hold.toml at 9bd2c3b and on signoff/sampler.toml at c0508bc.
-
-## Commands
-
-The main job, the spectrum at the typical corner after the production-test procedure has chosen the code, writing build/spectrum_tt.png:
-
-    make spectrum
-
-The layouts of the sampler and the flip switches, written to build/layout/sampler.gds and build/layout/flip_switches.gds by klayout.db scripts run with $PYTHON_EXE, and their pictures doc/sampler_layout.png and doc/flip_switches_layout.png:
-
-    make layout
-    make layout-plot
-
-The tests, as CI runs them (Python tests, the layout, then `signoff run` whole on signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml, then the pending list):
-
-    make test
-
-`.ci/run` installs what the checks use and calls `make test`.
-
-Two records are made once, outside CI. The first runs the block benches (bootstrap, ota_op, loop, trim, startup, settling and noise) at the crossing corners, which crossings/crossings.toml adds to the specification's corners, and writes doc/crossings.md. The second runs the spectrum bench at tt with 10 mismatch samples and writes doc/mismatch_tt.md:
-
-    make crossings
-    make mismatch-record
-
-The first two keep to two simulations at a time by default (CROSSING_JOBS, MISMATCH_JOBS). A third record runs the spectrum, settling, trim, loop and noise benches at the three corners with every block on its schematic, and tabulates their figures against the folder of a signoff run (RUN, by default build/signoff/outphase_hold), where the sampler and the flip switches are extracted, in doc/schematic_compare.md:
-
-    make schematic-compare RUN=FOLDER
-
-CROSSINGS and CROSSING_BENCHES narrow the crossings run, and the document then names the narrower command.
+The clean-clone CI run of 3c908e9 (`.ci/run` with an empty HOME, beside the project's shared folder) exited 0, and signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml all ended SIGNOFF PASS, the last with 39 of its 39 spec items met and 7 of 7 planted faults caught. ci_time, the one item in signoff/pending, is not a check of signoff's. No release run (`signoff run CONFIG --release`) has been made since the flip switches were drawn. The last release runs were SIGNOFF PASS on signoff/outphase_hold.toml at 9bd2c3b and on signoff/sampler.toml at c0508bc.
 
 ## Run time
 
-The clean-clone CI run of 041e5b6 spent 58.4 min of wall time in `make test` on this machine's 8 cores: 52.1 min in the rows of signoff/outphase_hold.toml and 6.1 min in its planted faults, with signoff/sampler.toml (3.5 min of rows) and signoff/flip_switches.toml (7.9 min) running beside it. CPU time was not recorded for the whole run. For about its first 20 minutes one more spectrum simulation ran beside it. That still misses the 30 minutes CI aims at (ci_time in signoff/pending).
+The clean-clone CI run of 3c908e9 spent 37.3 min of wall time in `make test` on this machine's 8 cores, and 271.6 CPU min in all (`/usr/bin/time .ci/run`): 33.3 min in the rows of signoff/outphase_hold.toml and 3.8 min in its planted faults, with signoff/sampler.toml (2.6 min of rows) and signoff/flip_switches.toml (4.3 min) running beside it. That still misses the 30 minutes CI aims at (ci_time in signoff/pending); the run of 041e5b6 took 58.4 min.
 
-- The faults took 27.3 min before, because each trim fault reran the 8 CPU min trim deck at three corners in turn. trim_bits_swapped now reruns the trim delay bench (about 2 CPU min a corner), whose rows judge the trim delay alone, driven and loaded as in the clock generator. trim_unit_wide reruns the model bench at ff_hot alone, where a row judges the model's trim table. The model bench takes that table from the trim delay bench too.
-- The rows are now the long part. With the flip switches extracted, each spectrum captures deck took 9 to 13 CPU min and each mode-both deck about 6.5 (6.0 and 4.6 to 4.8 before at tt, on the flip switches' schematic).
-- No ngspice setting tried on the whole-circuit decks kept their figures within the bar set for them, so the decks are unchanged (note "Run time of the whole-circuit decks").
+- The faults took 27.3 min on 70407cf, because each trim fault reran the 8 CPU min trim deck at three corners in turn. trim_bits_swapped now reruns the trim delay bench (about 1 CPU min a corner), whose rows judge the trim delay alone, driven and loaded as in the clock generator. trim_unit_wide reruns the model bench at ff_hot alone, where a row judges the model's trim table. The model bench takes that table from the trim delay bench and runs its four block decks side by side, so it takes 4 to 5 min of wall time at ff_hot.
+- Each bit of the trim delay's load units, and its current source, is one device with m and mult, which took two thirds of the trim delay's transistors and about a fifth of every whole-circuit deck's time away with its figures unchanged (note "Run time of the whole-circuit decks").
+- The twelve spectrum runs of the locked alias_spur and sfdr rows took 154 of the 272 CPU min: each captures deck 6.0 to 8.4 CPU min and each mode-both deck 3.6 to 4.7. At full use of the 8 cores they alone take 19 min, and the whole run's CPU time is 34 min. No ngspice setting tried kept their figures, so the note above gives what 30 min would take.
 
 The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 200 ps, because the default tolerance moved the chosen code (note "Integration tolerance of the spectrum decks"). Against the decks as they were, on one circuit at tt without mismatch (`signoff sim signoff/outphase_hold.toml BENCH --corner tt --samples 0 -j 1`, commits 01ab027 and 577fe7e, extracted sampler):
 
@@ -239,7 +216,7 @@ The spectrum and function decks run at reltol 1e-4 with KLU and steps of up to 2
 | spectrum | 19.0 CPU min, 6.72 us of captures and one 3.87 us deck in mode both | 15.3 CPU min, 6.42 us of captures and two 3.77 us decks |
 | function | 7.3 CPU min, 64 samples at 29/64 of the clock | 2.7 CPU min, 32 samples at 15/32 of the clock |
 
-At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim 8.1 min of CPU. A whole `make crossings CROSSING_JOBS=3` (28 runs) took about 30 min, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), about 190 CPU minutes.
+At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim about 7 min of CPU. `make crossings CROSSING_JOBS=2` (28 runs) took 36 min on commit 7fdaaf9 with other simulations on the machine, most of it in the four trim runs, and `make mismatch-record` runs the spectrum bench eleven times (ten samples, and the SFDR row's run without mismatch), about 190 CPU minutes on b418bef.
 
 ## Documents
 
