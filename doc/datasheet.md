@@ -45,39 +45,44 @@ In our testbenches the clock comes from a 50 Ohm source with 0.5 ns edges, each 
 
 ## Electrical characteristics
 
-Every figure below comes from one clean-clone CI run, `.ci/run` on commit c0508bc, which ran `signoff run` on signoff/sampler.toml and on signoff/outphase_hold.toml. Typ is the tt figure, and min and max are taken over tt, ss_cold and ff_hot. The release run of signoff/outphase_hold.toml on a clean clone of 9bd2c3b printed the same text for every row.
+Every figure below comes from one clean-clone CI run, `.ci/run` on commit 3c908e9, which ran `signoff run` on signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml, all three ending SIGNOFF PASS. Typ is the tt figure, and min and max are taken over tt, ss_cold and ff_hot.
 
 The source column uses these terms:
 
-- extracted: the whole circuit or the hold configuration, with the sampler from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads
-- sampler, extracted: the extracted sampler alone
-- schematic: a block bench that uses no sampler, so every device is from the schematic
+- extracted: the whole circuit or the hold configuration, with the sampler and the flip switches from their extracted layouts (capacitance only) and every other block from its schematic with estimated wire loads
+- sampler, extracted, and flip switches, extracted: the drawn block alone, loaded as in the whole circuit
+- schematic: a block bench that uses neither drawn block, so every device is from the schematic
 - model: the error model, with its parameters from block simulations at the same corner in the same run
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Alias spur after trim, worst of mismatch seeds 1 to 3 | fin 9.0625 MHz | -80.9 | -80.1 | -80.1 | at most -60 | dBc | extracted |
-| Alias spur after trim | no mismatch | -86.6 | -85.5 | -82.9 | | dBc | extracted |
-| SFDR, alias and fs/2 tones excluded | no mismatch | 73.1 | 81.2 | 83.3 | at least 60 | dB | extracted |
-| SNDR after trim | no mismatch | 72.7 | 79.8 | 81.6 | | dB | extracted |
+| Alias spur after trim, worst of mismatch seeds 1 to 3 | fin 9.0625 MHz | -85.9 | -83.8 | -83.8 | at most -60 | dBc | extracted |
+| Alias spur after trim | no mismatch | -86.6 | -85.5 | -83.0 | | dBc | extracted |
+| SFDR, alias and fs/2 tones excluded | no mismatch | 80.2 | 87.2 | 87.2 | at least 60 | dB | extracted |
+| SNDR after trim | no mismatch | 78.3 | 83.1 | 83.3 | | dB | extracted |
 | Trim code chosen in production test | no mismatch | 16 | 16 | 16 | | | extracted |
-| SNDR at code 16, both paths | fin 9.375 MHz | 72.5 | 79.5 | 81.3 | at least 40 | dB | extracted |
-| Hold settling to 1 mV after a 1 V step | worst of -40 and 85 C | 12.6 | 14.0 | 16.9 | at most 22 | ns | extracted |
-| Trim range below code 16 | | 78.8 | 86.7 | 86.7 | at least 60 | ps | extracted |
+| SNDR at code 16, both paths | fin 9.375 MHz | 77.8 | 82.8 | 83.1 | at least 40 | dB | extracted |
+| Hold settling to 1 mV after a 1 V step | worst of -40 and 85 C | 14.5 | 16.0 | 18.9 | at most 22 | ns | extracted |
+| Step memory, held value after a 1 V step against a steady input at the same level | worse path, worst of -40 and 85 C | 0.19 | 0.22 | 0.28 | at most 1 | mV | extracted |
+| Trim range below code 16 | | 78.9 | 86.7 | 86.7 | at least 60 | ps | extracted |
 | Trim range above code 16 | | 84.8 | 96.3 | 96.3 | at least 60 | ps | extracted |
-| Trim step | smallest and largest at each corner | 3.90 | 4.22 to 6.56 | 6.56 | 0 to 10 | ps | extracted |
-| Differential output noise, .noise plus kT/C estimate | ss, 1.7 V, 85 C | | | 262 | at most 300 | uVrms | extracted |
-| Power | full-scale 9 MHz input | | 1.37 | | at most 3 | mW | extracted |
-| Phase margin, differential | hold configuration | 78.6 | 80.1 | 80.2 | at least 60 | deg | extracted |
-| Phase margin, common mode | hold configuration | 82.3 | 87.1 | 88.5 | at least 45 | deg | extracted |
+| Trim step | smallest and largest at each corner | 3.92 | 4.23 to 6.57 | 6.57 | 0 to 10 | ps | extracted |
+| Trim step of the trim delay alone | smallest and largest at each corner | 3.94 | 4.29 to 6.56 | 6.56 | 0 to 10 | ps | schematic |
+| Differential output noise, .noise plus kT/C estimate | ss, 1.7 V, 85 C | | | 256 | at most 300 | uVrms | extracted |
+| Power | full-scale 9 MHz input | | 1.38 | | at most 3 | mW | extracted |
+| Phase margin, differential | hold configuration | 79.2 | 80.8 | 80.8 | at least 60 | deg | extracted |
+| Phase margin, common mode | hold configuration | 82.1 | 86.7 | 88.0 | at least 45 | deg | extracted |
 | Start-up of the bias block, OTA as its load | 1 us supply ramp | 0.34 | 0.50 | 0.63 | at most 5 | us | schematic |
 | Smallest OTA margin over saturation in hold | both ends of the output swing | 65.5 | 75.3 | 81.2 | at least 50 | mV | schematic |
-| S2 and S4 gate to terminal | from reset release, -40 and 85 C | 1.700 | 1.758 | 1.810 | at most 1.95 | V | extracted |
-| S1 and S3 gate to terminal | from reset release, -40 and 85 C | 1.345 | 1.373 | 1.386 | at most 1.95 | V | extracted |
+| S2 and S4 gate to terminal | from reset release, -40 and 85 C | 1.679 | 1.737 | 1.789 | at most 1.95 | V | extracted |
+| S1 and S3 gate to terminal | from reset release, -40 and 85 C | 1.306 | 1.325 | 1.351 | at most 1.95 | V | extracted |
 | Bootstrap-switch oxide, switch alone | full-scale 9 MHz input | 1.757 | 1.832 | 1.921 | at most 1.95 | V | schematic |
-| Tracking delay of path A against path B | 9.0625 MHz | 9.4e-9 | 1.2e-8 | 2.5e-8 | at most 5 | ps | sampler, extracted |
-| Alias spur after trim | code from the procedure on the model's captures, 1024 samples | -87.0 | -82.2 | -81.7 | at most -70 (stretch) | dBc | model |
-| Alias spur, model against transistors | codes 11 and 19, four steps from the model's optimum | | 0.62 | | at most 3 | dB | model and extracted |
+| Tracking delay of path A against path B | 9.0625 MHz, worst of mismatch seeds 1 to 3 at tt | | 4.56 | | at most 5 | ps | sampler, extracted |
+| Held offset of path A against path B | DC input, worst of mismatch seeds 1 to 5 | 0.105 | 0.121 | 0.134 | at most 1 | mV | flip switches, extracted |
+| Alias spur after trim | code from the procedure on the model's captures, 1024 samples | -81.7 | -79.6 | -79.5 | at most -70 (stretch) | dBc | model |
+| Alias spur, model against transistors | codes 11 and 19, four steps from the model's optimum | | 0.27 | | at most 3 | dB | model and extracted |
+| Skew, model against transistors | the same codes | | 0.27 | | at most 1.5 | ps | model and extracted |
+| Largest step of the model's skew table | | | | 6.46 | at most 10 | ps | model |
 | PHASE after the falling CLK edge | latest and earliest | 0.37 | 0.49, 0.47 | 0.68 | 0.2 to 5 | ns | extracted |
 | Enable changes 2 ns before a falling CLK edge not taken at it | | 0 | 0 | 0 | 0 | | extracted |
 
@@ -85,22 +90,41 @@ Notes on the table:
 
 - The spectrum figures come from a 64-sample record at fin = 29/64 x 20 MHz in mode both, at the code chosen by the production-test procedure (see below). The mismatch runs use the kit's fixed-seed mismatch models.
 - The trim step is monotonic at every corner. The typ cell gives the smallest and largest step at tt.
-- At ff_hot the OTA margin is 76.8 mV when the supply is lowered to 1.7 V.
-- The two paths of the drawn sampler are exact mirrors, so its tracking delay is numerical noise.
+- At ff_hot the OTA margin is 76.8 mV when the supply is lowered to 1.7 V. The bench's operating point includes the common-mode offset that the CMFB leaves (-29.0 mV at ss_cold).
+- Both drawn blocks are exact mirrors, so their path rows are judged on the kit's fixed-seed mismatch: three samples at tt for the tracking delay (0.49, 4.56 and 1.19 ps) and five at every corner for the held offset.
 - Noise is an estimate, because ngspice has no periodic noise analysis. It adds the sampled 2kT/Cs to the .noise of the hold configuration.
-- The model's alias spur carries its kT/C and hold noise (199 to 276 uV rms a sample), and the transistor transients carry none. The model's skew at code 16 is 1.1 ps above the transistors' residual at tt, 5.2 ps below it at ss_cold and 0.6 ps below it at ff_hot.
+- The model's alias spur carries its kT/C and hold noise (195 to 273 uV rms a sample), and the transistor transients carry none. Without mismatch the model's skew at code 16 is within 0.2 ps of the residual skew that the transistors' procedure read at code 16 (1.98, 2.28 and 1.70 ps against 1.87, 2.48 and 1.64 ps at tt, ss_cold and ff_hot).
+
+## Schematic against extracted
+
+The drawn sampler and flip switches move these rows. The left figure of each pair is the whole circuit with every block on its schematic (`signoff sim` with `--schematic` on commit 7fdaaf9, whose circuits are those of 3c908e9), the right one the CI run above, both without mismatch. doc/schematic_compare.md has every figure, made by `make schematic-compare`.
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Alias spur after trim | -85.6 / -85.5 | -83.3 / -83.0 | -86.8 / -86.6 | dBc |
+| SFDR | 93.3 / 87.2 | 96.3 / 80.2 | 89.8 / 86.8 | dB |
+| SNDR after trim | 84.9 / 83.1 | 83.0 / 78.3 | 85.0 / 83.3 | dB |
+| Hold settling, worst of -40 and 85 C | 14.0 / 16.0 | 17.0 / 18.9 | 12.6 / 14.5 | ns |
+| Step memory, worst of -40 and 85 C | 0.07 / 0.22 | 0.06 / 0.19 | 0.09 / 0.28 | mV |
+| S2 and S4 gate to terminal | 1.771 / 1.737 | 1.719 / 1.679 | 1.824 / 1.789 | V |
+| S1 and S3 gate to terminal | 1.509 / 1.325 | 1.480 / 1.306 | 1.526 / 1.351 | V |
+| Trim range below and above code 16 | 86.7, 96.3 / 86.7, 96.3 | 78.9, 84.8 / 78.9, 84.8 | 84.1, 95.1 / 84.2, 95.1 | ps |
+| Phase margin, differential and common mode | 80.2, 87.1 / 80.8, 86.7 | 78.6, 82.3 / 79.2, 82.1 | 80.3, 88.5 / 80.2, 88.0 | deg |
+| Noise at 85 C | | 264 / 256 | | uVrms |
+
+The wiring of the boosted nodes lowers the boost of S1, so its resistance follows the signal and HD3 rises, most at ss_cold, while S1 and S3 see less oxide stress. The wiring of the OTA inputs (about 60 fF each) slows the hold loop by about 2 ns and carries more of the previous sample across the hand-over, which the equaliser keeps well inside its row. Trim and alias spur hardly move, because both paths are drawn as mirrors.
 
 ## Step memory and start after reset
 
-The figures below come from `signoff sim signoff/outphase_hold.toml settling --corner tt,ss_cold,ff_hot -j 2` on commit 0a3136c, not from the CI run above. Each is the worse of -40 and 85 C at its corner.
+The figures below come from the same CI run. Each is the worse of -40 and 85 C at its corner.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Step memory, held value after a 1 V step against a steady input at the same level | worse path | 0.28 | 0.32 | 0.39 | at most 1 | mV | extracted |
-| Output common mode against its settled value | sixth to thirteenth hold after reset release | 1.04 | 1.23 | 1.97 | at most 5 | mV | extracted |
-| Settled output common mode less VCM | -40 and 85 C | -30.4 | -19.7 to -0.1 | 9.1 | | mV | extracted |
+| Step memory, held value after a 1 V step against a steady input at the same level | worse path | 0.19 | 0.22 | 0.28 | at most 1 | mV | extracted |
+| Output common mode against its settled value | sixth hold after reset release on | 0.92 | 1.40 | 2.53 | at most 5 | mV | extracted |
+| Settled output common mode less VCM | -40 and 85 C | -30.3 | -19.6 to 0.2 | 9.3 | | mV | extracted |
 
-The first five held samples after RSTN rises are not valid. Their output common mode starts up to 90 mV from its settled value (ss_cold, -40 C) and the CMFB closes about half of the remaining distance in each hold, so from the sixth hold on it stays within 2 mV.
+Between the holds, while neither path's S4 conducts, two crossed pairs of small NMOS short the OTA inputs together, so the charge that one hold leaves on them does not reach the next path's hold. The first five held samples after RSTN rises are not valid. Their output common mode starts up to 90 mV from its settled value (ss_cold, -40 C, note "Output common mode after reset", commit 0a3136c) and the CMFB closes about half of the remaining distance in each hold, so from the sixth hold on it stays within 3 mV.
 
 ## Test modes
 
@@ -160,3 +184,7 @@ The alias spur against the trim code from the error model at the three corners, 
 ![Sampler layout](sampler_layout.png)
 
 The drawn sampler, made by `make layout-plot`. Path B mirrors path A about the vertical axis and N mirrors P about the horizontal axis.
+
+![Flip switches layout, with the sampler in its place](flip_switches_layout.png)
+
+The drawn flip switches with the sampler in its place, made by the same target. Path A's column lies left of the sampler and path B's is its mirror on the right, with S2 and S4 beside each top plate, the bootstrapped S3 with its boost capacitor at the outer corners and the S3 delay chains at the outer edges. The bar under the sampler joins the columns, and the reset switches and the equaliser sit in it on the centre line, where VIP and VIN leave for the OTA.

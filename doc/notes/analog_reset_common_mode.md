@@ -27,4 +27,4 @@ We judge the transient after reset instead of removing it. A fix needs a replica
 
 - The own row reset_common_mode (settling bench, every corner at -40 and 85 C) takes the largest distance of the output common mode from its settled value over holds 6 to 13, and allows at most 5 mV. The settling and function rows read holds from CLK edge 12 on, long after the common mode has settled, so a hold within 5 mV of that state works as they judged it, within a tenth of the 50 mV margin over saturation that ota_saturation asks of the OTA.
 - The first five held samples after reset release are therefore not valid, and the datasheet says so. The worst corner is ss_cold at -40 C, where hold 5 is 4.6 mV away and hold 6 2.0 mV.
-- The settled offset itself, -30.4 to 9.1 mV against VCM over the corners, is not judged by any row. The ota_op bench holds the outputs at VCM plus and minus the swing, so its margin over saturation does not include it.
+- The settled offset itself, -30.4 to 9.1 mV against VCM over the corners, is not judged by a row of its own. The ota_op bench models the CMFB's sense capacitors, and its own operating point leaves nearly the same offset (-29.0 mV at ss_cold, +9.9 mV at ff_hot), so ota_saturation is judged at the shifted outputs (design review R21).
