@@ -297,7 +297,10 @@ run's model parameters and settling waveforms. The findings and what now covers 
        switches' schematic the memory fell from 1.4 to 2.5 mV to 0.25 to 0.39 mV. With the
        flip switches drawn it read up to 1.05 mV (ff_hot, -40 C, CI run of 041e5b6). Two
        crossed series pairs of NMOS gated by HAB and HBB now short VIP to VIN while neither
-       path holds, which brought it to 0.13 to 0.28 mV at the three corners (commit 9ef6004).
+       path holds, which brought it to 0.13 to 0.28 mV at the three corners (commit 9ef6004,
+       and the same in the clean-clone CI run of 3c908e9). Without mismatch the procedure now
+       reads path offsets of -0.33 and +0.14 mV at tt from the single-path captures (-0.55 and
+       +0.24 mV on 041e5b6).
      - step_memory on the settling bench, every corner at -40 and 85 C;
        doc/notes/analog_step_memory.md
    * - R13
