@@ -199,7 +199,7 @@ The first runs the model bench at the three corners and writes doc/model_records
 
 The project needs `signoff`, installed on the machine, which runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The clean-clone CI run of 3c908e9 (`.ci/run` with an empty HOME, beside the project's shared folder) exited 0, and signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml all ended SIGNOFF PASS, the last with 39 of its 39 spec items met and 7 of 7 planted faults caught. ci_time, the one item in signoff/pending, is not a check of signoff's. No release run (`signoff run CONFIG --release`) has been made since the flip switches were drawn. The last release runs were SIGNOFF PASS on signoff/outphase_hold.toml at 9bd2c3b and on signoff/sampler.toml at c0508bc.
+The clean-clone CI run of 3c908e9 (`.ci/run` with an empty HOME, beside the project's shared folder) exited 0, and signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml all ended SIGNOFF PASS, the last with 39 of its 39 spec items met and 7 of 7 planted faults caught. ci_time, the one item in signoff/pending, is not a check of signoff's. Release runs (`signoff run CONFIG --release`) of all three configurations on commit 6056db3, whose circuits and benches are those of 3c908e9, ended SIGNOFF PASS, the last with its 39 spec items and 7 faults. They ran in the CI clone's folder after the CI run, not on a fresh clone.
 
 ## Run time
 
