@@ -17,7 +17,7 @@ from outphase_hold.constants import (CODE_MAX, CODE_MID, CODE_MIN, FIN, PERIOD, 
                                      SPECTRUM_COUNT)
 from outphase_hold.errors import ModelError  # noqa: E402
 from outphase_hold.procedure import fit_path, report_figures, skew  # noqa: E402
-from outphase_hold.report import print_figures, run  # noqa: E402
+from outphase_hold.report import environment, print_figures, run  # noqa: E402
 from whole_circuit import FATAL, FIRST_EDGE, both_schedule, prepare_sequencer, run_ngspice, simulate  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -316,19 +316,12 @@ def trim_steps(skews):
 # MAIN
 
 def main():
-    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER",
-              "SIGNOFF_VCM"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        print(f"error: {', '.join(missing)} not set", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    vcm = float(os.environ["SIGNOFF_VCM"])
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    print(f"corner {corner}, seed '{seed}'", file=sys.stderr)
-
     def body():
+        folder, corner, vcm, *_ = environment("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VCM", "SIGNOFF_HEADER",
+                                              "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        folder, vcm = Path(folder), float(vcm)
+        seed = os.environ.get("SIGNOFF_SEED", "")
+        print(f"corner {corner}, seed '{seed}'", file=sys.stderr)
         mismatch = has_mismatch(Path(os.environ["SIGNOFF_HEADER"]).read_text(errors="replace"), seed)
         compared = comparison_wanted(corner) and not mismatch
         # The block decks are independent, so they run side by side and the hold deck sets the time
