@@ -36,13 +36,15 @@ def test_samples(case):
     assert "signoff printed no failed run and no missed row." in text
 
 
-def test_extracted_sampler(case):
+@pytest.mark.parametrize("schematic, words", [
+    ("bootstrap_switch, flip_switches, ota, cmfb, bias, trim_delay, clockgen", "the extracted sampler"),
+    ("bootstrap_switch, ota, cmfb, bias, trim_delay, clockgen", "the extracted sampler and flip switches")])
+def test_extracted_drawn_blocks(case, schematic, words):
     log = case / "spectrum.log"
-    log.write_text(log.read_text().replace("bootstrap_switch, sampler, flip_switches, ota, cmfb and 3 more",
-                                           "bootstrap_switch, flip_switches, ota, cmfb, bias, trim_delay, clockgen"))
+    log.write_text(log.read_text().replace("bootstrap_switch, sampler, flip_switches, ota, cmfb and 3 more", schematic))
     status, text = write_record(case)
     assert status == 0
-    assert "In this run the figures come from the extracted sampler" in text
+    assert f"In this run the figures come from {words}" in text
 
 
 def test_failed_sample(case):
@@ -128,15 +130,6 @@ def test_cut_short_line_without_netlists_fails(case):
     status, text = write_record(case)
     assert status == 2
     assert text is None
-
-
-def test_both_drawn_blocks_extracted(case):
-    log = case / "spectrum.log"
-    log.write_text(log.read_text().replace("bootstrap_switch, sampler, flip_switches, ota, cmfb and 3 more",
-                                           "bootstrap_switch, ota, cmfb, bias, trim_delay, clockgen"))
-    status, text = write_record(case)
-    assert status == 0
-    assert "In this run the figures come from the extracted sampler and flip switches" in text
 
 
 @pytest.mark.parametrize("netlists, words", [(["sampler.spice", "flip_switches.spice"],
