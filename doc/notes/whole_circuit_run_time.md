@@ -97,3 +97,5 @@ The rest, about 90 CPU min, is spread over the trim deck (about 7 CPU min at eac
 ## What 30 minutes would take
 
 The locked rows alias_spur (three mismatch samples at each of three corners) and sfdr (each corner without mismatch) need twelve runs of the production-test procedure on the whole circuit. Each run simulates the captures deck and one or two mode-both decks, at least 10.2 us of transient, and together they took 154 CPU min. At full use of the 8 cores that alone is 19 min, and the whole run's 272 CPU min is 34 min. CI therefore reaches 30 min only if every whole-circuit deck gets about a fifth cheaper again without moving its figures, or if the procedure needs fewer captures. The second would change the product: the single-path captures and the neighbour check are what a tester runs, and their lengths are set for the tester's noise, not for the simulator. The ngspice settings above either moved the figures or saved little, and the schematic cells hold no other group of identical devices that always switch together. ci_time stays in signoff/pending with this run's 37.3 min as its best figure.
+
+A second clean-clone CI run, of commit 7328973 (the same circuits and benches, with the model bench reading signoff's variables through the shared helper), took 40.4 min in `make test` and 295 CPU min in all, so the time of one run varies by about a tenth from run to run on this machine.
