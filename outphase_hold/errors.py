@@ -24,3 +24,7 @@ class WaveformError(OutphaseError):
 
 class ModelError(OutphaseError):
     pass
+
+
+class EstimatorError(OutphaseError):
+    pass

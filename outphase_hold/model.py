@@ -128,15 +128,19 @@ def read_parameters(path):
 
 # HELD SAMPLES
 
-def held_samples(model, clk_index, path, code, fin=FIN, amplitude=AMPLITUDE, generator=None):
+def held(model, clk_index, path, code, signal, generator=None):
     """y_k = G_X v(t_k + tau_X(code)) + offset_X + a2_X v^2 + a3_X v^3 + noise, with t_k = k T."""
     parameters = model.path(path)
     instant = np.asarray(clk_index, dtype=float) * PERIOD + model.delay(path, code)
-    v = amplitude * np.sin(2 * np.pi * fin * instant)
-    held = parameters.gain * v + parameters.offset + parameters.a2 * v ** 2 + parameters.a3 * v ** 3
+    v = signal(instant)
+    value = parameters.gain * v + parameters.offset + parameters.a2 * v ** 2 + parameters.a3 * v ** 3
     if generator is not None:
-        held = held + generator.normal(0.0, model.noise(path), len(held))
-    return held
+        value = value + generator.normal(0.0, model.noise(path), len(value))
+    return value
+
+
+def held_samples(model, clk_index, path, code, fin=FIN, amplitude=AMPLITUDE, generator=None):
+    return held(model, clk_index, path, code, lambda t: amplitude * np.sin(2 * np.pi * fin * t), generator)
 
 
 def record(model, mode, code, start, count, fin=FIN, generator=None):
