@@ -22,12 +22,17 @@ ADC_MAX = 2 ** (ADC_BITS - 1) - 1
 # The square, not the absolute value, keeps a coherent sine free of bias: the mean of an absolute
 # step over 32 equally spaced phases ripples by about 1e-3, which at 9 MHz is hundreds of ps.
 # One decision takes 65536 pairs (3.3 ms at 20 MHz), and two equal votes in a row move the code.
+#
+# A random input gives the balance a spread of about 0.5 % of the activity in one block, far
+# above any skew, so the balance is also kept in eight interleaved parts, and a vote needs the
+# sum to stand out of the parts' own spread: 2|S| > sum |8 b_i - S|. Eight independent parts pass
+# that test by chance in 7e-5 of the blocks, and a step needs two such blocks of one sign.
 PAIRS_LOG2 = 16
 VOTES = 2
+PARTS = 8  # pair couples (one A-to-B and one B-to-A) go to the parts in turn
 ACTIVITY_LOG2 = 6  # a mean square step under 64 LSB^2 carries no skew information
 DEAD_ZONE_SHIFT = 16  # 15 ppm of the activity, about 1.7 ps at 9 MHz and 0.4 ps at 2 MHz
-DEAD_ZONE_FLOOR = 1 << 21  # LSB^2 in a block of 2^16 pairs, at least 4 sigma of the balance's noise from -40 to -10 dBFS
-
+SPREAD_SHIFT = 1
 
 @dataclass(frozen=True)
 class Settings:
@@ -35,8 +40,8 @@ class Settings:
     pairs_log2: int = PAIRS_LOG2
 
     def __post_init__(self):
-        if isinstance(self.pairs_log2, bool) or not isinstance(self.pairs_log2, int) or not 1 <= self.pairs_log2 <= PAIRS_LOG2:
-            raise EstimatorError(f"pairs_log2 of {self.pairs_log2!r} is not an integer in 1..{PAIRS_LOG2}")
+        if isinstance(self.pairs_log2, bool) or not isinstance(self.pairs_log2, int) or not 4 <= self.pairs_log2 <= PAIRS_LOG2:
+            raise EstimatorError(f"pairs_log2 of {self.pairs_log2!r} is not an integer in 4..{PAIRS_LOG2}")
 
     @property
     def pairs(self):
@@ -46,9 +51,6 @@ class Settings:
     def activity_min(self):
         return 1 << (self.pairs_log2 + ACTIVITY_LOG2)
 
-    @property
-    def dead_zone_floor(self):
-        return DEAD_ZONE_FLOOR >> (PAIRS_LOG2 - self.pairs_log2)
 
 
 PRODUCT = Settings()
@@ -58,6 +60,7 @@ PRODUCT = Settings()
 class Decision:
     sample: int  # index of the sample that completed the block, from the start of the run
     balance: int  # LSB^2, squares of A-to-B steps less those of B-to-A steps
+    spread: int  # LSB^2, sum of |8 part - balance| over the parts
     activity: int  # LSB^2, squares of all steps
     vote: int  # +1 when B samples late, -1 when early, 0 to hold
     code: int  # trim code after the decision
@@ -69,7 +72,7 @@ class State:
     previous: int | None = None  # last ADC code
     previous_a: bool = False  # the last code was path A's
     pairs: int = 0
-    balance: int = 0
+    parts: tuple = (0,) * PARTS  # LSB^2, balance of each part
     activity: int = 0
     run: int = 0  # votes of one sign in a row, signed
     holding: bool = True
@@ -78,21 +81,26 @@ class State:
 
 # DECISION
 
-def vote(balance, activity, settings=PRODUCT):
+def spread(parts):
+    total = sum(parts)
+    return sum(abs(PARTS * part - total) for part in parts)
+
+
+def vote(parts, activity, settings=PRODUCT):
     """Sign of the skew of B against A from one block, or 0 when the block can't tell."""
+    balance = sum(parts)
     if activity < settings.activity_min:
         return 0
-    dead_zone = (activity >> DEAD_ZONE_SHIFT) + settings.dead_zone_floor
-    if balance > dead_zone:
-        return 1
-    if balance < -dead_zone:
-        return -1
-    return 0
+    if abs(balance) <= activity >> DEAD_ZONE_SHIFT:
+        return 0
+    if abs(balance) << SPREAD_SHIFT <= spread(parts):
+        return 0
+    return 1 if balance > 0 else -1
 
 
-def decide(state, balance, activity, sample, settings=PRODUCT):
+def decide(state, parts, activity, sample, settings=PRODUCT):
     """Apply one block's vote: two equal votes in a row move path B's code one step against it."""
-    direction = vote(balance, activity, settings)
+    direction = vote(parts, activity, settings)
     code, run = state.code, state.run
     if direction == 0:
         run = 0
@@ -103,8 +111,9 @@ def decide(state, balance, activity, sample, settings=PRODUCT):
         if abs(run) == VOTES:
             code = min(max(code - direction, CODE_MIN), CODE_MAX)
             run = 0
-    state = replace(state, code=code, run=run, holding=direction == 0, pairs=0, balance=0, activity=0)
-    return state, Decision(sample=sample, balance=balance, activity=activity, vote=direction, code=code)
+    state = replace(state, code=code, run=run, holding=direction == 0, pairs=0, parts=(0,) * PARTS, activity=0)
+    return state, Decision(sample=sample, balance=sum(parts), spread=spread(parts), activity=activity,
+                           vote=direction, code=code)
 
 
 # SAMPLE STREAM
@@ -127,6 +136,12 @@ def _checked(codes, path_a):
     if codes.size and (codes.min() < ADC_MIN or codes.max() > ADC_MAX):
         raise EstimatorError(f"ADC code outside {ADC_MIN}..{ADC_MAX}")
     return codes.astype(np.int64), path_a
+
+
+def _added(parts, first_pair, squares):
+    """Parts after adding signed squares, the first of which has pair number first_pair in its block."""
+    part = ((first_pair + np.arange(squares.size)) >> 1) % PARTS
+    return tuple(value + int(squares[part == index].sum()) for index, value in enumerate(parts))
 
 
 def process(state, codes, path_a, settings=PRODUCT):
@@ -157,13 +172,12 @@ def process(state, codes, path_a, settings=PRODUCT):
     first = 0
     while where.size - first >= settings.pairs - state.pairs:
         last = first + settings.pairs - state.pairs
-        balance = state.balance + int(signed[first:last].sum())
+        parts = _added(state.parts, state.pairs, signed[first:last])
         activity = state.activity + int(steps[first:last].sum())
-        state, decision = decide(state, balance, activity, state.samples + int(where[last - 1]), settings)
+        state, decision = decide(state, parts, activity, state.samples + int(where[last - 1]), settings)
         decisions.append(decision)
         first = last
-    state = replace(state, pairs=state.pairs + where.size - first,
-                    balance=state.balance + int(signed[first:].sum()),
+    state = replace(state, pairs=state.pairs + where.size - first, parts=_added(state.parts, state.pairs, signed[first:]),
                     activity=state.activity + int(steps[first:].sum()),
                     previous=int(codes[-1]), previous_a=bool(path_a[-1]), samples=state.samples + codes.size)
     return state, decisions
@@ -232,10 +246,14 @@ def sine(amplitude, frequency, phase=0.0):
     return lambda t: amplitude * np.sin(2 * np.pi * frequency * t + phase)
 
 
-def band_noise(rms, low, high, tones=64, seed=1):
-    """Band-limited noise as equal tones at random phases, spread evenly from low to high."""
+def band_noise(rms, low, high, tones=256, seed=1):
+    """Band-limited noise as equal tones at random frequencies and phases from low to high.
+
+    Random frequencies, because tones spaced evenly across a band centred on fs/4 come in exact
+    mirror pairs about fs/4, whose product alternates from pair to pair just as a skew does.
+    """
     generator = np.random.default_rng(seed)
-    frequencies = np.linspace(low, high, tones)
+    frequencies = generator.uniform(low, high, tones)
     phases = generator.uniform(0, 2 * np.pi, tones)
     peak = rms * math.sqrt(2 / tones)
 
