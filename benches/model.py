@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from outphase_hold import model, spectrum, waveform  # noqa: E402
+from outphase_hold import estimator, model, spectrum, waveform  # noqa: E402
 from outphase_hold.capture import find_capture, split_captures  # noqa: E402
 from outphase_hold.constants import (CODE_MAX, CODE_MID, CODE_MIN, FIN, PERIOD, PHASE_OFFSET, SLOT_OFFSET,  # noqa: E402
                                      SPECTRUM_COUNT)
@@ -249,7 +249,9 @@ def transistor_reading(folder, code):
     alias = spectrum.analyze(values, spectrum.coherent_bin(FIN, 1 / PERIOD, SPECTRUM_COUNT)).alias_spur_dbc
     name = f"mode-both capture at code {code}"
     fit_a, fit_b = (fit_path(capture, path, name=name) for path in ("A", "B"))
-    return alias, skew(fit_a, fit_b), fit_b.amplitude / fit_a.amplitude - 1
+    first = capture.select(np.arange(len(capture)) < SPECTRUM_COUNT)
+    decision = estimator.periodic_decision(estimator.quantise(first.value), first.path == "A", code)
+    return alias, skew(fit_a, fit_b), fit_b.amplitude / fit_a.amplitude - 1, decision
 
 
 def compare(folder, fitted, optimum):
@@ -262,15 +264,20 @@ def compare(folder, fitted, optimum):
     with ThreadPoolExecutor(max_workers=len(codes)) as pool:
         measured = list(pool.map(lambda code: transistor_reading(folder, code), codes))
     rows = []
-    for code, (alias, skew_seconds, gain_error) in zip(codes, measured):
+    for code, (alias, skew_seconds, gain_error, decision) in zip(codes, measured):
         rows.append((code, alias, model.alias_spur(fitted, code), skew_seconds * 1e12, fitted.skew(code) * 1e12,
-                     gain_error))
+                     gain_error, decision))
     (folder / "transistor_alias.csv").write_text(
         "code,transistor_alias_dbc\n" + "".join(f"{row[0]},{row[1]:.3f}\n" for row in rows))
     (folder / "transistor_skew.csv").write_text(
         "code,transistor_skew_ps,model_skew_ps,transistor_gain_error\n"
         + "".join(f"{row[0]},{row[3]:.3f},{row[4]:.3f},{row[5]:.4g}\n" for row in rows))
     return rows
+
+
+def wrong_votes(rows, optimum):
+    """Estimator votes that would not move the code toward the optimum: +1 above it, -1 below."""
+    return sum(row[6].vote != (1 if row[0] > optimum else -1) for row in rows)
 
 
 def alias_error(rows):
@@ -375,13 +382,16 @@ def main():
 
         if compared:
             rows = compare(folder, fitted, report.final_code)
-            for code, transistor_alias, model_alias, transistor_skew, model_skew, gain_error in rows:
+            for code, transistor_alias, model_alias, transistor_skew, model_skew, gain_error, decision in rows:
                 lines += [(f"transistor_alias_code{code}_dbc", transistor_alias),
                           (f"model_alias_code{code}_dbc", model_alias),
                           (f"transistor_skew_code{code}_ps", transistor_skew),
                           (f"model_skew_code{code}_ps", model_skew),
-                          (f"transistor_gain_error_code{code}", gain_error)]
-            lines += [("alias_error_db", alias_error(rows)), ("skew_error_ps", skew_error(rows))]
+                          (f"transistor_gain_error_code{code}", gain_error),
+                          (f"estimator_balance_code{code}_ppm", 1e6 * decision.balance / decision.activity),
+                          (f"estimator_vote_code{code}", decision.vote)]
+            lines += [("alias_error_db", alias_error(rows)), ("skew_error_ps", skew_error(rows)),
+                      ("estimator_wrong_votes", wrong_votes(rows, report.final_code))]
         print_figures(lines)
         return 0
 

@@ -24,12 +24,14 @@ ADC_MAX = 2 ** (ADC_BITS - 1) - 1
 # One decision takes 65536 pairs (3.3 ms at 20 MHz), and two equal votes in a row move the code.
 #
 # A random input gives the balance a spread of about 0.5 % of the activity in one block, far
-# above any skew, so the balance is also kept in eight interleaved parts, and a vote needs the
+# above any skew, so the balance is also kept for each eighth of the block, and a vote needs the
 # sum to stand out of the parts' own spread: 2|S| > sum |8 b_i - S|. Eight independent parts pass
-# that test by chance in 7e-5 of the blocks, and a step needs two such blocks of one sign.
+# that test by chance in 7e-5 of the blocks, and a step needs two such blocks of one sign. The
+# parts are consecutive, not interleaved, because a part made of every eighth pair of pairs sees
+# one phase of any input at a multiple of fs/32, and its balance then swings with that phase.
 PAIRS_LOG2 = 16
 VOTES = 2
-PARTS = 8  # pair couples (one A-to-B and one B-to-A) go to the parts in turn
+PARTS = 8  # consecutive eighths of a block
 ACTIVITY_LOG2 = 6  # a mean square step under 64 LSB^2 carries no skew information
 DEAD_ZONE_SHIFT = 16  # 15 ppm of the activity, about 1.7 ps at 9 MHz and 0.4 ps at 2 MHz
 SPREAD_SHIFT = 1
@@ -138,9 +140,9 @@ def _checked(codes, path_a):
     return codes.astype(np.int64), path_a
 
 
-def _added(parts, first_pair, squares):
+def _added(parts, first_pair, squares, settings):
     """Parts after adding signed squares, the first of which has pair number first_pair in its block."""
-    part = ((first_pair + np.arange(squares.size)) >> 1) % PARTS
+    part = (first_pair + np.arange(squares.size)) >> (settings.pairs_log2 - 3)
     return tuple(value + int(squares[part == index].sum()) for index, value in enumerate(parts))
 
 
@@ -172,12 +174,12 @@ def process(state, codes, path_a, settings=PRODUCT):
     first = 0
     while where.size - first >= settings.pairs - state.pairs:
         last = first + settings.pairs - state.pairs
-        parts = _added(state.parts, state.pairs, signed[first:last])
+        parts = _added(state.parts, state.pairs, signed[first:last], settings)
         activity = state.activity + int(steps[first:last].sum())
         state, decision = decide(state, parts, activity, state.samples + int(where[last - 1]), settings)
         decisions.append(decision)
         first = last
-    state = replace(state, pairs=state.pairs + where.size - first, parts=_added(state.parts, state.pairs, signed[first:]),
+    state = replace(state, pairs=state.pairs + where.size - first, parts=_added(state.parts, state.pairs, signed[first:], settings),
                     activity=state.activity + int(steps[first:].sum()),
                     previous=int(codes[-1]), previous_a=bool(path_a[-1]), samples=state.samples + codes.size)
     return state, decisions
@@ -269,3 +271,25 @@ def band_noise(rms, low, high, tones=256, seed=1):
 
 def block_seconds(settings=PRODUCT):
     return settings.pairs * PERIOD
+
+
+# STEADY-STATE RECORDS
+
+def periodic_decision(codes, path_a, code, settings=PRODUCT):
+    """The decision of one block fed with a record repeated end to end.
+
+    The record must be whole periods of a coherent input in steady state, as a noise-free
+    transient gives them, so that its repeats are the samples the converter would go on to
+    take. Its path flags must alternate, also across the joint.
+    """
+    codes, path_a = _checked(codes, path_a)
+    if codes.size < 2 or codes.size % 2:
+        raise EstimatorError(f"a repeated record needs an even number of samples, not {codes.size}")
+    if np.any(path_a[1:] == path_a[:-1]):
+        raise EstimatorError("the record's path flags do not alternate")
+    count = settings.pairs + 1
+    repeats = -(-count // codes.size)
+    _, decisions = process(start(code), np.tile(codes, repeats)[:count], np.tile(path_a, repeats)[:count], settings)
+    if len(decisions) != 1:
+        raise EstimatorError(f"{len(decisions)} decisions from one block")
+    return decisions[0]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from outphase_hold import model
+from outphase_hold import estimator, model
 from outphase_hold.constants import FIN, PERIOD, SPECTRUM_COUNT
 from outphase_hold.errors import ModelError, OutphaseError
 from outphase_hold.spectrum import bin_powers
@@ -229,16 +229,26 @@ def test_skew_error_takes_the_larger_difference(rows):
     assert load_bench().skew_error(rows) == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("skew_ps", [8.0, -8.0])
-def test_transistor_reading_gives_the_skew_of_the_capture(monkeypatch, tmp_path, skew_ps):
+@pytest.mark.parametrize("skew_ps, vote", [(8.0, -1), (-8.0, -1), (44.0, 1)])
+def test_transistor_reading_gives_the_skew_of_the_capture(monkeypatch, tmp_path, skew_ps, vote):
     bench = load_bench()
     fitted = build({"path_b": {"gain": 1.0 + 3e-4}}, skew_ps=skew_ps)
     monkeypatch.setattr(bench, "simulate", lambda folder, name, steps, last: model.record(fitted, "both", 12, 10, 64))
-    alias, skew, gain_error = bench.transistor_reading(tmp_path, 12)
+    alias, skew, gain_error, decision = bench.transistor_reading(tmp_path, 12)
+    assert decision.vote == vote
+    assert decision.balance * vote > 0
     assert skew * 1e12 == pytest.approx(fitted.skew(12) * 1e12, abs=1e-3)
     assert fitted.skew(12) * 1e12 == pytest.approx(skew_ps - 26.0)
     assert gain_error == pytest.approx(3e-4, rel=1e-3)
     assert alias == pytest.approx(model.alias_spur(fitted, 12, count=SPECTRUM_COUNT, noise=False), abs=0.01)
+
+
+@pytest.mark.parametrize("below, above, wrong", [(-1, 1, 0), (1, 1, 1), (-1, -1, 1), (0, 1, 1), (1, -1, 2), (0, 0, 2)])
+def test_wrong_votes_count_each_code_that_would_not_move_toward_the_optimum(below, above, wrong):
+    low, high = votes(below, above)
+    rows = [(11,) + (0.0,) * 5 + (low,), (19,) + (0.0,) * 5 + (high,)]
+    assert load_bench().wrong_votes(rows, 15) == wrong
+    assert load_bench().wrong_votes(rows[::-1], 15) == wrong
 
 
 def test_transistor_reading_fails_without_its_capture(monkeypatch, tmp_path):
@@ -384,14 +394,23 @@ def test_bench_fails_when_mirrored_paths_leave_the_trim_table(monkeypatch, tmp_p
     assert status == 0
 
 
+def votes(below, above):
+    return [estimator.Decision(sample=1, balance=vote * 900, spread=0, activity=10 ** 6, vote=vote, code=0)
+            for vote in (below, above)]
+
+
 def test_bench_compares_at_tt_without_mismatch(monkeypatch, tmp_path, capsys):
     def compared(folder, fitted, optimum):
-        return [(optimum - 4, -62.0, -61.0, -20.0, -20.5, 1e-5), (optimum + 4, -64.0, -64.5, 21.3, 21.0, -1e-5)]
+        below, above = votes(-1, 1)
+        return [(optimum - 4, -62.0, -61.0, -20.0, -20.5, 1e-5, below),
+                (optimum + 4, -64.0, -64.5, 21.3, 21.0, -1e-5, above)]
 
     status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=2.2, corner="tt", compared=compared)
     assert status == 0
     assert figures["skew_error_ps"] == pytest.approx(0.5)
     assert figures["alias_error_db"] == pytest.approx(1.0)
+    assert figures["estimator_wrong_votes"] == 0
+    assert figures["estimator_balance_code%d_ppm" % (figures["final_code"] - 4)] == pytest.approx(-900.0)
     status, figures, _ = run_bench(monkeypatch, tmp_path, capsys, hold_skew_ps=2.2, switch="1", seed="2", corner="tt",
                                    compared=compared)
     assert "skew_error_ps" not in figures
