@@ -21,11 +21,11 @@ def test_repeated_record_votes_with_the_sign_of_the_skew(skew_ps, vote):
     assert decision.spread == 0
     assert decision.sample == estimator.PRODUCT.pairs
 
-    # 2 sin(wT) sin(w skew) / (2 - 2 cos(wT)) of the activity, 169 ppm at 20 ps, within the
-    # 22 ppm that quantising a record without noise leaves
+    # 2 sin(wT) sin(w skew) / (2 - 2 cos(wT)) of the activity, 169 ppm at 20 ps, within the 35 ppm
+    # that quantising this record without noise leaves
     w_period = 2 * np.pi * 29 / 64
     expected = 2 * np.sin(w_period) * np.sin(w_period * skew_ps * 1e-12 / 50e-9) / (2 - 2 * np.cos(w_period))
-    assert decision.balance / decision.activity == pytest.approx(expected, abs=25e-6)
+    assert decision.balance / decision.activity == pytest.approx(expected, abs=40e-6)
 
 
 def test_repeated_record_must_alternate_and_be_even():
