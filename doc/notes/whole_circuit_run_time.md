@@ -99,3 +99,24 @@ The rest, about 90 CPU min, is spread over the trim deck (about 7 CPU min at eac
 The locked rows alias_spur (three mismatch samples at each of three corners) and sfdr (each corner without mismatch) need twelve runs of the production-test procedure on the whole circuit. Each run simulates the captures deck and one or two mode-both decks, at least 10.2 us of transient, and together they took 154 CPU min. At full use of the 8 cores that alone is 19 min, and the whole run's 272 CPU min is 34 min. CI therefore reaches 30 min only if every whole-circuit deck gets about a fifth cheaper again without moving its figures, or if the procedure needs fewer captures. The second would change the product: the single-path captures and the neighbour check are what a tester runs, and their lengths are set for the tester's noise, not for the simulator. The ngspice settings above either moved the figures or saved little, and the schematic cells hold no other group of identical devices that always switch together. ci_time stays in signoff/pending with this run's 37.3 min as its best figure.
 
 A second clean-clone CI run, of commit 7328973 (the same circuits and benches, with the model bench reading signoff's variables through the shared helper), took 40.4 min in `make test` and 295 CPU min in all, so the time of one run varies by about a tenth from run to run on this machine.
+
+## Where the time of a whole-circuit deck goes
+
+A fourth attempt looked for settings that keep the accuracy rather than the committed waveform. The mode-both deck at code 16 that the clean-clone CI run of commit 7328973 wrote (tt, extracted sampler and flip switches) was cut to 1.2 us (24 output samples) and rerun with ngspice on one thread, six variants side by side on an otherwise idle machine. Each variant's output samples were compared with a tight reference of the same deck (reltol 1e-5, steps of up to 50 ps), leaving out the first four samples after reset.
+
+| Variant, 1.2 us | CPU (s) | Accepted points | Rejected points | Error against the reference (uV rms / max) |
+|---|---|---|---|---|
+| Reference, reltol 1e-5, steps of up to 50 ps | 149.6 | 45509 | 9223 | 0 |
+| Committed (reltol 1e-4, trtol 1 through XSPICE) | 56.5 to 70.8 | 16102 | 4617 | 3.70 / 8.29 |
+| `set xtrtol=2` | 61.1 | 13587 | 3590 | 4.44 / 9.68 |
+| `set xtrtol=4` | 55.5 | 11650 | 2786 | 8.26 / 19.05 |
+| reltol 2e-4 | 61.8 | 13594 | 3596 | 5.39 / 10.76 |
+| abstol 1e-10 | 66.5 | 16113 | 4646 | 4.01 / 7.61 |
+| itl4 40 | 55.6 | 16102 | 4617 | not compared, same points |
+| Sequencer as fixed sources, trtol 1 | 54.7 | 16105 | 4661 | not compared |
+
+The committed deck is itself 3.7 uV rms from the reference. Every looser setting added error in proportion to the points it saved, so none keeps the accuracy for less time. The rejected points are truncation rejections, not Newton failures (itl4 changed nothing), and the XSPICE sequencer costs no time of its own once trtol is held at 1.
+
+The deck spends 38 of its 55 s in device evaluation, for 505 BSIM4 devices, 625 capacitors and 2818 equations, at 3.3 Newton iterations a point. Replacing the clock generator's two enable flip-flops (60 devices, 12 %) by fixed levels, as an experiment only, cut the CPU time to 50.8 s with the same points. The time of a deck is therefore close to the number of transistors times the number of points, and the points are set by the edges that the accuracy needs.
+
+In the clean-clone CI run of 7328973 the benches of signoff/outphase_hold.toml kept the 8 cores busy for 288 job-minutes in 36.5 min (7.9 cores on average, read from the run folders' file times). The twelve spectrum runs of the locked alias_spur and sfdr rows took 205 of them, 26 min on 8 cores by themselves. A 30 min CI would need the whole-circuit decks at about 60 % of their present cost with every other bench and the faults unchanged, which means a clock generator with a third fewer transistors or a looser accuracy than the figures need. Neither is taken, and ci_time stays open with 37.3 min as its best figure.
