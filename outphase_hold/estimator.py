@@ -21,15 +21,19 @@ ADC_MAX = 2 ** (ADC_BITS - 1) - 1
 # follows the skew, while an offset or a gain difference between the paths adds the same to both.
 # The square, not the absolute value, keeps a coherent sine free of bias: the mean of an absolute
 # step over 32 equally spaced phases ripples by about 1e-3, which at 9 MHz is hundreds of ps.
-# One decision takes 65536 pairs (3.3 ms at 20 MHz), and two equal votes in a row move the code.
 #
-# A random input gives the balance a spread of about 0.5 % of the activity in one block, far
+# A random input gives the balance a spread of about 0.2 % of the activity in one block, far
 # above any skew, so the balance is also kept for each eighth of the block, and a vote needs the
 # sum to stand out of the parts' own spread: 2|S| > sum |8 b_i - S|. Eight independent parts pass
 # that test by chance in 7e-5 of the blocks, and a step needs two such blocks of one sign. The
 # parts are consecutive, not interleaved, because a part made of every eighth pair of pairs sees
 # one phase of any input at a multiple of fs/32, and its balance then swings with that phase.
-PAIRS_LOG2 = 16
+#
+# A sine adds a term at twice its frequency to every pair's square, which a part sums to a
+# residue that doesn't grow with the part's length, while the skew's share does. With 2^20 pairs
+# a block (52 ms at 20 MHz) the parts agree from a few ps of skew at 1 to 9 MHz; with 2^16 they
+# held 3 codes off at 7 MHz.
+PAIRS_LOG2 = 20
 VOTES = 2
 PARTS = 8  # consecutive eighths of a block
 ACTIVITY_LOG2 = 6  # a mean square step under 64 LSB^2 carries no skew information
