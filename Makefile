@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/outphase_hold.toml
 
-.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record model-records model-runs model-mismatch model-comparison comparison-runs schematic-compare clean
+.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record model-records model-runs model-mismatch model-comparison comparison-runs schematic-compare temperature-record temperature-runs temperature-table clean
 
 all: rtl
 
@@ -156,6 +156,33 @@ schematic-compare: rtl layout
 		-j $(COMPARE_JOBS) --out build/schematic_compare > build/schematic_compare.log 2>&1 || true
 	$(PYTHON) scripts/schematic_compare.py --schematic build/schematic_compare --extracted $(RUN) \
 		--command "make schematic-compare" --out doc/schematic_compare.md
+
+# TEMPERATURE RECORD: the trim code from 27 C against the code chosen at -40 and 85 C, run once outside CI.
+# TEMPERATURE_BASE names a signoff run folder whose tt spectrum runs give the 27 C codes; left empty, they run here.
+TEMPERATURE_BASE ?=
+TEMPERATURE_JOBS ?= 3
+TEMPERATURE_DIR := build/temperature_record
+TEMPERATURE_FROM := $(if $(TEMPERATURE_BASE),$(TEMPERATURE_BASE),$(TEMPERATURE_DIR)/base)
+TEMPERATURE_COMMAND := make temperature-record$(if $(TEMPERATURE_BASE), TEMPERATURE_BASE=$(TEMPERATURE_BASE))
+
+temperature-record: rtl layout
+	$(MAKE) temperature-runs
+	$(MAKE) temperature-table
+
+temperature-runs:
+	rm -rf $(TEMPERATURE_DIR)
+	mkdir -p $(TEMPERATURE_DIR)
+	git describe --always --dirty=-dirty --abbrev=12 > $(TEMPERATURE_DIR)/commit
+	$(if $(TEMPERATURE_BASE),,signoff sim $(CONFIG) spectrum --corner tt --samples 3 -j $(TEMPERATURE_JOBS) \
+		--out $(TEMPERATURE_DIR)/base > $(TEMPERATURE_DIR)/base.log 2>&1 || true)
+	codes=$$($(PYTHON) scripts/temperature_record.py codes --base $(TEMPERATURE_FROM)) || exit 1; \
+	FIXED_CODES=$$codes signoff sim temperature/temperature.toml fixed_code --corner tt --samples 3 \
+		-j $(TEMPERATURE_JOBS) --out $(TEMPERATURE_DIR)/temperature > $(TEMPERATURE_DIR)/temperature.log 2>&1 || true
+
+temperature-table:
+	$(PYTHON) scripts/temperature_record.py table --base $(TEMPERATURE_FROM) --run $(TEMPERATURE_DIR)/temperature \
+		--log $(TEMPERATURE_DIR)/temperature.log --run-commit $$(cat $(TEMPERATURE_DIR)/commit) \
+		--command "$(TEMPERATURE_COMMAND)" --out doc/temperature_record.md
 
 clean:
 	rm -rf build
