@@ -163,7 +163,7 @@ TEMPERATURE_BASE ?=
 TEMPERATURE_JOBS ?= 3
 TEMPERATURE_DIR := build/temperature_record
 TEMPERATURE_FROM := $(if $(TEMPERATURE_BASE),$(TEMPERATURE_BASE),$(TEMPERATURE_DIR)/base)
-TEMPERATURE_COMMAND := make temperature-record$(if $(TEMPERATURE_BASE), TEMPERATURE_BASE=$(TEMPERATURE_BASE))
+TEMPERATURE_COMMAND := make temperature-runs$(if $(TEMPERATURE_BASE), TEMPERATURE_BASE=$(TEMPERATURE_BASE))
 
 temperature-record: rtl layout
 	$(MAKE) temperature-runs
@@ -180,8 +180,8 @@ temperature-runs:
 		-j $(TEMPERATURE_JOBS) --out $(TEMPERATURE_DIR)/temperature > $(TEMPERATURE_DIR)/temperature.log 2>&1 || true
 
 temperature-table:
-	$(PYTHON) scripts/temperature_record.py table --base $(TEMPERATURE_FROM) --run $(TEMPERATURE_DIR)/temperature \
-		--log $(TEMPERATURE_DIR)/temperature.log --run-commit $$(cat $(TEMPERATURE_DIR)/commit) \
+	$(PYTHON) scripts/temperature_record.py table --base $(TEMPERATURE_FROM)$(if $(TEMPERATURE_BASE), --base-reused) \
+		--run $(TEMPERATURE_DIR)/temperature --log $(TEMPERATURE_DIR)/temperature.log --run-commit $$(cat $(TEMPERATURE_DIR)/commit) \
 		--command "$(TEMPERATURE_COMMAND)" --out doc/temperature_record.md
 
 clean:

@@ -188,6 +188,10 @@ In that run the tighter hold deck took 3.8 to 4.6 CPU min a corner, against 1.8 
 
 The model carries the kT/C and hold noise that the transistor transients lack, about 240 uV rms a sample at tt. From the statistics of the sine fit on 32 samples a path, that noise moves the residual skew that the procedure reads from one 64-sample capture in mode both by about 3 ps rms, half a trim step. In the runs of doc/model_records.md the procedure read it 3.6, 3.1 and 4.2 ps off the model's own skew at tt, ss_cold and ff_hot, and chose code 15 at all three, where the transistors' procedure chose 16. A tester that needs the best code should therefore average several captures at each code.
 
+How much of that code the temperature moves is recorded on transistors in doc/temperature_record.md, made once outside CI by `make temperature-record`. The production-test procedure runs on the whole circuit at -40 and 85 C (tt process, 1.8 V), without mismatch and with mismatch samples 1 to 3, and each case is simulated once more in mode both at the code that the procedure chose for it at 27 C. The codes from 27 C are read from the spectrum runs of a signoff run folder (TEMPERATURE_BASE), or run by the target when none is named. The bench is benches/fixed_code.py in temperature/temperature.toml, which takes each sample's code from FIXED_CODES in the environment and adds two stretch rows of its own, so `signoff run` of the main configuration never runs it.
+
+In the record of commit 0ce4581, with the 27 C codes from the CI run of 7328973, the residual skew at the code from 27 C moved by at most 3.06 ps from 27 C to either end (about half a trim step, median 1.72 ps). Without mismatch it moved by 0.2 ps or less. The trim step itself went from 5.0 to 5.3 ps at -40 C to 6.5 to 6.8 ps at 85 C. In two of the eight cases the procedure chose a neighbouring code, where the code from 27 C gave away 7.5 and 7.4 dB of alias spur (-80.2 and -77.6 dBc, against the -60 dBc limit). The largest drift over the whole range is about as large as the 3 ps rms that noise puts on one capture's reading, so a background estimator gains at least as much from averaging captures as from following temperature.
+
 Two long records come from the model, each made once outside CI:
 
     make model-records
@@ -228,5 +232,6 @@ At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim about 7 min of CPU
 - doc/model_records.md, the error model's alias spur against code and against fin (generated)
 - doc/model_mismatch_tt.md, the error model over 30 mismatch samples of its block benches at tt, against the transistors (generated)
 - doc/model_comparison.md, the model against the whole circuit at ss_cold and ff_hot (generated)
+- doc/temperature_record.md, the trim code from 27 C against the code chosen at -40 and 85 C, on transistors (generated)
 - doc/design_review.rst, the review of the plan and what covers each finding
 - doc/notes/, one note for each design failure met, with its cause and fix
