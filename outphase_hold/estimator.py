@@ -39,6 +39,10 @@ PARTS = 8  # consecutive eighths of a block
 ACTIVITY_LOG2 = 6  # a mean square step under 64 LSB^2 carries no skew information
 DEAD_ZONE_SHIFT = 16  # 15 ppm of the activity, about 1.7 ps at 9 MHz and 0.4 ps at 2 MHz
 SPREAD_SHIFT = 1
+# No skew in the trim range gives a balance above 2 x 100 ps / T = 0.4 % of the activity. A larger
+# one comes from an input without skew information (a tone at fs/4, a level held for an even
+# number of samples, a strong mirror of the input about fs/4), so the loop holds.
+CEILING_SHIFT = 7  # 0.78 % of the activity
 
 @dataclass(frozen=True)
 class Settings:
@@ -70,6 +74,7 @@ class Decision:
     activity: int  # LSB^2, squares of all steps
     vote: int  # +1 when B samples late, -1 when early, 0 to hold
     code: int  # trim code after the decision
+    limit: bool  # a step has been asked for beyond code 0 or 31
 
 
 @dataclass(frozen=True)
@@ -82,6 +87,7 @@ class State:
     activity: int = 0
     run: int = 0  # votes of one sign in a row, signed
     holding: bool = True
+    limit: bool = False  # a step was asked for beyond code 0 or 31 since the start
     samples: int = 0  # taken since the start
 
 
@@ -97,7 +103,7 @@ def vote(parts, activity, settings=PRODUCT):
     balance = sum(parts)
     if activity < settings.activity_min:
         return 0
-    if abs(balance) <= activity >> DEAD_ZONE_SHIFT:
+    if abs(balance) <= activity >> DEAD_ZONE_SHIFT or abs(balance) > activity >> CEILING_SHIFT:
         return 0
     if abs(balance) << SPREAD_SHIFT <= spread(parts):
         return 0
@@ -105,9 +111,12 @@ def vote(parts, activity, settings=PRODUCT):
 
 
 def decide(state, parts, activity, sample, settings=PRODUCT):
-    """Apply one block's vote: two equal votes in a row move path B's code one step against it."""
+    """Apply one block's vote: two equal votes in a row move path B's code one step against it.
+
+    A step beyond code 0 or 31 is not taken, and sets the limit flag until the next start.
+    """
     direction = vote(parts, activity, settings)
-    code, run = state.code, state.run
+    code, run, limit = state.code, state.run, state.limit
     if direction == 0:
         run = 0
     elif run * direction < 0:
@@ -115,11 +124,15 @@ def decide(state, parts, activity, sample, settings=PRODUCT):
     else:
         run += direction
         if abs(run) == VOTES:
-            code = min(max(code - direction, CODE_MIN), CODE_MAX)
+            if CODE_MIN <= code - direction <= CODE_MAX:
+                code -= direction
+            else:
+                limit = True
             run = 0
-    state = replace(state, code=code, run=run, holding=direction == 0, pairs=0, parts=(0,) * PARTS, activity=0)
+    state = replace(state, code=code, run=run, holding=direction == 0, limit=limit, pairs=0, parts=(0,) * PARTS,
+                    activity=0)
     return state, Decision(sample=sample, balance=sum(parts), spread=spread(parts), activity=activity,
-                           vote=direction, code=code)
+                           vote=direction, code=code, limit=limit)
 
 
 # SAMPLE STREAM

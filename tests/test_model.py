@@ -395,7 +395,7 @@ def test_bench_fails_when_mirrored_paths_leave_the_trim_table(monkeypatch, tmp_p
 
 
 def votes(below, above):
-    return [estimator.Decision(sample=1, balance=vote * 900, spread=0, activity=10 ** 6, vote=vote, code=0)
+    return [estimator.Decision(sample=1, balance=vote * 900, spread=0, activity=10 ** 6, vote=vote, code=0, limit=False)
             for vote in (below, above)]
 
 
