@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "flow"))
 
-from flow import drc_rules, lvs_differences  # noqa: E402
+from flow import DESIGNS, drc_rules, lvs_differences, main, read_size_and_power  # noqa: E402
 
 
 # DRC REPORT
@@ -73,3 +73,49 @@ def test_lvs_missing_cell():
 def test_lvs_bad_nets_and_pins():
     entry = top(badnets=[["a", "b"]], badelements=[["x"]], pins=[["clk", "VDD"], ["clock", "VDD"]])
     assert lvs_differences([entry]) == 4
+
+
+# SIZE AND POWER
+
+POWER_LOG = """Group Internal Switching Leakage Total
+result area_um2 41234.5
+result core_um2 98000
+result power_w 3.2e-04
+result period_ns 50.000
+"""
+
+
+def test_size_and_power():
+    assert read_size_and_power(POWER_LOG) == {"area_um2": 41234.5, "core_um2": 98000.0, "power_w": 3.2e-4,
+                                              "period_ns": 50.0}
+
+
+def test_size_and_power_missing_figure_fails():
+    with pytest.raises(SystemExit):
+        read_size_and_power(POWER_LOG.replace("result power_w 3.2e-04\n", ""))
+
+
+def test_size_and_power_garbled_figure_fails():
+    with pytest.raises(SystemExit):
+        read_size_and_power(POWER_LOG.replace("3.2e-04", "nan"))
+    with pytest.raises(SystemExit):
+        read_size_and_power(POWER_LOG.replace("3.2e-04", "-"))
+
+
+def test_zero_power_fails():
+    with pytest.raises(SystemExit):
+        read_size_and_power(POWER_LOG.replace("3.2e-04", "0"))
+
+
+# DESIGNS
+
+def test_design_files_exist():
+    for design in DESIGNS.values():
+        assert design.config.exists() and design.constraints.exists()
+        assert f"DESIGN_NAME = {design.name}" in design.config.read_text()
+        assert design.constraints.read_text().startswith(f"current_design {design.name}")
+
+
+def test_unknown_design_fails():
+    with pytest.raises(SystemExit):
+        main(["adder"])

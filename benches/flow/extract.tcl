@@ -1,5 +1,5 @@
 gds read $::env(LVS_GDS)
-load sequencer
+load $::env(LVS_TOP)
 select top cell
 extract no capacitance
 extract no coupling

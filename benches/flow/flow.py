@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import argparse
 import json
 import math
 import os
@@ -8,12 +9,12 @@ import shutil
 import subprocess
 import sys
 from collections import Counter
+from dataclasses import dataclass, field
 from pathlib import Path
 from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parents[2]
 FLOW = ROOT / "benches/flow"
-WORK = ROOT / "build" / "flow"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 LIBRARY = KIT / "libs.ref/sky130_fd_sc_hd/lib"
 RC_RULES = KIT / "libs.tech/openlane"
@@ -26,7 +27,31 @@ DRC_DECK = KIT / "libs.tech/klayout/drc/sky130A_mr.drc"
 MAGIC_SETUP = KIT / "libs.tech/magic/sky130A.magicrc"
 NETGEN_SETUP = KIT / "libs.tech/netgen/sky130A_setup.tcl"
 CELL_NETLIST = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+POWER_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 CORES = "2"
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    work: Path
+    activity: dict = field(default_factory=dict)  # toggles per clock period of the inputs that move
+
+    @property
+    def config(self):
+        return FLOW / f"{self.name}.mk"
+
+    @property
+    def constraints(self):
+        return FLOW / f"{self.name}.sdc"
+
+
+# PHASE toggles at every clock, and the column ADC's code bits are taken as random, which a
+# near full-scale 9 MHz input comes close to. Every other input is static.
+DESIGNS = {design.name: design for design in [
+    Design("sequencer", ROOT / "build" / "flow", {"phase": 1.0}),
+    Design("skew_estimator", ROOT / "build" / "flow_skew_estimator", {"phase": 1.0, "adc_code*": 0.5}),
+]}
 
 
 def stop(message, log_file=None):
@@ -40,7 +65,7 @@ def rc_rules(extreme):
     return RC_RULES / f"rules.openrcx.sky130A.{extreme}.calibre"
 
 
-def run(command, log_file, environment, folder=WORK):
+def run(command, log_file, environment, folder):
     with open(log_file, "w") as log:
         done = subprocess.run(command, cwd=folder, env=environment, stdout=log,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -49,12 +74,12 @@ def run(command, log_file, environment, folder=WORK):
     return log_file.read_text()
 
 
-def route_violations(base):
+def route_violations(work, base):
     # The router's report holds one block per violation, each opening with
     # "violation type". Its log gives the count after every pass, and the larger
     # of the two is taken.
-    report = WORK / "reports" / base / "5_route_drc.rpt"
-    log = WORK / "logs" / base / "5_2_route.log"
+    report = work / "reports" / base / "5_route_drc.rpt"
+    log = work / "logs" / base / "5_2_route.log"
     if not report.exists() or not log.exists():
         stop("the router left no report or log")
     listed = len(re.findall(r"^\s*violation type", report.read_text(), re.MULTILINE))
@@ -64,18 +89,18 @@ def route_violations(base):
     return max(listed, int(passes[-1]))
 
 
-def layout_drc(results, environment):
-    folder = WORK / "drc"
+def layout_drc(design, results, environment):
+    folder = design.work / "drc"
     folder.mkdir()
 
     # Pin shapes on datatype 16 are merged into the drawing, so that the deck sees all metal.
-    gds = folder / "sequencer_pins.gds"
+    gds = folder / f"{design.name}_pins.gds"
     run(["klayout", "-b", "-rd", f"source={results / '6_final.gds'}", "-rd", f"target={gds}",
          "-r", str(FLOW / "pins.py")], folder / "pins.log", environment, folder)
     if not gds.exists():
         stop("KLayout wrote no GDS with its pins moved", folder / "pins.log")
 
-    report = folder / "sequencer_drc.xml"
+    report = folder / f"{design.name}_drc.xml"
     log = run(["klayout", "-b", "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", "feol=1",
                "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1", "-r", str(DRC_DECK)],
               folder / "drc.log", environment, folder)
@@ -112,11 +137,12 @@ def lvs_differences(entries):
     return differences
 
 
-def layout_lvs(results, environment):
-    folder = WORK / "lvs"
+def layout_lvs(design, results, environment):
+    folder = design.work / "lvs"
     folder.mkdir()
     environment = dict(environment, LVS_RESULTS=str(results), LVS_GDS=str(results / "6_final.gds"),
-                       LVS_NETLIST=str(folder / "sequencer_powered.v"), LVS_LAYOUT=str(folder / "sequencer_layout.spice"),
+                       LVS_NETLIST=str(folder / f"{design.name}_powered.v"),
+                       LVS_LAYOUT=str(folder / f"{design.name}_layout.spice"), LVS_TOP=design.name,
                        LVS_CELLS=str(CELL_NETLIST), LVS_SETUP=str(NETGEN_SETUP), LVS_REPORT=str(folder / "lvs.report"),
                        MAGIC_EXT_USE_GDS="1")
 
@@ -125,7 +151,7 @@ def layout_lvs(results, environment):
         environment, folder)
     run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_SETUP), str(FLOW / "extract.tcl")],
         folder / "extract.log", environment, folder)
-    for needed in ["sequencer_powered.v", "sequencer_layout.spice"]:
+    for needed in [f"{design.name}_powered.v", f"{design.name}_layout.spice"]:
         if not (folder / needed).exists():
             stop(f"LVS has no {needed}")
 
@@ -134,7 +160,7 @@ def layout_lvs(results, environment):
         entries = json.loads((folder / "lvs.json").read_text())
     except (OSError, ValueError) as error:
         stop(f"no readable netgen result: {error}", folder / "lvs.log")
-    if not any(entry.get("name") == ["sequencer", "sequencer"] for entry in entries):
+    if not any(entry.get("name") == [design.name, design.name] for entry in entries):
         stop("netgen did not compare the top cell", folder / "lvs.log")
     differences = lvs_differences(entries)
     report = folder / "lvs.report"
@@ -147,12 +173,12 @@ def layout_lvs(results, environment):
     return differences
 
 
-def check_corner(name, liberty, extreme, results, environment):
+def check_corner(design, name, liberty, extreme, results, environment):
     environment = dict(environment, CHECK_LIBERTY=str(liberty), CHECK_RESULTS=str(results),
-                       CHECK_SDC=str(FLOW / "sequencer.sdc"), CHECK_RCX=str(rc_rules(extreme)),
-                       CHECK_SPEF=str(WORK / f"{name}_rc_{extreme}.spef"))
+                       CHECK_SDC=str(design.constraints), CHECK_RCX=str(rc_rules(extreme)),
+                       CHECK_SPEF=str(design.work / f"{name}_rc_{extreme}.spef"))
     log = run(["openroad", "-no_init", "-no_splash", "-threads", CORES, "-exit",
-               str(FLOW / "check.tcl")], WORK / f"check_{name}.log", environment)
+               str(FLOW / "check.tcl")], design.work / f"check_{name}.log", environment, design.work)
     values = dict(re.findall(r"^result (\w+) (\S+)$", log, re.MULTILINE))
     wanted = ["setup_ns", "hold_ns", "unconstrained", "timed", "slew", "capacitance", "antenna", "unrouted"]
     missing = [key for key in wanted if key not in values]
@@ -164,36 +190,68 @@ def check_corner(name, liberty, extreme, results, environment):
         stop(f"{name}: a result in check_{name}.log is not a number")
 
 
-def main():
+def size_and_power(design, results, environment):
+    """Cell area of the final block, and its power at tt from the flow's typical extraction."""
+    spef = results / "6_final.spef"
+    if not spef.exists():
+        stop("the flow left no 6_final.spef")
+    activity = " ".join(f"{{{port}}} {value}" for port, value in design.activity.items())
+    environment = dict(environment, POWER_LIBERTY=str(LIBRARY / POWER_LIBERTY), POWER_RESULTS=str(results),
+                       POWER_SDC=str(design.constraints), POWER_SPEF=str(spef), POWER_ACTIVITY=activity)
+    log = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "power.tcl")],
+              design.work / "power.log", environment, design.work)
+    return read_size_and_power(log)
+
+
+def read_size_and_power(log):
+    values = dict(re.findall(r"^result (\w+) (\S+)$", log, re.MULTILINE))
+    wanted = ["area_um2", "core_um2", "power_w", "period_ns"]
+    if missing := [key for key in wanted if key not in values]:
+        stop(f"no {', '.join(missing)} in power.log")
+    try:
+        figures = {key: float(values[key]) for key in wanted}
+    except ValueError:
+        stop("a result in power.log is not a number")
+    if not all(math.isfinite(value) and value > 0 for value in figures.values()):
+        stop("an area, power or period in power.log is not positive")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="A logic block through the stock OpenROAD flow, with DRC, LVS and timing.")
+    parser.add_argument("design", choices=sorted(DESIGNS))
+    design = DESIGNS[parser.parse_args(argv).design]
+    work = design.work
+
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         stop("FLOW_HOME is not set")
     needed = [LIBRARY / liberty for liberty, _ in CORNERS.values()]
     needed += [rc_rules(extreme) for _, extreme in CORNERS.values()]
-    needed += [DRC_DECK, MAGIC_SETUP, NETGEN_SETUP, CELL_NETLIST]
+    needed += [DRC_DECK, MAGIC_SETUP, NETGEN_SETUP, CELL_NETLIST, LIBRARY / POWER_LIBERTY]
     if missing := [str(path) for path in needed if not path.exists()]:
         stop(f"missing from the kit: {', '.join(missing)}")
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
     environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=CORES)
 
-    run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/benches/flow/config.mk",
-         f"WORK_HOME={WORK}", f"PROJECT_ROOT={ROOT}", f"NUM_CORES={CORES}", "finish"],
-        WORK / "flow.log", environment)
+    run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={design.config}",
+         f"WORK_HOME={work}", f"PROJECT_ROOT={ROOT}", f"NUM_CORES={CORES}", "finish"],
+        work / "flow.log", environment, work)
 
-    base = "sky130hd/sequencer/base"
-    results = WORK / "results" / base
+    base = f"sky130hd/{design.name}/base"
+    results = work / "results" / base
     for needed in ["6_final.odb", "6_final.gds"]:
         if not (results / needed).exists():
             stop(f"the flow left no {needed}")
 
     # LAYOUT
-    routed = route_violations(base)
+    routed = route_violations(work, base)
     print(f"route: {routed} DRC violations")
-    drc = layout_drc(results, environment)
+    drc = layout_drc(design, results, environment)
     print(f"klayout: {drc} DRC errors ({DRC_DECK.name}, one thread)")
     print(f"drc_errors = {drc}")
-    print(f"lvs_differences = {layout_lvs(results, environment)}")
+    print(f"lvs_differences = {layout_lvs(design, results, environment)}")
     violations = routed + drc
 
     # TIMING
@@ -201,7 +259,7 @@ def main():
     hold = []
     complete = True
     for name, (liberty, extreme) in CORNERS.items():
-        figures = check_corner(name, LIBRARY / liberty, extreme, results, environment)
+        figures = check_corner(design, name, LIBRARY / liberty, extreme, results, environment)
         print(f"{name}: {liberty}, rc {extreme} ({rc_rules(extreme).name})")
         setup.append(figures["setup_ns"])
         hold.append(figures["hold_ns"])
@@ -219,6 +277,14 @@ def main():
     print(f"setup_slack_ns = {min(setup):.3f}" if complete else "setup_slack_ns = none")
     print(f"hold_slack_ns = {min(hold):.3f}" if complete else "hold_slack_ns = none")
     print(f"violations = {violations}")
+
+    # SIZE AND POWER
+    figures = size_and_power(design, results, environment)
+    activity = ", ".join(f"{port} {value:g}" for port, value in design.activity.items())
+    print(f"power: {POWER_LIBERTY}, {1e3 / figures['period_ns']:g} MHz clock, toggles per period {activity}, "
+          f"other inputs static, core {figures['core_um2']:.0f} um2")
+    print(f"area_um2 = {figures['area_um2']:.0f}")
+    print(f"power_mw = {figures['power_w'] * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,141 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import estimator_vectors as vectors  # noqa: E402
+from outphase_hold import estimator  # noqa: E402
+from outphase_hold.errors import EstimatorError  # noqa: E402
+
+SHORTEST = estimator.Settings(4)
+
+
+def even(rising, falling=()):
+    return [(rising, falling)] * 8
+
+
+# Reset held over edges 0 to 2, released before edge 3. The logic leaves reset after edge 4
+# and samples its enable from edge 5, so an enable raised at edge 7 runs the estimator from
+# edge 9, which takes the first sample. The two blocks of 16 pairs end on samples 16 and 32,
+# at edges 25 and 41, and their codes show nine edges later.
+def two_blocks(blocks, start=10, tail=12):
+    record = vectors.Record(SHORTEST)
+    record.start_case("two blocks")
+    record.hold_reset(3)
+    record.idle(4, start)
+    record.run(vectors.crafted(blocks, SHORTEST, tail), 2 * SHORTEST.pairs + 1 + tail, start)
+    record.idle(4, 3)
+    return vectors.expected(record)
+
+
+def test_kinds_of_edges():
+    kinds = vectors.edge_kinds([1, 1, 0, 0, 0, 0, 0, 2, 0, 0, 0], [1] * 11)
+    assert kinds == ["reset", "reset", "reset", "reset", "off", "off", "on", "reset", "reset", "off", "off"]
+
+
+def test_a_to_b_squares_step_the_code_down():
+    result = two_blocks([even([40]), even([40])])
+    assert result.decisions == [(34, 1, 10), (50, 1, 9)]
+    assert list(result.trim[7:9]) == [10, 10]
+    assert list(result.trim[48:51]) == [10, 10, 9]
+    assert list(result.holding[32:36]) == [1, 1, 0, 0]
+    assert list(result.trim[-4:]) == [9, 9, 3, 3]
+    assert result.phase[9] == 1 and result.phase[10] == 0
+    assert abs(result.adc[10] - result.adc[9]) == 40
+
+
+def test_b_to_a_squares_step_the_code_up():
+    result = two_blocks([even([], [40]), even([], [40])])
+    assert result.decisions == [(34, -1, 10), (50, -1, 11)]
+    assert result.trim[50] == 11
+
+
+def test_quiet_block_holds():
+    result = two_blocks([even([40]), even([3])])
+    assert result.decisions == [(34, 1, 10), (50, 0, 10)]
+    assert list(result.holding[48:51]) == [0, 0, 1]
+
+
+def test_decision_cut_by_the_enable_is_dropped():
+    result = two_blocks([even([40]), even([40])], tail=12)
+    cut = vectors.Record(SHORTEST)
+    cut.start_case("cut")
+    cut.hold_reset(3)
+    cut.idle(4, 10)
+    cut.run(vectors.crafted([even([40]), even([40])], SHORTEST, 0), 2 * SHORTEST.pairs + 1, 10)
+    cut.idle(6, 12)
+    shortened = vectors.expected(cut)
+    assert shortened.decisions == [(34, 1, 10)]
+    assert list(shortened.trim[-4:]) == [12] * 4
+    assert len(result.decisions) == 2
+
+
+def test_written_file(tmp_path):
+    result = two_blocks([even([40]), even([40])])
+    path = tmp_path / "vectors.vec"
+    vectors.write(result, path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == f"skew_estimator_vectors 4 {len(result.reset)}"
+    assert len(lines) == len(result.reset) + 1
+    assert lines[51].split() == ["1", "0", "1", str(result.phase[50]), str(result.adc[50]), "10", "9", "0"]
+
+
+def test_record_must_open_in_reset():
+    record = vectors.Record(SHORTEST)
+    record.idle(3, 10)
+    with pytest.raises(EstimatorError):
+        vectors.expected(record)
+
+
+def test_pin_code_out_of_range():
+    record = vectors.Record(SHORTEST)
+    record.hold_reset(3)
+    record.idle(3, 32)
+    with pytest.raises(EstimatorError):
+        vectors.expected(record)
+
+
+def test_garbled_reset_field():
+    with pytest.raises(EstimatorError):
+        vectors.edge_kinds([1, 3, 0], [0, 0, 0])
+
+
+def test_crafted_stretch_of_the_wrong_length():
+    record = vectors.Record(SHORTEST)
+    record.hold_reset(3)
+    record.idle(4, 10)
+    record.run(vectors.crafted([even([40])], SHORTEST, 0), SHORTEST.pairs, 10)
+    record.idle(4, 10)
+    with pytest.raises(EstimatorError):
+        vectors.expected(record)
+
+
+def test_crafted_blocks_sit_on_the_vote_edges():
+    settings = vectors.SHORT
+    blocks = vectors.crafted_blocks()
+    codes, path_a = vectors.crafted(blocks, settings, 0)(0, len(blocks) * settings.pairs + 1, 16)
+    _, decisions = estimator.process(estimator.start(16), codes, path_a, settings)
+    assert [decision.vote for decision in decisions] == [0, 1, 1, 0, 1, 0, -1, -1]
+    assert [decision.activity for decision in decisions[4:6]] == [16384, 16376]
+    assert decisions[0].spread == 2 * abs(decisions[0].balance)
+
+
+def test_closed_loop_replay_repeats_the_reference():
+    settings = vectors.SHORT
+    model = vectors.linear_model(16.3)
+    source = vectors.closed_loop(model, vectors.coherent_sine(settings, 29), 6, settings)
+    codes, path_a = source(100, 6 * settings.pairs + 1, 0)
+    _, decisions = estimator.process(estimator.start(0), codes, path_a, settings)
+    assert [decision.code for decision in decisions] == [0, 1, 1, 2, 2, 3]
+    assert np.all(path_a == (np.arange(100, 100 + codes.size) % 2 == 0))
+
+
+def test_closed_loop_longer_than_its_stretch():
+    settings = vectors.SHORT
+    source = vectors.closed_loop(vectors.linear_model(16.3), vectors.coherent_sine(settings, 29), 3, settings)
+    with pytest.raises(EstimatorError):
+        source(0, 2 * settings.pairs, 0)
