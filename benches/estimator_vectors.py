@@ -15,9 +15,12 @@ from outphase_hold.constants import CODE_MAX, CODE_MID, CODE_MIN, PERIOD  # noqa
 from outphase_hold.errors import EstimatorError  # noqa: E402
 from outphase_hold.model import Model, PathModel, held  # noqa: E402
 
-# The logic changes its code on the ninth rising edge after the one that took a block's last
-# sample, and starts from the pins' code two edges after its enable pin is first sampled high.
+# The logic registers each ADC code and works on it at the next rising edge, which is the edge
+# that the reference's sample stands for here. The code moves on the ninth edge after the one
+# that worked on a block's last sample. The estimator runs from the third edge after its enable
+# pin is first sampled high, and starts from the pins' code of the edge before.
 LATENCY = 9
+ENABLE_STAGES = 3
 RESET_CODE = CODE_MID
 HEADER = "skew_estimator_vectors"
 
@@ -202,21 +205,21 @@ def edge_kinds(reset, enable):
     """Per edge: 'reset' while the logic is held, 'off' with the enable low, 'on' when it runs."""
     kinds = []
     reset_pipe = [0, 0]
-    enable_pipe = [0, 0]
+    enable_pipe = [0] * ENABLE_STAGES
     for level, wanted in zip(reset, enable):
         if level not in (RUN, HELD, PULSE) or wanted not in (0, 1):
             raise EstimatorError(f"bad reset {level!r} or enable {wanted!r}")
         if level != RUN:
             reset_pipe = [0, 0]
-            enable_pipe = [0, 0]
+            enable_pipe = [0] * ENABLE_STAGES
         if level == HELD:
             kinds.append("reset")
             continue
         if not reset_pipe[1]:
             kinds.append("reset")
         else:
-            kinds.append("on" if enable_pipe[1] else "off")
-            enable_pipe = [wanted, enable_pipe[0]]
+            kinds.append("on" if enable_pipe[-1] else "off")
+            enable_pipe = [wanted] + enable_pipe[:-1]
         reset_pipe = [1, reset_pipe[0]]
     return kinds
 
@@ -266,14 +269,15 @@ def expected(record, filler_seed=7):
     holding = np.ones(count, dtype=int)
     decisions = []
 
+    # The codes that a stretch of 'on' edges works on are given one edge earlier.
     for first, last in stretches(kinds):
-        source = record.sources[first - 2]
+        source = record.sources[first - ENABLE_STAGES]
         if source is None:
             raise EstimatorError(f"no source for the edges from {first}")
         start = int(pins[first - 1])
         codes, path_a = source(first, last - first + 1, start)
-        adc[first:last + 1] = codes
-        phase[first:last + 1] = path_a
+        adc[first - 1:last] = codes
+        phase[first - 1:last] = path_a
 
         _, found = estimator.process(estimator.start(start), codes, np.asarray(path_a, dtype=bool), record.settings)
         trim[first:last + 1] = start

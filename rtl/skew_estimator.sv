@@ -33,14 +33,30 @@ module skew_estimator #(
     assign reset_n = reset_pipe[1];
 
     // ENABLE SYNCHRONISER
-    logic [1:0] enable_pipe;
+    // The third stage aligns the enable with the input register below.
+    logic [2:0] enable_pipe;
     logic       enabled;
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) enable_pipe <= 2'b00;
-        else enable_pipe <= {enable_pipe[0], enable};
+        if (!reset_n) enable_pipe <= 3'b000;
+        else enable_pipe <= {enable_pipe[1:0], enable};
 
-    assign enabled = enable_pipe[1];
+    assign enabled = enable_pipe[2];
+
+    // INPUT REGISTER
+    // The code is taken first, so that the squarer and the accumulators have the
+    // whole period at the slow corner.
+    logic signed [11:0] sample;
+    logic               sample_a;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            sample <= '0;
+            sample_a <= 1'b0;
+        end else begin
+            sample <= adc_code;
+            sample_a <= phase;
+        end
 
     // PAIRS
     // A pair is a sample and the one before it from the other path. Its square
@@ -52,13 +68,15 @@ module skew_estimator #(
     logic                         paired;
     logic                         last_pair;
     logic signed [12:0]           step;
+    logic [11:0]                  step_size;  // at most 4095
     logic [23:0]                  square;
     logic signed [PART_BITS-1:0]  signed_square;
 
-    assign paired = enabled && have_previous && previous_a != phase;
+    assign paired = enabled && have_previous && previous_a != sample_a;
     assign last_pair = paired && &pairs;
-    assign step = adc_code - previous;
-    assign square = 24'(step * step);
+    assign step = sample - previous;
+    assign step_size = 12'(step < 0 ? -step : step);
+    assign square = step_size * step_size;
     assign signed_square = previous_a ? PART_BITS'(square) : -PART_BITS'(square);
 
     // BLOCK SUMS
@@ -99,15 +117,16 @@ module skew_estimator #(
             have_previous <= 1'b0;
             pairs <= '0;
         end else begin
-            previous <= adc_code;
-            previous_a <= phase;
+            previous <= sample;
+            previous_a <= sample_a;
             have_previous <= 1'b1;
             if (paired) pairs <= pairs + 1'b1;
         end
 
     // DECISION
     // The spread takes one part a clock on the eight edges after the block's last
-    // pair, and the vote acts on the ninth. Part i is read before the next block's
+    // pair, and the vote acts on the ninth. The code therefore moves at the tenth
+    // edge after the one that took the block's last ADC code. Part i is read before the next block's
     // pair 2i can reload it.
     logic [3:0]                      tally;      // 1 to 8: part tally - 1 is read, 9: vote
     logic signed [BALANCE_BITS-1:0]  total;      // balance of the finished block

@@ -20,8 +20,8 @@ def even(rising, falling=()):
 
 # Reset held over edges 0 to 2, released before edge 3. The logic leaves reset after edge 4
 # and samples its enable from edge 5, so an enable raised at edge 7 runs the estimator from
-# edge 9, which takes the first sample. The two blocks of 16 pairs end on samples 16 and 32,
-# at edges 25 and 41, and their codes show nine edges later.
+# edge 10, which works on the code given at edge 9. The two blocks of 16 pairs end on samples
+# 16 and 32, at edges 26 and 42, and their codes show nine edges later.
 def two_blocks(blocks, start=10, tail=12):
     record = vectors.Record(SHORTEST)
     record.start_case("two blocks")
@@ -33,31 +33,31 @@ def two_blocks(blocks, start=10, tail=12):
 
 
 def test_kinds_of_edges():
-    kinds = vectors.edge_kinds([1, 1, 0, 0, 0, 0, 0, 2, 0, 0, 0], [1] * 11)
-    assert kinds == ["reset", "reset", "reset", "reset", "off", "off", "on", "reset", "reset", "off", "off"]
+    kinds = vectors.edge_kinds([1, 1, 0, 0, 0, 0, 0, 0, 2, 0, 0, 0], [1] * 12)
+    assert kinds == ["reset"] * 4 + ["off"] * 3 + ["on", "reset", "reset", "off", "off"]
 
 
 def test_a_to_b_squares_step_the_code_down():
     result = two_blocks([even([40]), even([40])])
-    assert result.decisions == [(34, 1, 10), (50, 1, 9)]
-    assert list(result.trim[7:9]) == [10, 10]
-    assert list(result.trim[48:51]) == [10, 10, 9]
-    assert list(result.holding[32:36]) == [1, 1, 0, 0]
-    assert list(result.trim[-4:]) == [9, 9, 3, 3]
+    assert result.decisions == [(35, 1, 10), (51, 1, 9)]
+    assert list(result.trim[7:10]) == [10, 10, 10]
+    assert list(result.trim[49:52]) == [10, 10, 9]
+    assert list(result.holding[33:37]) == [1, 1, 0, 0]
+    assert list(result.trim[-4:]) == [9, 9, 9, 3]
     assert result.phase[9] == 1 and result.phase[10] == 0
     assert abs(result.adc[10] - result.adc[9]) == 40
 
 
 def test_b_to_a_squares_step_the_code_up():
     result = two_blocks([even([], [40]), even([], [40])])
-    assert result.decisions == [(34, -1, 10), (50, -1, 11)]
-    assert result.trim[50] == 11
+    assert result.decisions == [(35, -1, 10), (51, -1, 11)]
+    assert result.trim[51] == 11 and result.trim[50] == 10
 
 
 def test_quiet_block_holds():
     result = two_blocks([even([40]), even([3])])
-    assert result.decisions == [(34, 1, 10), (50, 0, 10)]
-    assert list(result.holding[48:51]) == [0, 0, 1]
+    assert result.decisions == [(35, 1, 10), (51, 0, 10)]
+    assert list(result.holding[49:52]) == [0, 0, 1]
 
 
 def test_decision_cut_by_the_enable_is_dropped():
@@ -69,8 +69,8 @@ def test_decision_cut_by_the_enable_is_dropped():
     cut.run(vectors.crafted([even([40]), even([40])], SHORTEST, 0), 2 * SHORTEST.pairs + 1, 10)
     cut.idle(6, 12)
     shortened = vectors.expected(cut)
-    assert shortened.decisions == [(34, 1, 10)]
-    assert list(shortened.trim[-4:]) == [12] * 4
+    assert shortened.decisions == [(35, 1, 10)]
+    assert list(shortened.trim[-4:]) == [10, 12, 12, 12]
     assert len(result.decisions) == 2
 
 
@@ -81,7 +81,7 @@ def test_written_file(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == f"skew_estimator_vectors 4 {len(result.reset)}"
     assert len(lines) == len(result.reset) + 1
-    assert lines[51].split() == ["1", "0", "1", str(result.phase[50]), str(result.adc[50]), "10", "9", "0"]
+    assert lines[52].split() == ["1", "0", "1", str(result.phase[51]), str(result.adc[51]), "10", "9", "0"]
 
 
 def test_record_must_open_in_reset():

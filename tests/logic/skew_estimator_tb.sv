@@ -49,7 +49,7 @@ module skew_estimator_lane #(
     function automatic bit registers_unknown();
         logic [255:0] stored;
         bit unknown;
-        stored = {dut.reset_pipe, dut.enable_pipe, dut.previous, dut.previous_a, dut.have_previous,
+        stored = {dut.reset_pipe, dut.enable_pipe, dut.sample, dut.sample_a, dut.previous, dut.previous_a, dut.have_previous,
                   dut.pairs, dut.balance, dut.activity, dut.tally, dut.total, dut.eligible, dut.spread,
                   dut.run, dut.trim, dut.holding};
         unknown = $isunknown(stored);

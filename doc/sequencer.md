@@ -57,7 +57,7 @@ Asserting rst_n sets en_a and en_b high, capture low and mode_now to 00 at once,
 
 The testbench (tests/logic/sequencer_tb.sv) runs the RTL in Icarus against a behavioural model of the tables above. It covers every mode entered and left at either value of PHASE and in either half of the clock period, changes made before capture rises, two full rounds of stepping from either phase, test_en pulses over one and two edges and a glitch between edges, resets of several lengths at either clock level, and 4000 periods of random pins. A reset with every input unknown opens the run. At every check after the first reset the bench reads the registers behind the outputs as well (the synchronisers, request_held, blank and samples), and counts an unknown among them in reset_unknowns, because a register left out of the reset can stay unknown for thousands of periods while every output is known. The bench also fails if an output moves anywhere but just after a rising edge or at reset, if both paths are ever disabled, or if any case above was not reached.
 
-`python3 benches/logic.py` builds and runs it.
+`python3 benches/logic.py sequencer` builds and runs it.
 
 | Figure | Value |
 |---|---|
@@ -75,7 +75,7 @@ benches/sequencer_cosim_check.sp drives the d_cosim entry from a 50 Ohm clock wi
 
 ## Flow
 
-`python3 benches/flow/flow.py` takes the RTL through the stock OpenROAD flow on sky130hd with a 50 ns clock, in build/flow on two cores. It then checks the routed block in three steps.
+`python3 benches/flow/flow.py sequencer` takes the RTL through the stock OpenROAD flow on sky130hd with a 50 ns clock, in build/flow on two cores. It then checks the routed block in three steps.
 
 - Layout. The final GDS goes through the kit's KLayout DRC (sky130A_mr.drc with its front-end, back-end and off-grid rules, on one thread), after the pin shapes of li1 and met1 to met5 are moved from datatype 16 to the drawing datatype 20, so that the rules see all metal. Magic extracts the GDS with the kit's setup, and netgen compares it with the final netlist written from the final database with its supply pins. Fill and tap cells are left out of the comparison, as the kit's netgen setup does for a GDS extraction.
 - Extraction. Every corner is extracted afresh by OpenRCX with the kit's RC rules, max RC at the slow corners and min RC at the fast one. The flow's own SPEF, from the platform's typical rules, is not used.

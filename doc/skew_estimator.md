@@ -1,0 +1,83 @@
+# Skew estimator
+
+The skew estimator trims path B in the background. It watches the column ADC's codes in normal operation (both paths, no test mode) and moves path B's trim code one step at a time toward zero skew, and it holds when the input carries no skew information. It is off by default, and then the trim code follows the trim pins exactly as without it. It is synthesisable SystemVerilog (rtl/skew_estimator.sv), and outphase_hold/estimator.py is its bit-exact reference, whose comments give the method and the reason for every setting.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | CLK, 20 MHz |
+| rst_n | in | reset, low asserts at once, release is synchronised |
+| enable | in | runs the estimator, asynchronous |
+| adc_code[11:0] | in | column ADC code, signed, 1 LSB = 1 V / 4096, launched on the rising edge |
+| phase | in | high when adc_code is path A's sample, aligned with the code by the integrator |
+| code_in[4:0] | in | trim code from the pins, followed while off and the loop's start |
+| trim[4:0] | out | path B's trim code, registered |
+| holding | out | high while off and after a block that gave no vote, low after a vote |
+
+PAIRS_LOG2 sets the pairs in one block. It is 16 in the product (65536 pairs, 3.3 ms), and the testbench also runs 8.
+
+## Operation
+
+Every code is registered on the rising edge at which it is given and worked on at the next one. A pair is a code and the one before it from the other path. Its square goes to the activity, and with a plus sign for an A-to-B pair and a minus sign for a B-to-A pair to one of eight parts of the balance, pair n to part (n >> 1) mod 8. The square of a step is under 2^24, the activity under 2^40, a part fits a signed 39-bit register, the balance 41 bits and the spread under 2^46.
+
+After a block's last pair the spread is summed one part a clock over eight edges, so that one subtractor and one adder serve every part. The next block's pairs are taken meanwhile. The first pair of a block loads the balance and the activity, and the first pair of a part in a block loads that part, which keeps each finished part readable until the spread has taken it. The vote follows on the ninth edge.
+
+| Vote | When |
+|---|---|
+| 0 | activity under 2^(PAIRS_LOG2 + 6), or the balance's magnitude at most activity >> 16, or twice the balance's magnitude at most the spread |
+| +1 (B late) | otherwise, with a positive balance |
+| -1 (B early) | otherwise, with a negative balance |
+
+A vote of 0 clears the run of votes and raises holding. Two equal votes in a row move the code one step against them, clamped to 0..31, and a vote of the other sign starts a new run.
+
+## Timing
+
+Rising edges are numbered from the one at which enable is first sampled high (edge 0).
+
+| Edge | Event |
+|---|---|
+| 0 to 2 | enable passes three stages, the third aligning it with the input register |
+| 2 | the code given here is the first that the estimator takes, and the trim pins here are its start |
+| 3 | the estimator starts |
+| E | the block's last pair is worked on, from the code given at edge E - 1 |
+| E + 1 to E + 8 | the spread takes parts 0 to 7 |
+| E + 9 | the vote, and trim and holding change |
+
+The trim code therefore moves ten edges after the ADC code that completed its block. While the estimator is off, trim takes code_in at every edge and holding is high. When enable falls, the estimator stops three edges after it is sampled low, and a decision still in progress is dropped.
+
+## Reset
+
+Asserting rst_n sets trim to 16 and holding high at once, without a clock. Release passes through a two-flop synchroniser, so the logic starts at the third rising edge after rst_n rises, and trim follows code_in from there. Every register has a reset.
+
+## Verification
+
+The testbench (tests/logic/skew_estimator_tb.sv) replays two vector files that benches/estimator_vectors.py writes from the reference, one for PAIRS_LOG2 = 8 and one for 16, through two instances side by side. Each line gives the inputs of one edge and the trim code and status expected after it. The writer runs the reference over each stretch of edges at which the logic runs, adds the fixed latency above, and models the synchronisers, the reset and the enable from the same rules. `python3 benches/logic.py skew_estimator` writes the vectors and runs the testbench.
+
+The short cases use a synthetic error model from outphase_hold.model with a linear skew table of 20 ps per code, a path B gain error of 0.2 % and an offset of 0.4 mV, and a sine of 29 cycles per block (note "Convergence of the skew estimator with short blocks").
+
+| Case | Block | Input | Reference's codes |
+|---|---|---|---|
+| convergence from below | 256 | closed loop, optimum at 16.3 | 0 to 16 in 32 decisions, then 8 holds |
+| convergence from above | 256 | closed loop, optimum at 16.3 | 31 to 16 in 30 decisions, then 10 holds |
+| DC input | 256 | 0.3 V | 6 holds |
+| saturation at 0 | 256 | closed loop, optimum at -6 | 3 to 0, then votes against the rail |
+| saturation at 31 | 256 | closed loop, optimum at 37 | 28 to 31, then votes against the rail |
+| enable changes | 256 | open loop | enable dropped inside a block, inside a decision and for one edge, and raised with new pin codes |
+| resets | 256 | open loop | a reset pulse inside a block and a held reset inside a decision |
+| vote edges | 256 | squares placed by hand | blocks at and just past the limit of each of the three tests of a vote, votes of both signs |
+| random codes | 256 | full-scale and small random codes, path flags that repeat | holds |
+| product length | 65536 | closed loop, 9.06 MHz sine from code 22, model of 5 ps per code | 22 to 21 |
+| full-scale squares | 65536 | codes at -2048 and +2047 giving the largest square on every A-to-B or every B-to-A pair | two votes up, one down |
+
+The bench compares trim and holding 5 ns after every rising edge and 1 ns into every reset. From the first reset on it counts an unknown output, or an unknown bit in any register, in reset_unknowns. It fails if a vector file is missing, has no header, was written for the other block length, or ends early.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| reset_unknowns | 0 |
+| checks | 431592 |
+
+## Flow
+
+`python3 benches/flow/flow.py skew_estimator` takes the block through the same stock OpenROAD flow and checks as the sequencer (the sequencer's document, section Flow), in build/flow_skew_estimator on two cores, with a 50 ns clock.
