@@ -77,34 +77,45 @@ def test_lvs_bad_nets_and_pins():
 
 # SIZE AND POWER
 
-POWER_LOG = """Group Internal Switching Leakage Total
+POWER_LOG = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             5.17e-04   5.60e-05   7.10e-09   5.73e-04  43.0%
+Total                  6.06e-04   7.25e-04   2.69e-08   1.33e-03 100.0%
+                          45.6%      54.4%       0.0%
 result area_um2 41234.5
 result core_um2 98000
-result power_w 3.2e-04
 result period_ns 50.000
 """
 
 
 def test_size_and_power():
-    assert read_size_and_power(POWER_LOG) == {"area_um2": 41234.5, "core_um2": 98000.0, "power_w": 3.2e-4,
+    assert read_size_and_power(POWER_LOG) == {"area_um2": 41234.5, "core_um2": 98000.0, "power_w": 1.33e-3,
                                               "period_ns": 50.0}
 
 
 def test_size_and_power_missing_figure_fails():
     with pytest.raises(SystemExit):
-        read_size_and_power(POWER_LOG.replace("result power_w 3.2e-04\n", ""))
+        read_size_and_power(POWER_LOG.replace("result area_um2 41234.5\n", ""))
+    with pytest.raises(SystemExit):
+        read_size_and_power(POWER_LOG.replace("Total  ", "Sum  "))
+
+
+def test_two_power_totals_fail():
+    with pytest.raises(SystemExit):
+        read_size_and_power(POWER_LOG + POWER_LOG.splitlines()[4] + "\n")
 
 
 def test_size_and_power_garbled_figure_fails():
     with pytest.raises(SystemExit):
-        read_size_and_power(POWER_LOG.replace("3.2e-04", "nan"))
+        read_size_and_power(POWER_LOG.replace("1.33e-03", "nan"))
     with pytest.raises(SystemExit):
-        read_size_and_power(POWER_LOG.replace("3.2e-04", "-"))
+        read_size_and_power(POWER_LOG.replace("41234.5", "-"))
 
 
 def test_zero_power_fails():
     with pytest.raises(SystemExit):
-        read_size_and_power(POWER_LOG.replace("3.2e-04", "0"))
+        read_size_and_power(POWER_LOG.replace("1.33e-03", "0.0"))
 
 
 # DESIGNS
@@ -112,6 +123,7 @@ def test_zero_power_fails():
 def test_design_files_exist():
     for design in DESIGNS.values():
         assert design.config.exists() and design.constraints.exists()
+        assert design.activity_bench.exists() or not design.power
         assert f"DESIGN_NAME = {design.name}" in design.config.read_text()
         assert design.constraints.read_text().startswith(f"current_design {design.name}")
 

@@ -9,7 +9,7 @@ import shutil
 import subprocess
 import sys
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from xml.etree import ElementTree
 
@@ -27,6 +27,7 @@ DRC_DECK = KIT / "libs.tech/klayout/drc/sky130A_mr.drc"
 MAGIC_SETUP = KIT / "libs.tech/magic/sky130A.magicrc"
 NETGEN_SETUP = KIT / "libs.tech/netgen/sky130A_setup.tcl"
 CELL_NETLIST = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELL_MODELS = KIT / "libs.ref/sky130_fd_sc_hd/verilog"
 POWER_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 CORES = "2"
 
@@ -35,7 +36,7 @@ CORES = "2"
 class Design:
     name: str
     work: Path
-    activity: dict = field(default_factory=dict)  # toggles per clock period of the inputs that move
+    power: bool = False  # area and power from benches/flow/NAME_activity.sv
 
     @property
     def config(self):
@@ -45,12 +46,14 @@ class Design:
     def constraints(self):
         return FLOW / f"{self.name}.sdc"
 
+    @property
+    def activity_bench(self):
+        return FLOW / f"{self.name}_activity.sv"
 
-# PHASE toggles at every clock, and the column ADC's code bits are taken as random, which a
-# near full-scale 9 MHz input comes close to. Every other input is static.
+
 DESIGNS = {design.name: design for design in [
-    Design("sequencer", ROOT / "build" / "flow", {"phase": 1.0}),
-    Design("skew_estimator", ROOT / "build" / "flow_skew_estimator", {"phase": 1.0, "adc_code*": 0.5}),
+    Design("sequencer", ROOT / "build" / "flow"),
+    Design("skew_estimator", ROOT / "build" / "flow_skew_estimator", power=True),
 ]}
 
 
@@ -190,14 +193,33 @@ def check_corner(design, name, liberty, extreme, results, environment):
         stop(f"{name}: a result in check_{name}.log is not a number")
 
 
+def switching_activity(design, results, environment):
+    """VCD of the final netlist in Icarus, on the kit's functional cell models with unit delays."""
+    folder = design.work / "activity"
+    folder.mkdir()
+    image = folder / "activity.vvp"
+    sources = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v", results / "6_final.v",
+               design.activity_bench]
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(image)] + [str(path) for path in sources],
+        folder / "build.log", environment, folder)
+    log = run(["vvp", "-n", str(image)], folder / "run.log", environment, folder)
+    vcd = folder / "activity.vcd"
+    recorded = re.findall(r"^recorded (\d+) clocks", log, re.MULTILINE)
+    if not recorded or not vcd.exists():
+        stop("the activity run recorded nothing", folder / "run.log")
+    print(f"activity: {recorded[0]} clocks of {design.activity_bench.name} on the final netlist")
+    return vcd
+
+
 def size_and_power(design, results, environment):
     """Cell area of the final block, and its power at tt from the flow's typical extraction."""
     spef = results / "6_final.spef"
     if not spef.exists():
         stop("the flow left no 6_final.spef")
-    activity = " ".join(f"{{{port}}} {value}" for port, value in design.activity.items())
+    vcd = switching_activity(design, results, environment)
     environment = dict(environment, POWER_LIBERTY=str(LIBRARY / POWER_LIBERTY), POWER_RESULTS=str(results),
-                       POWER_SDC=str(design.constraints), POWER_SPEF=str(spef), POWER_ACTIVITY=activity)
+                       POWER_SDC=str(design.constraints), POWER_SPEF=str(spef), POWER_VCD=str(vcd),
+                       POWER_SCOPE=f"{design.activity_bench.stem}/dut")
     log = run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "power.tcl")],
               design.work / "power.log", environment, design.work)
     return read_size_and_power(log)
@@ -205,6 +227,10 @@ def size_and_power(design, results, environment):
 
 def read_size_and_power(log):
     values = dict(re.findall(r"^result (\w+) (\S+)$", log, re.MULTILINE))
+    total = re.findall(r"^Total(?:\s+\S+){3}\s+(\S+)\s+100\.0%$", log, re.MULTILINE)
+    if len(total) != 1:
+        stop(f"expected one power total in power.log, found {len(total)}")
+    values["power_w"] = total[0]
     wanted = ["area_um2", "core_um2", "power_w", "period_ns"]
     if missing := [key for key in wanted if key not in values]:
         stop(f"no {', '.join(missing)} in power.log")
@@ -279,12 +305,12 @@ def main(argv=None):
     print(f"violations = {violations}")
 
     # SIZE AND POWER
-    figures = size_and_power(design, results, environment)
-    activity = ", ".join(f"{port} {value:g}" for port, value in design.activity.items())
-    print(f"power: {POWER_LIBERTY}, {1e3 / figures['period_ns']:g} MHz clock, toggles per period {activity}, "
-          f"other inputs static, core {figures['core_um2']:.0f} um2")
-    print(f"area_um2 = {figures['area_um2']:.0f}")
-    print(f"power_mw = {figures['power_w'] * 1e3:.4f}")
+    if design.power:
+        figures = size_and_power(design, results, environment)
+        print(f"power: {POWER_LIBERTY}, {1e3 / figures['period_ns']:g} MHz clock, activity from the VCD, "
+              f"core {figures['core_um2']:.0f} um2")
+        print(f"area_um2 = {figures['area_um2']:.0f}")
+        print(f"power_mw = {figures['power_w'] * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -5,23 +5,21 @@ read_spef $::env(POWER_SPEF)
 set_propagated_clock [all_clocks]
 
 # ACTIVITY
-set_power_activity -input -activity 0
-foreach {ports activity} $::env(POWER_ACTIVITY) {
-    set_power_activity -input_ports [get_ports $ports] -activity $activity
-}
+read_vcd -scope $::env(POWER_SCOPE) $::env(POWER_VCD)
+report_activity_annotation
 report_power
 
-# FIGURES
+# AREA
+# Standard cells of the logic, clock tree and repair, without well taps and fill.
 set block [ord::get_db_block]
 set cells 0
 foreach instance [$block getInsts] {
     set master [$instance getMaster]
-    if {[$master isFiller]} continue
+    if {[$master getType] ne "CORE"} continue
     set cells [expr {$cells + [$master getWidth] * [$master getHeight]}]
 }
 set micron [expr {double([$block getDbUnitsPerMicron])}]
 set core [$block getCoreArea]
 puts "result area_um2 [expr {$cells / $micron / $micron}]"
 puts "result core_um2 [expr {[$core dx] * [$core dy] / $micron / $micron}]"
-puts "result power_w [lindex [sta::design_power [sta::cmd_corner]] 3]"
 puts "result period_ns [sta::time_sta_ui [get_property [get_clocks clk] period]]"

@@ -15,7 +15,11 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# A low utilisation, because the part multiplexers leave the detailed router with
-# thousands of violations to clear at 45 %.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
+
+# ROUTING
+# Signals are kept off met1, which the cells' own pins crowd. With met1 open to them
+# the detailed router began from about 3400 violations, most of them met1 shorts,
+# and took nine minutes to clear them.
+export MIN_ROUTING_LAYER = met2
