@@ -80,9 +80,9 @@ module skew_estimator #(
     assign signed_square = previous_a ? PART_BITS'(square) : -PART_BITS'(square);
 
     // BLOCK SUMS
-    // Pairs 2i and 2i + 1 of every eight couples go to part i. The first pair of a
-    // block loads the sums instead of adding, so a finished block stays readable
-    // while the next one starts.
+    // Pairs 2i and 2i + 1 of every sixteen go to part i. The first pair of a
+    // block, and of a part in it, loads the sum instead of adding to it, so a
+    // finished block stays readable while the next one starts.
     logic signed [PART_BITS-1:0]     parts [8];
     logic signed [BALANCE_BITS-1:0]  balance;
     logic [ACTIVITY_BITS-1:0]        activity;
@@ -125,9 +125,9 @@ module skew_estimator #(
 
     // DECISION
     // The spread takes one part a clock on the eight edges after the block's last
-    // pair, and the vote acts on the ninth. The code therefore moves at the tenth
-    // edge after the one that took the block's last ADC code. Part i is read before the next block's
-    // pair 2i can reload it.
+    // pair, and the vote acts on the ninth, so the code moves at the tenth edge
+    // after the one that took the block's last ADC code. Part i is read before
+    // the next block's pair 2i can reload it.
     logic [3:0]                      tally;      // 1 to 8: part tally - 1 is read, 9: vote
     logic signed [BALANCE_BITS-1:0]  total;      // balance of the finished block
     logic                            eligible;   // enough activity, outside the dead zone

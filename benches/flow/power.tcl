@@ -22,4 +22,4 @@ set micron [expr {double([$block getDbUnitsPerMicron])}]
 set core [$block getCoreArea]
 puts "result area_um2 [expr {$cells / $micron / $micron}]"
 puts "result core_um2 [expr {[$core dx] * [$core dy] / $micron / $micron}]"
-puts "result period_ns [sta::time_sta_ui [get_property [get_clocks clk] period]]"
+puts "result period_ns [get_property [get_clocks clk] period]"

@@ -7,7 +7,7 @@ module skew_estimator_activity;
     localparam real LSB = 1.0 / 4096;   // V
     localparam real PERIOD = 50e-9;     // s
     localparam int START = 40;          // clocks before the record
-    localparam int CLOCKS = 2000;       // clocks recorded
+    localparam int CLOCKS = 1000;       // clocks recorded
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -46,7 +46,7 @@ module skew_estimator_activity;
         enable = 1'b1;
         repeat (START) @(posedge clk);
         $dumpfile("activity.vcd");
-        $dumpvars(1, dut);
+        $dumpvars(2, dut);
         repeat (CLOCKS) @(posedge clk);
         $display("recorded %0d clocks, trim %0d, holding %b", CLOCKS, trim, holding);
         $finish;

@@ -35,6 +35,7 @@ A SystemVerilog sequencer runs the production-test modes (path A alone, path B a
 | clockgen | cells/clockgen.spice | divider, sampling strobes, non-overlapping phases, drivers, enables, PHASE |
 | outphase_hold | cells/outphase_hold.spice | the top, with estimated wire loads of the blocks not drawn from cells/wires.spice |
 | sequencer | rtl/sequencer.sv | test modes and capture flag (doc/sequencer.md) |
+| skew_estimator | rtl/skew_estimator.sv | background skew trim from the column ADC's codes, off by default (doc/skew_estimator.md) |
 
 ## Results
 
