@@ -81,3 +81,27 @@ The bench compares trim and holding 5 ns after every rising edge and 1 ns into e
 ## Flow
 
 `python3 benches/flow/flow.py skew_estimator` takes the block through the same stock OpenROAD flow and checks as the sequencer (the sequencer's document, section Flow), in build/flow_skew_estimator on two cores, with a 50 ns clock.
+
+The block differs from the sequencer in three settings. The flow repairs and sizes it against ss at -40 C and 1.60 V, its slowest corner (note "Setup failure of the estimator's first flow run"). It is placed at 30 % utilisation and a density of 0.35 with padded cells, which keeps the detailed router to about six of the script's ten minutes (note "Run time of the estimator's flow"). The script also reports the block's area and its power.
+
+Power is estimated at tt (1.80 V, 25 C) with the flow's typical extraction. The switching activity comes from the final netlist itself. Icarus runs it on the kit's functional cell models with 1 ns unit delays (benches/flow/skew_estimator_activity.sv), the estimator enabled, paths alternating and a 0.48 V, 9.06 MHz sine from an ideal 12-bit ADC, and records every cell pin over 1000 clocks. No block ends in that window, so the spread and vote logic is idle as it is in all but nine of every 65536 clocks. Unit delays show some glitches of the arithmetic, but not those that real delays would give.
+
+The constraints register the ADC code and PHASE 10 ns after the rising edge, give the trim code and the status 10 ns to their loads, and give enable and code_in a clocked arrival and 20 ns to their first register, as for the sequencer's tester pins.
+
+The figures below are from `python3 benches/flow/flow.py skew_estimator` on commit 0a8d658.
+
+| Figure | Value | Corner |
+|---|---|---|
+| setup_slack_ns | 8.401 | slow_cold |
+| hold_slack_ns | 0.086 | fast |
+| setup slack at slow_hot and fast | 13.931, 19.810 ns | |
+| timed endpoints | 1087, none unconstrained | every corner |
+| violations (router, KLayout DRC, electrical, antenna, unrouted) | 0 | every corner |
+| drc_errors | 0 | |
+| lvs_differences | 0 (circuits match uniquely) | |
+| synthesised cells | 5530, 542 of them flip-flops | |
+| area_um2, standard cells without taps and fill | 53156 | |
+| core area | 147839 um2 | |
+| power_mw | 1.550 | tt |
+
+Of the 1.55 mW, 0.58 mW is the clock tree and 0.49 mW the flip-flops, nearly all of it clock pin power, and the logic takes 0.47 mW. Every flip-flop is clocked at every edge, although seven of the eight parts and the whole spread and vote logic hold their values on almost every clock.
