@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// One estimator replaying one vector file, compared after every rising edge.
+// REPLAY LANE
 module skew_estimator_lane #(
     parameter int    PAIRS_LOG2 = 8,
     parameter string VECTORS = "skew_estimator_short.vec"
