@@ -72,6 +72,8 @@ The short cases use a synthetic error model from outphase_hold.model with a line
 
 The bench compares trim and holding 5 ns after every rising edge and 1 ns into every reset. From the first reset on it counts an unknown output, or an unknown bit in any register, in reset_unknowns. It fails if a vector file is missing, has no header, was written for the other block length, or ends early.
 
+The figures below are from `signoff sim signoff/outphase_hold.toml estimator_logic` on commit acdd0f9, whose logic and testbench are those of 0a8d658. The run takes about 25 s.
+
 | Figure | Value |
 |---|---|
 | failures | 0 |
