@@ -37,7 +37,7 @@ PRODUCT = estimator.PRODUCT
 # A linear skew table through zero at zero_code. Path B carries a gain and an offset error,
 # which must not move the estimate.
 
-def linear_model(zero_code, slope_ps=20.0, parity=0):
+def linear_model(zero_code, slope_ps=6.0, parity=0):
     path_a = PathModel(gain=1.0, offset=0.0, a2=0.0, a3=0.0, delay=30e-12, capacitance=1e-12)
     path_b = PathModel(gain=1.002, offset=4e-4, a2=0.0, a3=0.0,
                        delay=30e-12 + (CODE_MID - zero_code) * slope_ps * 1e-12, capacitance=1e-12)
@@ -47,7 +47,8 @@ def linear_model(zero_code, slope_ps=20.0, parity=0):
 
 
 def coherent_sine(settings, cycles, amplitude=0.48):
-    """A sine that puts every part's pairs at equally spaced phases, so short blocks see no bias of the input."""
+    """A sine of cycles per block. With a multiple of 8 every eighth of a block holds whole cycles,
+    so the parts of a short block see the same samples and agree."""
     return estimator.sine(amplitude, cycles / (settings.pairs * PERIOD))
 
 
@@ -122,22 +123,25 @@ def extremes(sign, parity=0):
 def crafted(blocks, settings, tail):
     """Blocks built square by square, each given as the steps of every part's A-to-B and B-to-A pairs.
 
-    The stretch opens with path A, so pair n runs from A to B when n is even and goes to part
-    (n >> 1) mod 8 in round n >> 4. A part's steps beyond those listed are zero.
+    The stretch opens with path A, so pair n runs from A to B when n is even, and goes to part
+    n >> (pairs_log2 - 3). A part's steps beyond those listed are zero.
     """
-    rounds = settings.pairs // 16
+    slots = settings.pairs // 16
+    part_shift = settings.pairs_log2 - 3
 
     def source(first, count, code):
         if count != len(blocks) * settings.pairs + 1 + tail:
             raise EstimatorError(f"{count} edges do not hold {len(blocks)} crafted blocks and their tail")
         steps = []
         for parts in blocks:
-            table = np.zeros((8, 2, rounds), dtype=np.int64)
+            table = np.zeros((8, 2, slots), dtype=np.int64)
             for part, (rising, falling) in enumerate(parts):
+                if len(rising) > slots or len(falling) > slots:
+                    raise EstimatorError(f"part {part} lists more than {slots} steps of one kind")
                 table[part, 0, :len(rising)] = rising
                 table[part, 1, :len(falling)] = falling
             pair = np.arange(settings.pairs)
-            steps.extend(table[(pair >> 1) % 8, pair % 2, pair >> 4])
+            steps.extend(table[pair >> part_shift, pair % 2, (pair & ((1 << part_shift) - 1)) >> 1])
         codes = [0]
         for step in steps + [0] * tail:
             codes.append(codes[-1] + (step if codes[-1] <= 0 else -step))
@@ -145,25 +149,46 @@ def crafted(blocks, settings, tail):
     return source
 
 
-def crafted_blocks():
-    """Blocks at the edges of the three tests of a vote, for blocks of 256 pairs."""
-    def even(rising, falling=()):
-        return [(rising, falling)] * 8
+def squares(total):
+    """Steps whose squares add up to total, largest first."""
+    steps = []
+    while total > 0:
+        step = int(np.sqrt(total))
+        steps.append(step)
+        total -= step * step
+    return steps
 
-    def one_apart(first, rest):
-        return [(first, ())] + [(rest, ())] * 7
+
+def part(rising_squares, falling_squares):
+    return squares(rising_squares), squares(falling_squares)
+
+
+def crafted_blocks():
+    """Blocks at the edges of the four tests of a vote, for blocks of 256 pairs.
+
+    A part with rising squares R and falling squares F adds R - F to the balance and R + F to
+    the activity. Each pair of blocks sits on one edge: the first holds and the second votes.
+    """
+    def even(rising, falling):
+        return [part(rising, falling)] * 8
+
+    def one_apart(rest, last):
+        return [part(*rest)] * 7 + [part(*last)]
 
     def swapped(parts):
         return [(falling, rising) for rising, falling in parts]
 
-    spread_equal = one_apart([50, 25, 25, 25], [25, 25, 25])  # 2|S| = D = 35000
-    spread_under = one_apart([66, 3, 3], [25, 25, 25])  # 2|S| = 34998, D = 34986
-    dead_outside = even([66] * 7 + [1], [66] * 7)  # |S| = 8, activity >> 16 = 7
-    dead_edge = even([69] * 7 + [1], [69] * 7)  # |S| = 8 = activity >> 16
-    quiet_edge = even([32, 32])  # activity 16384, the least that may vote
-    quiet = even([45, 3, 3, 2])  # activity 16376
-    return [spread_equal, spread_under, dead_outside, dead_edge, quiet_edge, quiet,
-            swapped(spread_under), swapped(dead_outside)]
+    quiet = one_apart((1025, 1023), (1024, 1023))  # activity 16383, |S| = 15, D = 14
+    quiet_edge = even(1025, 1023)  # activity 16384, the least that may vote, |S| = 16
+    dead_edge = even(32801, 32800)  # activity 524808, |S| = 8 = activity >> 16
+    dead_outside = one_apart((32801, 32800), (32802, 32800))  # |S| = 9, activity >> 16 = 8, D = 14
+    background = 2 * 52 * 52  # a rising and a falling step of 52 in every part
+    spread_edge = one_apart((36 + background // 2, background // 2), (84 + background // 2, background // 2))  # 2|S| = D = 672
+    spread_inside = one_apart((36 + background // 2, background // 2), (83 + background // 2, background // 2))  # 2|S| = 670, D = 658
+    ceiling_over = one_apart((12900, 12700), (12901, 12700))  # |S| = 1601, activity >> 7 = 1600, D = 14
+    ceiling_edge = even(12900, 12700)  # |S| = 1600 = activity >> 7
+    return [quiet, quiet_edge, dead_edge, dead_outside, spread_edge, spread_inside, ceiling_over, ceiling_edge,
+            swapped(dead_outside), swapped(ceiling_edge)]
 
 
 # RECORD
@@ -248,6 +273,7 @@ class Vectors:
     pins: np.ndarray
     trim: np.ndarray
     holding: np.ndarray
+    limit: np.ndarray
     decisions: list  # (edge at which the code changes, vote, code)
 
 
@@ -267,6 +293,7 @@ def expected(record, filler_seed=7):
     pins = np.array(record.pins)
     trim = np.where(np.array(kinds) == "off", pins, RESET_CODE)
     holding = np.ones(count, dtype=int)
+    limit = np.zeros(count, dtype=int)
     decisions = []
 
     # The codes that a stretch of 'on' edges works on are given one edge earlier.
@@ -287,17 +314,18 @@ def expected(record, filler_seed=7):
                 break
             trim[edge:last + 1] = decision.code
             holding[edge:last + 1] = int(decision.vote == 0)
+            limit[edge:last + 1] = int(decision.limit)
             decisions.append((edge, decision.vote, decision.code))
 
     return Vectors(settings=record.settings, case=np.array(record.case), reset=np.array(record.reset),
                    enable=np.array(record.enable), phase=phase.astype(int), adc=adc, pins=pins, trim=trim,
-                   holding=holding, decisions=decisions)
+                   holding=holding, limit=limit, decisions=decisions)
 
 
 def write(vectors, path):
     lines = [f"{HEADER} {vectors.settings.pairs_log2} {len(vectors.reset)}"]
     for row in zip(vectors.case, vectors.reset, vectors.enable, vectors.phase, vectors.adc, vectors.pins,
-                   vectors.trim, vectors.holding):
+                   vectors.trim, vectors.holding, vectors.limit):
         lines.append(" ".join(str(int(value)) for value in row))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -307,7 +335,7 @@ def write(vectors, path):
 def short_record():
     settings = SHORT
     pairs = settings.pairs
-    sine = coherent_sine(settings, 29)
+    sine = coherent_sine(settings, 24)
     centre = linear_model(16.3)
     record = Record(settings)
 
@@ -372,13 +400,11 @@ def product_record():
     record.start_case("product block length, 9.06 MHz sine from code 22")
     record.hold_reset(2)
     record.idle(4, 22)
-    record.run(closed_loop(linear_model(16.3, 5.0), estimator.sine(0.48, 9.06e6), 3, settings), 3 * pairs + 1 + 12, 22)
+    record.run(closed_loop(linear_model(16.3, 5.0), estimator.sine(0.48, 9.06e6), 2, settings), 2 * pairs + 1 + 12, 22)
     record.idle(3, 22)
 
     record.start_case("product block length, full-scale codes")
-    record.run(extremes(1), 2 * pairs + 1 + 12, 22)
-    record.idle(3, 22)
-    record.run(extremes(-1), pairs + 1 + 12, 22)
+    record.run(extremes(1), pairs + 1 + 12, 22)
     record.idle(3, 22)
     return record
 

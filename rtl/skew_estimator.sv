@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module skew_estimator #(
-    parameter int PAIRS_LOG2 = 16  // pairs in one block, 4 to 16
+    parameter int PAIRS_LOG2 = 20  // pairs in one block, 4 to 20
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -11,15 +11,17 @@ module skew_estimator #(
     input  logic               phase,     // high when adc_code is path A's sample
     input  logic [4:0]         code_in,   // trim code from the pins, the loop's start
     output logic [4:0]         trim,      // path B's trim code
-    output logic               holding    // the last block gave no vote
+    output logic               holding,   // the last block gave no vote
+    output logic               at_limit   // a step was asked for beyond code 0 or 31 since the start
 );
 
-    localparam int PART_BITS = 39;
-    localparam int BALANCE_BITS = 41;
-    localparam int ACTIVITY_BITS = 40;
-    localparam int SPREAD_BITS = 46;
+    localparam int PART_BITS = PAIRS_LOG2 + 23;
+    localparam int BALANCE_BITS = PAIRS_LOG2 + 25;
+    localparam int ACTIVITY_BITS = PAIRS_LOG2 + 24;
+    localparam int SPREAD_BITS = PAIRS_LOG2 + 30;
     localparam int ACTIVITY_LOG2 = 6;
     localparam int DEAD_ZONE_SHIFT = 16;
+    localparam int CEILING_SHIFT = 7;
     localparam logic [4:0] RESET_CODE = 5'd16;
 
     // RESET SYNCHRONISER
@@ -80,7 +82,7 @@ module skew_estimator #(
     assign signed_square = previous_a ? PART_BITS'(square) : -PART_BITS'(square);
 
     // BLOCK SUMS
-    // Pairs 2i and 2i + 1 of every sixteen go to part i. The first pair of a
+    // Part i takes the i-th eighth of the block's pairs. The first pair of a
     // block, and of a part in it, loads the sum instead of adding to it, so a
     // finished block stays readable while the next one starts.
     logic signed [PART_BITS-1:0]     parts [8];
@@ -91,8 +93,8 @@ module skew_estimator #(
     logic                            block_first;
     logic signed [PART_BITS-1:0]     part_sum;
 
-    assign part = pairs[3:1];
-    assign part_first = (pairs >> 4) == 0 && !pairs[0];
+    assign part = pairs[PAIRS_LOG2-1 -: 3];
+    assign part_first = pairs[PAIRS_LOG2-4:0] == '0;
     assign block_first = pairs == 0;
     assign part_sum = (part_first ? PART_BITS'(0) : parts[part]) + signed_square;
 
@@ -127,10 +129,10 @@ module skew_estimator #(
     // The spread takes one part a clock on the eight edges after the block's last
     // pair, and the vote acts on the ninth, so the code moves at the tenth edge
     // after the one that took the block's last ADC code. Part i is read before
-    // the next block's pair 2i can reload it.
+    // the next block's first pair of part i can reload it.
     logic [3:0]                      tally;      // 1 to 8: part tally - 1 is read, 9: vote
     logic signed [BALANCE_BITS-1:0]  total;      // balance of the finished block
-    logic                            eligible;   // enough activity, outside the dead zone
+    logic                            eligible;   // enough activity, between the dead zone and the ceiling
     logic [SPREAD_BITS-1:0]          spread;
     logic signed [BALANCE_BITS-1:0]  balance_now;
     logic signed [PART_BITS+3:0]     deviation;
@@ -162,7 +164,8 @@ module skew_estimator #(
             tally <= 4'd2;
             total <= balance;
             eligible <= activity >= ACTIVITY_BITS'(1) << (PAIRS_LOG2 + ACTIVITY_LOG2)
-                        && balance_size > BALANCE_BITS'(activity >> DEAD_ZONE_SHIFT);
+                        && balance_size > BALANCE_BITS'(activity >> DEAD_ZONE_SHIFT)
+                        && balance_size <= BALANCE_BITS'(activity >> CEILING_SHIFT);
             spread <= SPREAD_BITS'(deviation_size);
         end else if (tally != 4'd0 && tally != 4'd9) begin
             tally <= tally + 4'd1;
@@ -172,8 +175,9 @@ module skew_estimator #(
         end
 
     // TRIM CODE
-    // Two votes of one sign in a row move the code one step against them. While
-    // the estimator is off the code follows the pins, and the loop starts from it.
+    // Two votes of one sign in a row move the code one step against them. A step
+    // beyond code 0 or 31 is not taken and sets at_limit until the estimator is
+    // off. While it is off the code follows the pins, and the loop starts from it.
     logic [1:0] run;  // 01 after one vote up, 11 after one vote down
 
     always_ff @(posedge clk or negedge reset_n)
@@ -181,18 +185,22 @@ module skew_estimator #(
             trim <= RESET_CODE;
             run <= 2'b00;
             holding <= 1'b1;
+            at_limit <= 1'b0;
         end else if (!enabled) begin
             trim <= code_in;
             run <= 2'b00;
             holding <= 1'b1;
+            at_limit <= 1'b0;
         end else if (tally == 4'd9) begin
             holding <= !vote_up && !vote_down;
             if (vote_up) begin
                 run <= run == 2'b01 ? 2'b00 : 2'b01;
                 if (run == 2'b01 && trim != 5'd0) trim <= trim - 5'd1;
+                if (run == 2'b01 && trim == 5'd0) at_limit <= 1'b1;
             end else if (vote_down) begin
                 run <= run == 2'b11 ? 2'b00 : 2'b11;
                 if (run == 2'b11 && trim != 5'd31) trim <= trim + 5'd1;
+                if (run == 2'b11 && trim == 5'd31) at_limit <= 1'b1;
             end else begin
                 run <= 2'b00;
             end

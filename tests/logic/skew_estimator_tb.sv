@@ -18,6 +18,7 @@ module skew_estimator_lane #(
     logic [4:0]         code_in;
     logic [4:0]         trim;
     logic               holding;
+    logic               at_limit;
 
     skew_estimator #(.PAIRS_LOG2(PAIRS_LOG2)) dut (
         .clk(clk),
@@ -27,7 +28,8 @@ module skew_estimator_lane #(
         .phase(phase),
         .code_in(code_in),
         .trim(trim),
-        .holding(holding)
+        .holding(holding),
+        .at_limit(at_limit)
     );
 
     // SCORE
@@ -51,7 +53,7 @@ module skew_estimator_lane #(
         bit unknown;
         stored = {dut.reset_pipe, dut.enable_pipe, dut.sample, dut.sample_a, dut.previous, dut.previous_a, dut.have_previous,
                   dut.pairs, dut.balance, dut.activity, dut.tally, dut.total, dut.eligible, dut.spread,
-                  dut.run, dut.trim, dut.holding};
+                  dut.run, dut.trim, dut.holding, dut.at_limit};
         unknown = $isunknown(stored);
         for (int index = 0; index < 8; index++) begin
             stored = 256'(dut.parts[index]);
@@ -60,21 +62,21 @@ module skew_estimator_lane #(
         return unknown;
     endfunction
 
-    task automatic check(int number, int want_trim, int want_holding, string where);
-        logic [5:0] shown;
+    task automatic check(int number, int want_trim, int want_holding, int want_limit, string where);
+        logic [6:0] shown;
 
         if (!reset_seen) return;
         checks++;
-        shown = {trim, holding};
+        shown = {trim, holding, at_limit};
         if ($isunknown(shown)) begin
             reset_unknowns++;
-            fail($sformatf("%s: unknown output trim %b holding %b", where, trim, holding));
+            fail($sformatf("%s: unknown output trim %b holding %b at_limit %b", where, trim, holding, at_limit));
         end else if (registers_unknown()) begin
             reset_unknowns++;
             fail($sformatf("%s: unknown register", where));
-        end else if (trim !== 5'(want_trim) || holding !== 1'(want_holding)) begin
-            fail($sformatf("%s, case %0d: trim %0d holding %b, expected %0d %0d",
-                           where, number, trim, holding, want_trim, want_holding));
+        end else if (trim !== 5'(want_trim) || holding !== 1'(want_holding) || at_limit !== 1'(want_limit)) begin
+            fail($sformatf("%s, case %0d: trim %0d holding %b at_limit %b, expected %0d %0d %0d",
+                           where, number, trim, holding, at_limit, want_trim, want_holding, want_limit));
         end
     endtask
 
@@ -87,7 +89,7 @@ module skew_estimator_lane #(
     int pairs_log2;
     int found;
     string header;
-    int number, reset, want_enable, want_phase, code, pins, want_trim, want_holding;
+    int number, reset, want_enable, want_phase, code, pins, want_trim, want_holding, want_limit;
 
     initial begin
         rst_n = 1'bx;
@@ -107,9 +109,9 @@ module skew_estimator_lane #(
             @(posedge clk);
             for (edges = 0; edges < count; edges++) begin
                 #10;
-                found = $fscanf(file, "%d %d %d %d %d %d %d %d\n", number, reset, want_enable,
-                                want_phase, code, pins, want_trim, want_holding);
-                if (found != 8) begin
+                found = $fscanf(file, "%d %d %d %d %d %d %d %d %d\n", number, reset, want_enable,
+                                want_phase, code, pins, want_trim, want_holding, want_limit);
+                if (found != 9) begin
                     fail($sformatf("vector %0d unreadable", edges));
                     break;
                 end
@@ -122,11 +124,11 @@ module skew_estimator_lane #(
                 end else begin
                     rst_n = 1'b0;
                     reset_seen = 1;
-                    #1 check(number, RESET_CODE, 1, "in reset");
+                    #1 check(number, RESET_CODE, 1, 0, "in reset");
                     if (reset == 2) #19 rst_n = 1'b1;
                 end
                 @(posedge clk);
-                #5 check(number, want_trim, want_holding, $sformatf("edge %0d", edges));
+                #5 check(number, want_trim, want_holding, want_limit, $sformatf("edge %0d", edges));
             end
             if (edges != count) fail($sformatf("%0d of %0d vectors replayed", edges, count));
             $fclose(file);
@@ -144,7 +146,7 @@ module skew_estimator_tb;
     always #25 clk = ~clk;
 
     skew_estimator_lane #(.PAIRS_LOG2(8), .VECTORS("skew_estimator_short.vec")) short_lane (.clk(clk));
-    skew_estimator_lane #(.PAIRS_LOG2(16), .VECTORS("skew_estimator_product.vec")) product_lane (.clk(clk));
+    skew_estimator_lane #(.PAIRS_LOG2(20), .VECTORS("skew_estimator_product.vec")) product_lane (.clk(clk));
 
     initial begin
         wait (short_lane.done && product_lane.done);
