@@ -393,3 +393,77 @@ run's model parameters and settling waveforms. The findings and what now covers 
        spectrum runs of the locked rows take 154 of those CPU minutes, so ci_time stays in
        signoff/pending with its three attempts recorded.
      - the README's run time; doc/notes/whole_circuit_run_time.md
+
+Review of the skew estimator
+----------------------------
+
+The background skew estimator was reviewed from its reference (outphase_hold/estimator.py) and the
+error model alone, before its logic was fixed, by a reviewer who had no part in it and got the
+requirements of the mode and the design. Every case ran the reference's closed loop on the tt model
+of the clean-clone CI run of 7328973, with the model's noise, mostly at blocks of 2^20 pairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - A tone at exactly fs/4 carries no skew information, yet it ran the code from 16 to 31 or
+       to 0 depending on its phase; from 3 Hz to 30 kHz above fs/4 the code held 6 steps off.
+       At code 31 the model's alias spur is -51 dBc.
+     - A ceiling: a balance above 0.78 % of the activity gives no vote, since no skew in the
+       trim range gives more than 0.4 %. The loop now holds at fs/4. The band up to about
+       100 kHz from fs/4, where it holds off its best code, is a stated limit.
+     - tests/test_estimator.py; estimator vectors (vote edges); doc/estimator_limits.md
+   * - E2
+     - serious
+     - A component at the mirror of the input about fs/4 (fs/2 - f) reads as skew: 3 MHz with
+       7 MHz at -40 dBFS ran 16 to 22, and a harmonic that lands there biases the code by about
+       one step at -80 dBc.
+     - The ceiling holds mirrors above about -45 dBc. Weaker mirrors, and tones locked to the
+       clock whose harmonics land on the mirror, are a stated limit.
+     - doc/estimator_limits.md; the datasheet's section on the mode
+   * - E3
+     - serious
+     - A pixel level held for an even number of samples puts every step on one kind of pair and
+       ran the code 16 to 22 in 12 blocks.
+     - The same ceiling; the loop now holds.
+     - doc/estimator_limits.md
+   * - E4
+     - moderate
+     - An input whose power changes from part to part (30 % amplitude modulation at 30 Hz, or
+       gating with a 20 ms period) never voted, even 62 ps off.
+     - None in the logic, since a weighted spread needs eight wide products a block. The loop
+       holds under such inputs, which is stated as a limit.
+     - doc/estimator_limits.md
+   * - E5
+     - moderate
+     - Band-limited noise gives a balance of about 100 ps rms a block, so the loop never votes.
+     - None: following skew under noise would take about a minute of averaging. Stated as a
+       limit; the loop holds.
+     - doc/estimator_accuracy.md
+   * - E6
+     - moderate
+     - An input above fs/2 reverses the sign of the balance and runs the code to a rail.
+     - Stated as a limit (the input must be band-limited below fs/2). The new at_limit output
+       shows the runaway.
+     - doc/estimator_limits.md
+   * - E7
+     - moderate
+     - At a rail the code was clamped in silence while the status read stepping; a PHASE one
+       sample off ran the code to a rail too.
+     - at_limit rises when a step is asked for beyond 0 or 31 and stays high until the estimator
+       is off. The datasheet states how PHASE must line up with the codes.
+     - estimator vectors (saturation at 0 and 31); tests/test_estimator_vectors.py
+   * - E8
+     - minor
+     - On a full-scale sine from 1 to 7 MHz the dead zone (about 0.4 ps) is smaller than the
+       best code's residual, so the code toggles between the two codes around the optimum every
+       two blocks and holding never rises.
+     - None: both codes keep the model's alias spur under -80 dBc at tt. Stated in the datasheet.
+     - doc/estimator_convergence.md
