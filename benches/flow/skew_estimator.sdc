@@ -16,8 +16,8 @@ set_input_delay -clock clk -min 0.5 [get_ports {adc_code[*] phase}]
 
 # The trim code goes to the clock generator's trim delay and the status to a register
 # read by the host, both of which take it within the period.
-set_output_delay -clock clk -max 10 [get_ports {trim[*] holding}]
-set_output_delay -clock clk -min 0 [get_ports {trim[*] holding}]
+set_output_delay -clock clk -max 10 [get_ports {trim[*] holding at_limit}]
+set_output_delay -clock clk -min 0 [get_ports {trim[*] holding at_limit}]
 
 # enable enters through a two-flop synchroniser. The trim pins are set by the host
 # and change only between uses, and the trim register takes them at the next edge.

@@ -17,6 +17,7 @@ module skew_estimator_activity;
     logic [4:0]  code_in = 5'd16;
     logic [4:0]  trim;
     logic        holding;
+    logic        at_limit;
 
     skew_estimator dut (
         .clk(clk),
@@ -26,7 +27,8 @@ module skew_estimator_activity;
         .phase(phase),
         .code_in(code_in),
         .trim(trim),
-        .holding(holding)
+        .holding(holding),
+        .at_limit(at_limit)
     );
 
     always #25 clk = ~clk;

@@ -93,20 +93,20 @@ Power is estimated at tt (1.80 V, 25 C) with the flow's typical extraction. The 
 
 The constraints register the ADC code and PHASE 10 ns after the rising edge, give the trim code and the status 10 ns to their loads, and give enable and code_in a clocked arrival and 20 ns to their first register, as for the sequencer's tester pins.
 
-The figures below are from `python3 benches/flow/flow.py skew_estimator` on commit 0a8d658.
+The figures below are from `signoff sim signoff/outphase_hold.toml estimator_flow` (the command `python3 benches/flow/flow.py skew_estimator`) on the logic of commit 9b7ef03, with at_limit added to the constraints' outputs. The run took 10 min of wall time on an otherwise quiet machine.
 
 | Figure | Value | Corner |
 |---|---|---|
-| setup_slack_ns | 8.401 | slow_cold |
-| hold_slack_ns | 0.086 | fast |
-| setup slack at slow_hot and fast | 13.931, 19.810 ns | |
-| timed endpoints | 1087, none unconstrained | every corner |
+| setup_slack_ns | 7.785 | slow_cold |
+| hold_slack_ns | 0.090 | fast |
+| setup slack at slow_hot and fast | 13.773, 19.841 ns | |
+| timed endpoints | 1194, none unconstrained | every corner |
 | violations (router, KLayout DRC, electrical, antenna, unrouted) | 0 | every corner |
 | drc_errors | 0 | |
 | lvs_differences | 0 (circuits match uniquely) | |
-| synthesised cells | 5530, 542 of them flip-flops | |
-| area_um2, standard cells without taps and fill | 53156 | |
-| core area | 147839 um2 | |
-| power_mw | 1.550 | tt |
+| synthesised cells | 5908, 595 of them flip-flops | |
+| area_um2, standard cells without taps and fill | 59015 | |
+| core area | 163141 um2 | |
+| power_mw | 1.630 | tt |
 
-Of the 1.55 mW, 0.58 mW is the clock tree and 0.49 mW the flip-flops, nearly all of it clock pin power, and the logic takes 0.47 mW. Every flip-flop is clocked at every edge, although seven of the eight parts and the whole spread and vote logic hold their values on almost every clock.
+Of the 1.63 mW, 0.62 mW is the clock tree and 0.54 mW the flip-flops, nearly all of it clock pin power, and the logic takes 0.47 mW. Every flip-flop is clocked at every edge, although seven of the eight parts and the whole spread and vote logic hold their values on almost every clock, so gating the clock of the parts and of the decision registers is where the power would come down.
