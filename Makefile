@@ -4,7 +4,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/outphase_hold.toml
 
-.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record model-records model-runs model-mismatch model-comparison comparison-runs schematic-compare clean
+.PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record model-records model-runs model-mismatch model-comparison comparison-runs schematic-compare \
+	estimator-records estimator-convergence estimator-accuracy estimator-limits estimator-mismatch estimator-temperature clean
 
 all: rtl
 
@@ -156,6 +157,62 @@ schematic-compare: rtl layout
 		-j $(COMPARE_JOBS) --out build/schematic_compare > build/schematic_compare.log 2>&1 || true
 	$(PYTHON) scripts/schematic_compare.py --schematic build/schematic_compare --extracted $(RUN) \
 		--command "make schematic-compare" --out doc/schematic_compare.md
+
+# ESTIMATOR RECORDS: the skew estimator's closed loop on the error model, run once outside CI.
+# Each target reads the model bench's parameters from a signoff sim output folder. ESTIMATOR_RUN (corners tt,
+# ss_cold, ff_hot), ESTIMATOR_MISMATCH_RUN (tt with mismatch samples) and ESTIMATOR_RAMP_RUN (the corners of
+# estimator/ramp.toml) name existing folders, and ESTIMATOR_ORIGIN says what made them. Without one, the target
+# runs the model bench into build/estimator first; delete build/estimator to run it again.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+ESTIMATOR_CORNERS ?= tt ss_cold ff_hot
+ESTIMATOR_RAMP_CORNERS ?= typ_m40 typ_m10 typ_27 typ_55 typ_85
+ESTIMATOR_SAMPLES ?= 30
+ESTIMATOR_JOBS ?= 1
+ESTIMATOR_MISMATCH_JOBS ?= 2
+ESTIMATOR_ORIGIN ?= signoff sim of the model bench at the commit above
+ESTIMATOR_MODEL := $(or $(ESTIMATOR_RUN),build/estimator/model)
+ESTIMATOR_MISMATCH := $(or $(ESTIMATOR_MISMATCH_RUN),build/estimator/mismatch)
+ESTIMATOR_RAMP := $(or $(ESTIMATOR_RAMP_RUN),build/estimator/ramp)
+ESTIMATOR_GIVEN = $(strip $(foreach name,ESTIMATOR_RUN ESTIMATOR_MISMATCH_RUN ESTIMATOR_RAMP_RUN ESTIMATOR_ORIGIN,\
+	$(if $(filter command line,$(origin $(name))),$(name)='$($(name))')))
+ESTIMATOR_RECORD = $(PYTHON) scripts/estimator_records.py $(1) --origin "$(ESTIMATOR_ORIGIN)" \
+	--command "make $@$(if $(ESTIMATOR_GIVEN), $(ESTIMATOR_GIVEN))" --out doc/estimator_$(1).md
+
+estimator-records: estimator-convergence estimator-accuracy estimator-limits estimator-mismatch estimator-temperature
+
+estimator-convergence: $(if $(ESTIMATOR_RUN),,build/estimator/model.log)
+	$(call ESTIMATOR_RECORD,convergence) --run $(ESTIMATOR_MODEL) --corners $(ESTIMATOR_CORNERS)
+
+estimator-accuracy: $(if $(ESTIMATOR_RUN),,build/estimator/model.log)
+	$(call ESTIMATOR_RECORD,accuracy) --run $(ESTIMATOR_MODEL) --corner tt
+
+estimator-limits: $(if $(ESTIMATOR_RUN),,build/estimator/model.log)
+	$(call ESTIMATOR_RECORD,limits) --run $(ESTIMATOR_MODEL) --corner tt
+
+estimator-mismatch: $(if $(ESTIMATOR_MISMATCH_RUN),,build/estimator/mismatch.log)
+	$(call ESTIMATOR_RECORD,mismatch) --run $(ESTIMATOR_MISMATCH) --samples $(ESTIMATOR_SAMPLES) \
+		--log $(if $(ESTIMATOR_MISMATCH_RUN),$(ESTIMATOR_MISMATCH_RUN).log,build/estimator/mismatch.log)
+
+estimator-temperature: $(if $(ESTIMATOR_RAMP_RUN),,build/estimator/ramp.log)
+	$(call ESTIMATOR_RECORD,temperature) --run $(ESTIMATOR_RAMP) --folders $(ESTIMATOR_RAMP_CORNERS)
+
+# The tt corner also simulates the model bench's two whole-circuit decks.
+build/estimator/model.log: | rtl layout
+	mkdir -p build/estimator
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(ESTIMATOR_CORNERS)) -j $(ESTIMATOR_JOBS) \
+		--out build/estimator/model > $@ 2>&1 || true
+
+build/estimator/mismatch.log: | rtl layout
+	mkdir -p build/estimator
+	signoff sim $(CONFIG) model --corner tt --samples $(ESTIMATOR_SAMPLES) -j $(ESTIMATOR_MISMATCH_JOBS) \
+		--out build/estimator/mismatch > $@ 2>&1 || true
+
+build/estimator/ramp.log: | rtl layout
+	mkdir -p build/estimator
+	signoff sim estimator/ramp.toml model --corner $(subst $(space),$(comma),$(ESTIMATOR_RAMP_CORNERS)) \
+		-j $(ESTIMATOR_JOBS) --out build/estimator/ramp > $@ 2>&1 || true
 
 clean:
 	rm -rf build
