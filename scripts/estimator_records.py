@@ -42,6 +42,21 @@ RAMP_STEP_C = 5
 RAMP_MEGAHERTZ = (2.0123, 9.0123)
 
 LIMIT_BLOCKS = 60
+PARTS_MEGAHERTZ = (3.0123, 8.0123, 9.0123)
+MECHANISMS = [
+    "- The two mean square steps differ by 4 A^2 sin(2 pi fin T) sin(2 pi fin skew) for a sine of peak A, so the "
+    "difference changes sign above fs/2 and the loop moves away from zero skew in the second Nyquist zone.",
+    "- Near fs/2 the same factor sin(2 pi fin T) goes to zero while the activity is largest, so the dead zone "
+    "(15 ppm of the activity) spans more skew. At any frequency the noise spreads the parts by a share that grows "
+    "as the input falls, so a small input holds the code further from zero skew.",
+    "- A coherent sine at fs/4 gives each pair type only two phases, and two tones mirrored about fs/4 give a "
+    "product term that alternates from pair to pair. Both add a balance that looks like skew.",
+    "- A random input spreads the parts, so the spread test holds the code. The loop then can't follow a drift.",
+    "- Each part sees the input once every 16 samples, so for a sine near a multiple of fs/32 (625 kHz) the term "
+    "at 2 fin in the squares hardly averages within a part. The parts then differ by a fixed pattern, and the "
+    "spread test holds the code several steps from zero skew (note \"Dead band of the skew estimator on a single "
+    "tone\").",
+]
 
 
 # MEASUREMENT
@@ -189,7 +204,7 @@ def samples_text(samples):
 def convergence(arguments):
     failures = []
     lines = heading("Skew estimator convergence", arguments,
-                    f"The loop starts from codes {', '.join(map(str, CONVERGENCE_STARTS))} with a sine at "
+                    f"The loop starts from codes {', '.join(map(str, CONVERGENCE_STARTS[:-1]))} and {CONVERGENCE_STARTS[-1]} with a sine at "
                     f"{LEVEL_DBFS:.0f} dBFS and runs {CONVERGENCE_BLOCKS} blocks of {estimator.PRODUCT.pairs} pairs "
                     f"({milliseconds(CONVERGENCE_BLOCKS * estimator.PRODUCT.pairs):.0f} ms) with the model's kT/C and "
                     f"hold noise at seed {SEED}.")
@@ -239,7 +254,8 @@ def convergence(arguments):
 
 # ACCURACY AGAINST INPUT
 
-def accuracy_cell(fitted, signal, best, failures, label):
+def final_errors(fitted, signal, best, failures, label):
+    """Final code less the best code from the best code less ACCURACY_OFFSET, plus it, and from the best code."""
     errors = []
     for start in (best - ACCURACY_OFFSET, best + ACCURACY_OFFSET, best):
         start = min(max(start, CODE_MIN), CODE_MAX)
@@ -249,7 +265,15 @@ def accuracy_cell(fitted, signal, best, failures, label):
         if abs(error) > max(abs(start - best), 1):
             failures.append(f"{label} from code {start}: ended at {trace.codes[-1]}, further from the best code "
                             f"{best} than it started")
+    return errors
+
+
+def errors_text(errors):
     return " / ".join(f"{error:+d}" for error in errors)
+
+
+def within_one(errors):
+    return sum(abs(error) <= 1 for error in errors)
 
 
 def accuracy(arguments):
@@ -270,10 +294,20 @@ def accuracy(arguments):
         lines += [f"The best code is {best} ({skew_ps(fitted, best)} ps). A cell of -6 or +6 in the first two "
                   "places means that the loop held where it started.", "", "## Sine", ""]
         lines += code_table_head(["Level (dBFS)"] + [f"{megahertz} MHz" for megahertz in ACCURACY_MEGAHERTZ])
+        summary = []
         for level in ACCURACY_LEVELS:
-            row = [accuracy_cell(fitted, estimator.sine(level_volts(level), megahertz * 1e6), best, failures,
-                                 f"{level} dBFS at {megahertz} MHz") for megahertz in ACCURACY_MEGAHERTZ]
-            lines.append(f"| {level} | " + " | ".join(row) + " |")
+            row = [final_errors(fitted, estimator.sine(level_volts(level), megahertz * 1e6), best, failures,
+                                f"{level} dBFS at {megahertz} MHz") for megahertz in ACCURACY_MEGAHERTZ]
+            lines.append(f"| {level} | " + " | ".join(errors_text(errors) for errors in row) + " |")
+            offset_starts = [error for errors in row for error in errors[:2]]
+            summary.append((level, within_one(offset_starts), len(offset_starts),
+                            max(abs(error) for error in offset_starts), within_one([errors[2] for errors in row])))
+
+        lines += ["", "## Summary of the sine runs", ""]
+        lines += code_table_head(["Level (dBFS)", f"Runs from {ACCURACY_OFFSET} codes either side ending within one code",
+                                  "Largest |final code less best|", "Runs from the best code staying within one code"])
+        for level, near, count, largest, kept in summary:
+            lines.append(f"| {level} | {near} of {count} | {largest} | {kept} of {len(ACCURACY_MEGAHERTZ)} |")
 
         low, high = NOISE_BAND
         lines += ["", "## Band-limited noise", "",
@@ -282,9 +316,11 @@ def accuracy(arguments):
         lines += code_table_head(["Level (dBFS rms)", "Final code less the best code"])
         for level in NOISE_LEVELS:
             signal = estimator.band_noise(level_volts(level), low, high, NOISE_TONES)
-            lines.append(f"| {level} | {accuracy_cell(fitted, signal, best, failures, f'noise at {level} dBFS rms')} |")
+            errors = final_errors(fitted, signal, best, failures, f"noise at {level} dBFS rms")
+            lines.append(f"| {level} | {errors_text(errors)} |")
 
-    lines += failure_section(failures, "No run ended further from the best code than it started.")
+    lines += failure_section(failures, "No run ended further from the best code than it started, and none that "
+                                       "started on the best code ended more than one code from it.")
     return write(Path(arguments.out), "\n".join(lines) + "\n", failures, f"{len(failures)} failures")
 
 
@@ -478,7 +514,7 @@ def limit_cases():
         ("sine at 12.0123 MHz (second zone, folds to 7.9877 MHz), -1 dBFS", 0, tone(-1, 12.0123)),
         ("sine at 12.0123 MHz, -1 dBFS", ACCURACY_OFFSET, tone(-1, 12.0123)),
         ("sine at 12.0123 MHz, -1 dBFS", -ACCURACY_OFFSET, tone(-1, 12.0123)),
-        ("sine at 7.9877 MHz (the same samples' first-zone twin), -1 dBFS", ACCURACY_OFFSET, tone(-1, 7.9877)),
+        ("sine at 7.9877 MHz (where 12.0123 MHz folds to), -1 dBFS", ACCURACY_OFFSET, tone(-1, 7.9877)),
         ("sine at 9.9123 MHz, -1 dBFS", ACCURACY_OFFSET, tone(-1, 9.9123)),
         ("sine at 9.9123 MHz, -20 dBFS", ACCURACY_OFFSET, tone(-20, 9.9123)),
         ("sine at 9.7123 MHz, -30 dBFS", ACCURACY_OFFSET, tone(-30, 9.7123)),
@@ -515,8 +551,43 @@ def limits(arguments):
             held = sum(decision.vote == 0 for decision in trace.decisions)
             lines.append(f"| {cell(name)} | {start} | {trace.codes[-1]} | {skew_ps(fitted, trace.codes[-1])} "
                          f"| {held} | {outcome(trace)} |")
+
+        start = best + ACCURACY_OFFSET
+        lines += ["", "## Parts of one block", "",
+                  f"The first block of a sine at {LEVEL_DBFS:.0f} dBFS from code {start} "
+                  f"({skew_ps(fitted, start)} ps), in LSB^2. A vote needs twice the balance to exceed the spread.", ""]
+        lines += code_table_head(["fin (MHz)", "Least part", "Greatest part", "Balance", "Spread", "Vote"])
+        for megahertz in PARTS_MEGAHERTZ:
+            parts, decision = block_parts(fitted, tone(LEVEL_DBFS, megahertz), start)
+            lines.append(f"| {megahertz} | {min(parts):.4g} | {max(parts):.4g} | {decision.balance:.4g} "
+                         f"| {decision.spread:.4g} | {decision.vote:+d} |")
+        lines += ["", "## Mechanisms", ""] + MECHANISMS
     lines += failure_section(failures, "Every input ran. The table's outcomes are findings, not failures of the record.")
     return write(Path(arguments.out), "\n".join(lines) + "\n", failures, f"{len(failures)} failures")
+
+
+def block_samples(fitted, signal, code, settings=estimator.PRODUCT):
+    """ADC codes and path flags of the first block of a run from code, as the closed loop makes them."""
+    clk_index = np.arange(settings.pairs + 1)
+    path_a = clk_index % 2 == fitted.a_parity
+    values = np.empty(clk_index.size)
+    generator = np.random.default_rng(SEED)
+    for name, rows in (("A", path_a), ("B", ~path_a)):
+        values[rows] = model.held(fitted, clk_index[rows], name, code, signal, generator)
+    return estimator.quantise(values), path_a
+
+
+def block_parts(fitted, signal, code):
+    """Parts of the first block just before its decision, and the decision."""
+    codes, path_a = block_samples(fitted, signal, code)
+    state, _ = estimator.process(estimator.start(code), codes[:-1], path_a[:-1])
+    step = int(codes[-1] - codes[-2]) ** 2
+    parts = list(state.parts)
+    parts[(state.pairs >> 1) % estimator.PARTS] += step if path_a[-2] else -step
+    _, decisions = estimator.process(state, codes[-1:], path_a[-1:])
+    if len(decisions) != 1 or sum(parts) != decisions[0].balance:
+        raise Unreadable("the block's parts do not add up to its balance")
+    return tuple(parts), decisions[0]
 
 
 # COMMAND LINE

@@ -144,3 +144,8 @@ def test_ramp_degrees():
     assert estimator_records.ramp_degrees(-40.0, 85.0, 1600, 16) == pytest.approx(-30.0)
     assert estimator_records.ramp_degrees(85.0, -40.0, 1600, 16) == pytest.approx(75.0)
     assert estimator_records.ramp_degrees(-40.0, 85.0, 50_000, 16) == pytest.approx(85.0)
+
+
+def test_errors_text_and_count():
+    assert estimator_records.errors_text([-6, 2, 0]) == "-6 / +2 / +0"
+    assert estimator_records.within_one([-6, 2, 0, 1, -1]) == 3

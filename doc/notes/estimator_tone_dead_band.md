@@ -1,0 +1,15 @@
+# Dead band of the skew estimator on a single tone
+
+## What we saw
+
+On the tt error model, a sine at -1 dBFS brings the code to the best code (16) or one below it at 1.0123, 2.0123, 4.0123 and 9.0123 MHz. At 3.0123 MHz the loop stops three codes short from either side (codes 13 and 19, about 18 ps of skew), and at 8.0123 MHz it ends six and five codes away. A sine at exactly 3.125 MHz or 8.125 MHz holds wherever it starts. The figures are in doc/estimator_accuracy.md and doc/estimator_limits.md, with the model of the clean-clone CI run of commit 7328973.
+
+The first block from code 22 (40 ps) shows why. Its eight parts range from 12.1e6 to 20.3e6 LSB^2 at 3.0123 MHz and from 19.7e6 to 44.5e6 at 8.0123 MHz, against 17.9e6 to 19.9e6 at 9.0123 MHz. At 8.0123 MHz the spread is more than twice the balance even at 40 ps, so the block holds.
+
+## Cause
+
+The square of a step of a sine has a term at twice the input frequency. Pair couples go to the parts in turn, so each part sees the input once every 16 samples. For a tone near a multiple of fs/32 (625 kHz), 2 fin lies near a multiple of fs/16, and that term hardly averages out within a part. The parts then differ by a fixed pattern that does not shrink as the block grows, and the spread test (2|S| > sum |8 b_i - S|), which is there to reject random input, also rejects the skew of a pure tone until the skew is several trim steps. 3.0123 MHz and 8.0123 MHz lie 113 kHz under 5 and 13 times fs/32.
+
+## Status
+
+The reference is unchanged, because the logic is written against it. The records list the effect among the limits of the method. A longer block would narrow the band, since the skew's share of the balance grows with the block and the pattern does not.
