@@ -44,7 +44,7 @@ RAMP_MEGAHERTZ = (2.0123, 9.0123)
 LIMIT_BLOCKS = 60
 PARTS_MEGAHERTZ = (3.0123, 8.0123, 9.0123)
 MECHANISMS = [
-    "- The two mean square steps differ by 4 A^2 sin(2 pi fin T) sin(2 pi fin skew) for a sine of peak A, so the "
+    "- The two mean square steps differ by 2 A^2 sin(2 pi fin T) sin(2 pi fin skew) for a sine of peak A, so the "
     "difference changes sign above fs/2 and the loop moves away from zero skew in the second Nyquist zone.",
     "- Near fs/2 the same factor sin(2 pi fin T) goes to zero while the activity is largest, so the dead zone "
     "(15 ppm of the activity) spans more skew. At any frequency the noise spreads the parts by a share that grows "
@@ -305,7 +305,7 @@ def accuracy(arguments):
 
         lines += ["", "## Summary of the sine runs", ""]
         lines += code_table_head(["Level (dBFS)", f"Runs from {ACCURACY_OFFSET} codes either side ending within one code",
-                                  "Largest |final code less best|", "Runs from the best code staying within one code"])
+                                  "Largest final code error (codes)", "Runs from the best code staying within one code"])
         for level, near, count, largest, kept in summary:
             lines.append(f"| {level} | {near} of {count} | {largest} | {kept} of {len(ACCURACY_MEGAHERTZ)} |")
 
