@@ -162,13 +162,15 @@ schematic-compare: rtl layout
 # Each target reads the model bench's parameters from a signoff sim output folder. ESTIMATOR_RUN (corners tt,
 # ss_cold, ff_hot), ESTIMATOR_MISMATCH_RUN (tt with mismatch samples) and ESTIMATOR_RAMP_RUN (the corners of
 # estimator/ramp.toml) name existing folders, and ESTIMATOR_ORIGIN says what made them. Without one, the target
-# runs the model bench into build/estimator first; delete build/estimator to run it again.
+# runs the model bench into build/estimator first; delete build/estimator to run it again. The ramp also runs
+# ESTIMATOR_RAMP_SAMPLES mismatch samples at each temperature, each a ramp of its own.
 comma := ,
 empty :=
 space := $(empty) $(empty)
 ESTIMATOR_CORNERS ?= tt ss_cold ff_hot
 ESTIMATOR_RAMP_CORNERS ?= typ_m40 typ_m10 typ_27 typ_55 typ_85
 ESTIMATOR_SAMPLES ?= 30
+ESTIMATOR_RAMP_SAMPLES ?= 1
 ESTIMATOR_JOBS ?= 1
 ESTIMATOR_MISMATCH_JOBS ?= 2
 ESTIMATOR_ORIGIN ?= signoff sim of the model bench at the commit above
@@ -196,7 +198,8 @@ estimator-mismatch: $(if $(ESTIMATOR_MISMATCH_RUN),,build/estimator/mismatch.log
 		--log $(if $(ESTIMATOR_MISMATCH_RUN),$(ESTIMATOR_MISMATCH_RUN).log,build/estimator/mismatch.log)
 
 estimator-temperature: $(if $(ESTIMATOR_RAMP_RUN),,build/estimator/ramp.log)
-	$(call ESTIMATOR_RECORD,temperature) --run $(ESTIMATOR_RAMP) --folders $(ESTIMATOR_RAMP_CORNERS)
+	$(call ESTIMATOR_RECORD,temperature) --run $(ESTIMATOR_RAMP) --folders $(ESTIMATOR_RAMP_CORNERS) \
+		--samples $(ESTIMATOR_RAMP_SAMPLES)
 
 # The tt corner also simulates the model bench's two whole-circuit decks.
 build/estimator/model.log: | rtl layout
@@ -212,7 +215,7 @@ build/estimator/mismatch.log: | rtl layout
 build/estimator/ramp.log: | rtl layout
 	mkdir -p build/estimator
 	signoff sim estimator/ramp.toml model --corner $(subst $(space),$(comma),$(ESTIMATOR_RAMP_CORNERS)) \
-		-j $(ESTIMATOR_JOBS) --out build/estimator/ramp > $@ 2>&1 || true
+		--samples $(ESTIMATOR_RAMP_SAMPLES) -j $(ESTIMATOR_JOBS) --out build/estimator/ramp > $@ 2>&1 || true
 
 clean:
 	rm -rf build
