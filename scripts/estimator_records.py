@@ -337,8 +337,7 @@ def mismatch(arguments):
     columns += [f"From {start} at {megahertz} MHz" for megahertz in CONVERGENCE_MEGAHERTZ for start in MISMATCH_STARTS]
     lines += ["The estimator columns give the final code and, in parentheses, the skew there in ps.", ""]
     lines += code_table_head(columns)
-    tally = {"best": 0, "near": 0, "trim": 0, "runs": 0}
-    worst = []
+    results = {}  # column -> [(final less best, |skew| at final (s), final equals the production-test code)]
     for sample in range(1, arguments.samples + 1):
         try:
             fitted = read_model(arguments.run, f"tt_sample_{sample}")
@@ -349,31 +348,33 @@ def mismatch(arguments):
         best = best_code(fitted)
         trimmed = model.trim(fitted).final_code
         row = [str(sample), str(best), skew_ps(fitted, best), str(trimmed), skew_ps(fitted, trimmed)]
+        results.setdefault("Production-test procedure", []).append((trimmed - best, abs(fitted.skew(trimmed)), True))
         for megahertz in CONVERGENCE_MEGAHERTZ:
             for start in MISMATCH_STARTS:
                 final = run_loop(fitted, estimator.sine(level_volts(LEVEL_DBFS), megahertz * 1e6), start,
                                  MISMATCH_BLOCKS).codes[-1]
                 row.append(f"{final} ({skew_ps(fitted, final)})")
-                tally["runs"] += 1
-                tally["best"] += final == best
-                tally["near"] += abs(final - best) <= 1
-                tally["trim"] += final == trimmed
-                worst.append(abs(fitted.skew(final)))
+                results.setdefault(f"Estimator from {start} at {megahertz} MHz", []).append(
+                    (final - best, abs(fitted.skew(final)), final == trimmed))
                 if abs(final - best) > 1:
                     failures.append(f"sample {sample}, {megahertz} MHz from code {start}: ended at {final}, more "
                                     f"than one code from the best code {best}")
         lines.append("| " + " | ".join(row) + " |")
 
-    if tally["runs"]:
-        lines += ["", "## Summary", "",
-                  f"Of {tally['runs']} runs, {tally['best']} ended on the best code, {tally['near']} within one code "
-                  f"of it and {tally['trim']} on the production-test code. The largest |skew| at a final code was "
-                  f"{max(worst) * 1e12:.2f} ps."]
+    if results:
+        lines += ["", "## Summary", ""]
+        lines += code_table_head(["Code from", "Samples", "On the best code", "Within one code", "Mean code error",
+                                  "On the production-test code", "Largest skew (ps)"])
+        for name, entries in results.items():
+            errors = [error for error, _, _ in entries]
+            lines.append(f"| {name} | {len(entries)} | {sum(error == 0 for error in errors)} | {within_one(errors)} "
+                         f"| {sum(errors) / len(errors):+.2f} | {sum(same for _, _, same in entries)} "
+                         f"| {max(skew for _, skew, _ in entries) * 1e12:.2f} |")
     else:
         failures.append(f"no sample could be read (the signoff log ends with: {last_line(arguments.log)})")
     lines += failure_section(failures, "Every sample was read, and every run ended within one code of the best.")
     return write(Path(arguments.out), "\n".join(lines) + "\n", failures,
-                 f"{tally['runs']} runs, {len(failures)} failures")
+                 f"{len(results.get('Production-test procedure', []))} samples, {len(failures)} failures")
 
 
 def last_line(path):

@@ -149,3 +149,15 @@ def test_ramp_degrees():
 def test_errors_text_and_count():
     assert estimator_records.errors_text([-6, 2, 0]) == "-6 / +2 / +0"
     assert estimator_records.within_one([-6, 2, 0, 1, -1]) == 3
+
+
+def test_mismatch_record_without_samples_fails(tmp_path):
+    out = tmp_path / "mismatch.md"
+    log = tmp_path / "model.log"
+    log.write_text("corner tt\nSIGNOFF ERROR: the bench failed\n")
+    status = estimator_records.main(["mismatch", "--run", str(tmp_path), "--samples", "2", "--log", str(log),
+                                     "--origin", "none", "--command", "make estimator-mismatch", "--out", str(out)])
+    failures = out.read_text().split("## Failures")[1]
+    assert status == 1
+    assert "sample 2: " in failures and "tt_sample_2/model_parameters.json is missing" in failures
+    assert "the signoff log ends with: SIGNOFF ERROR: the bench failed" in failures
