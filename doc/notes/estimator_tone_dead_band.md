@@ -2,7 +2,7 @@
 
 ## What we saw
 
-On the tt error model, a sine at -1 dBFS brings the code to the best code (16) or one below it at 1.0123, 2.0123, 4.0123 and 9.0123 MHz. At 3.0123 MHz the loop stops three codes short from either side (codes 13 and 19, about 18 ps of skew), and at 8.0123 MHz it ends six and five codes away. A sine at exactly 3.125 MHz or 8.125 MHz holds wherever it starts. The figures are in doc/estimator_accuracy.md and doc/estimator_limits.md, with the model of the clean-clone CI run of commit 7328973.
+On the tt error model, a sine at -1 dBFS brings the code to the best code (16) or one below it at 1.0123, 2.0123, 4.0123 and 9.0123 MHz. At 3.0123 MHz the loop stops three codes short from either side (codes 13 and 19, about 18 ps of skew), and at 8.0123 MHz it ends six and five codes away. A sine at exactly 3.125 MHz held at codes 10 and 22, and one at 8.125 MHz held at code 22, where each started. The figures are in doc/estimator_accuracy.md and doc/estimator_limits.md, with the model of the clean-clone CI run of commit 7328973.
 
 The first block from code 22 (40 ps) shows why. Its eight parts range from 12.1e6 to 20.3e6 LSB^2 at 3.0123 MHz and from 19.7e6 to 44.5e6 at 8.0123 MHz, against 17.9e6 to 19.9e6 at 9.0123 MHz. At 8.0123 MHz the spread is more than twice the balance even at 40 ps, so the block holds.
 
