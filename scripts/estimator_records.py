@@ -453,7 +453,8 @@ def temperature(arguments):
                     "the hottest or down the other way. The loop starts on the best code at the first temperature, "
                     f"with a sine at {LEVEL_DBFS:.0f} dBFS and the model's noise at seed {SEED}. Each cell gives the "
                     "code in force as the ramp passes the temperature and, in parentheses, the skew there in ps. The "
-                    f"last row is after {RAMP_SETTLE_BLOCKS} more blocks at the end temperature.")
+                    f"last row is after {RAMP_SETTLE_BLOCKS} more blocks at the end temperature. A mismatch sample "
+                    "is drawn with the same fixed seed at every temperature, so each sample's ramp is one circuit.")
     sets = [("Without mismatch", "")] + [(f"Mismatch sample {sample}", f"_sample_{sample}")
                                          for sample in range(1, arguments.samples + 1)]
     for title, suffix in sets:
