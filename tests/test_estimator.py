@@ -81,11 +81,21 @@ def test_split_stream_matches_one_pass():
 # VOTE THRESHOLDS
 
 def test_activity_threshold():
-    parts = (10,) * 8
+    parts = (1,) * 8  # a balance of 8, at the ceiling of 1024 >> 7
     assert vote(parts, (1 << 10) - 1, SHORT) == 0
     assert vote(parts, 1 << 10, SHORT) == 1
     assert vote(tuple(-part for part in parts), 1 << 10, SHORT) == -1
-    assert PRODUCT.activity_min == 1 << 22
+    assert PRODUCT.activity_min == 1 << 26
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ceiling(sign):
+    activity = 1 << 20  # ceiling of 8192
+    at_ceiling = tuple(sign * part for part in (1024,) * 8)
+    over = tuple(sign * part for part in (1025,) + (1024,) * 7)
+    assert vote(at_ceiling, activity, SHORT) == sign
+    assert vote(over, activity, SHORT) == 0
+    assert vote(over[::-1], activity, SHORT) == 0
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -116,7 +126,7 @@ def test_spread_threshold(sign):
 
 def decided(state, direction):
     """State after one block that votes direction."""
-    parts = (direction * 100_000,) * 8  # far outside the dead zone of 16384
+    parts = (direction * 100_000,) * 8  # between the dead zone of 16384 and the ceiling of 8388608
     return decide(state, parts, 1 << 30, 0)[0]
 
 
@@ -147,7 +157,15 @@ def test_hold_clears_the_run():
 @pytest.mark.parametrize("code, direction", [(0, 1), (31, -1)])
 def test_code_saturates(code, direction):
     state = decided(decided(start(code), direction), direction)
-    assert (state.code, state.run) == (code, 0)
+    assert (state.code, state.run, state.limit) == (code, 0, True)
+    assert decided(state, 0).limit
+    assert not start(code).limit
+
+
+@pytest.mark.parametrize("code, direction", [(1, 1), (30, -1)])
+def test_last_step_inside_the_range_sets_no_limit(code, direction):
+    state = decided(decided(start(code), direction), direction)
+    assert (state.code, state.limit) == (code - direction, False)
 
 
 def test_decision_clears_the_block():
@@ -221,7 +239,7 @@ def test_bad_start_code_fails(code):
         start(code)
 
 
-@pytest.mark.parametrize("pairs_log2", [3, 17, 8.0, True, None])
+@pytest.mark.parametrize("pairs_log2", [3, 21, 8.0, True, None])
 def test_bad_settings_fail(pairs_log2):
     with pytest.raises(EstimatorError):
         Settings(pairs_log2)

@@ -23,7 +23,7 @@ def fitted(skew_ps=0.0, temperature_c=27.0, step_ps=6.5):
 
 def trace(start, steps):
     """Trace whose decision n ends on sample 100 (n + 1) - 1 with the code given."""
-    decisions = [Decision(sample=100 * (index + 1) - 1, balance=0, spread=0, activity=0, vote=0, code=code)
+    decisions = [Decision(sample=100 * (index + 1) - 1, balance=0, spread=0, activity=0, vote=0, code=code, limit=False)
                  for index, code in enumerate(steps)]
     return Trace(start_code=start, decisions=decisions)
 
