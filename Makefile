@@ -207,7 +207,8 @@ ESTIMATOR_MISMATCH := $(or $(ESTIMATOR_MISMATCH_RUN),build/estimator/mismatch)
 ESTIMATOR_RAMP := $(or $(ESTIMATOR_RAMP_RUN),build/estimator/ramp)
 ESTIMATOR_GIVEN = $(strip $(foreach name,ESTIMATOR_RUN ESTIMATOR_MISMATCH_RUN ESTIMATOR_RAMP_RUN ESTIMATOR_ORIGIN,\
 	$(if $(filter command line,$(origin $(name))),$(name)='$($(name))')))
-ESTIMATOR_RECORD = $(PYTHON) scripts/estimator_records.py $(1) --origin "$(ESTIMATOR_ORIGIN)" \
+ESTIMATOR_LOOP_JOBS ?= 6
+ESTIMATOR_RECORD = $(PYTHON) scripts/estimator_records.py $(1) --jobs $(ESTIMATOR_LOOP_JOBS) --origin "$(ESTIMATOR_ORIGIN)" \
 	--command "make $@$(if $(ESTIMATOR_GIVEN), $(ESTIMATOR_GIVEN))" --out doc/estimator_$(1).md
 
 estimator-records: estimator-convergence estimator-accuracy estimator-limits estimator-mismatch estimator-temperature

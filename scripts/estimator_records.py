@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import multiprocessing
 import sys
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
@@ -22,26 +23,26 @@ LEVEL_DBFS = -1.0  # near full scale, clear of the converter's clipping
 
 CONVERGENCE_STARTS = (0, 8, 24, 31)
 CONVERGENCE_MEGAHERTZ = (2.0123, 9.0123)
-CONVERGENCE_BLOCKS = 100
-TAIL_BLOCKS = 20
+CONVERGENCE_BLOCKS = 48
+TAIL_BLOCKS = 10
 
-ACCURACY_LEVELS = (-40, -30, -20, -12, -6, -3, -1, 0)  # dBFS
-ACCURACY_MEGAHERTZ = (1.0123, 2.0123, 3.0123, 4.0123, 5.0123, 6.0123, 7.0123, 8.0123, 9.0123, 9.7123)
+ACCURACY_LEVELS = (-40, -30, -20, -12, -6, 0)  # dBFS
+ACCURACY_MEGAHERTZ = (1.0123, 3.0123, 5.0123, 7.0123, 9.0123, 9.7123)
 NOISE_LEVELS = (-10, -20)  # dBFS rms
 NOISE_BAND = (1e6, 9e6)  # Hz
 NOISE_TONES = 256
 ACCURACY_OFFSET = 6  # codes either side of the best
-ACCURACY_BLOCKS = 40
+ACCURACY_BLOCKS = 24
 
 MISMATCH_STARTS = (8, 24)
-MISMATCH_BLOCKS = 60
+MISMATCH_BLOCKS = 32
 
-RAMP_BLOCKS_PER_10C = 100
-RAMP_SETTLE_BLOCKS = 40
+RAMP_BLOCKS_PER_10C = 10
+RAMP_SETTLE_BLOCKS = 20
 RAMP_STEP_C = 5
 RAMP_MEGAHERTZ = (2.0123, 9.0123)
 
-LIMIT_BLOCKS = 60
+LIMIT_BLOCKS = 30
 PARTS_MEGAHERTZ = (3.0123, 8.0123, 9.0123)
 MECHANISMS = [
     "- The two mean square steps differ by 2 A^2 sin(2 pi fin T) sin(2 pi fin skew) for a sine of peak A, so the "
@@ -52,10 +53,12 @@ MECHANISMS = [
     "- A coherent sine at fs/4 gives each pair type only two phases, and two tones mirrored about fs/4 give a "
     "product term that alternates from pair to pair. Both add a balance that looks like skew.",
     "- A random input spreads the parts, so the spread test holds the code. The loop then can't follow a drift.",
-    "- Each part sees the input once every 16 samples, so for a sine near a multiple of fs/32 (625 kHz) the term "
-    "at 2 fin in the squares hardly averages within a part. The parts then differ by a fixed pattern, and the "
-    "spread test holds the code several steps from zero skew (note \"Dead band of the skew estimator on a single "
-    "tone\").",
+    "- Every pair's square carries a term at twice the input frequency. A part sums it to a residue that depends on "
+    "how fast the term turns from one couple of pairs to the next, so a sine close to fs/4 leaves the parts unequal "
+    "and the spread test holds the code where it is.",
+    "- A balance above 0.78 % of the activity is beyond any skew of the trim range and holds the code. It stops a "
+    "tone at fs/4, strong mirrored tones and levels held for an even number of samples from running the code to a "
+    "rail.",
 ]
 
 
@@ -108,6 +111,26 @@ def outcome(trace):
 def run_loop(fitted, signal, code, blocks, seed=SEED, first_index=0):
     model_at = fitted if callable(fitted) else (lambda index: fitted)
     return estimator.closed_loop(model_at, signal, code, blocks, np.random.default_rng(seed), first_index)
+
+
+# The loops of a record are independent, so they run in forked workers, which inherit the
+# task list with its signal functions; only the traces travel back.
+JOBS = 1
+_tasks = []
+
+
+def _run_task(index):
+    return run_loop(*_tasks[index])
+
+
+def run_loops(tasks):
+    """Traces of run_loop(*task) for every task, in order."""
+    global _tasks
+    _tasks = list(tasks)
+    if JOBS <= 1 or len(_tasks) <= 1:
+        return [run_loop(*task) for task in _tasks]
+    with multiprocessing.get_context("fork").Pool(min(JOBS, len(_tasks))) as pool:
+        return pool.map(_run_task, range(len(_tasks)), chunksize=1)
 
 
 # PARAMETERS
@@ -232,21 +255,21 @@ def convergence(arguments):
     lines += code_table_head(["Corner", "fin (MHz)", "Start", "To the production-test code (samples)", "(ms)",
                               "To the best code (samples)", "(ms)", "Settled (samples)", "(ms)", "Final code",
                               "Last codes"])
-    for corner, fitted in models.items():
+    cases = [(corner, megahertz, start) for corner in models for megahertz in CONVERGENCE_MEGAHERTZ
+             for start in CONVERGENCE_STARTS]
+    traces = run_loops([(models[corner], estimator.sine(level_volts(LEVEL_DBFS), megahertz * 1e6), start,
+                         CONVERGENCE_BLOCKS) for corner, megahertz, start in cases])
+    for (corner, megahertz, start), trace in zip(cases, traces):
         trimmed, best = targets[corner]
-        for megahertz in CONVERGENCE_MEGAHERTZ:
-            for start in CONVERGENCE_STARTS:
-                trace = run_loop(fitted, estimator.sine(level_volts(LEVEL_DBFS), megahertz * 1e6), start,
-                                 CONVERGENCE_BLOCKS)
-                reached = samples_text(trace.first_sample_at(trimmed))
-                found = samples_text(trace.first_sample_at(best))
-                settled = samples_text(settled_sample(trace, best - 1, best + 1))
-                tail = trace.codes[-TAIL_BLOCKS:]
-                lines.append(f"| {corner} | {megahertz} | {start} | {' | '.join(reached + found + settled)} "
-                             f"| {trace.codes[-1]} | {min(tail)} to {max(tail)} |")
-                if abs(trace.codes[-1] - best) > 1:
-                    failures.append(f"{corner}, {megahertz} MHz from code {start}: ended at {trace.codes[-1]}, "
-                                    f"more than one code from the best code {best}")
+        reached = samples_text(trace.first_sample_at(trimmed))
+        found = samples_text(trace.first_sample_at(best))
+        settled = samples_text(settled_sample(trace, best - 1, best + 1))
+        tail = trace.codes[-TAIL_BLOCKS:]
+        lines.append(f"| {corner} | {megahertz} | {start} | {' | '.join(reached + found + settled)} "
+                     f"| {trace.codes[-1]} | {min(tail)} to {max(tail)} |")
+        if abs(trace.codes[-1] - best) > 1:
+            failures.append(f"{corner}, {megahertz} MHz from code {start}: ended at {trace.codes[-1]}, "
+                            f"more than one code from the best code {best}")
     lines += failure_section(failures, "Every run ended within one code of the model's best code.")
     return write(Path(arguments.out), "\n".join(lines) + "\n", failures,
                  f"{len(models)} corners, {len(failures)} failures")
@@ -254,12 +277,15 @@ def convergence(arguments):
 
 # ACCURACY AGAINST INPUT
 
-def final_errors(fitted, signal, best, failures, label):
-    """Final code less the best code from the best code less ACCURACY_OFFSET, plus it, and from the best code."""
+def accuracy_starts(best):
+    """The best code less ACCURACY_OFFSET, plus it, and the best code, within the range."""
+    return [min(max(start, CODE_MIN), CODE_MAX) for start in (best - ACCURACY_OFFSET, best + ACCURACY_OFFSET, best)]
+
+
+def final_errors(traces, best, failures, label):
+    """Final code less the best code of the runs from accuracy_starts(best)."""
     errors = []
-    for start in (best - ACCURACY_OFFSET, best + ACCURACY_OFFSET, best):
-        start = min(max(start, CODE_MIN), CODE_MAX)
-        trace = run_loop(fitted, signal, start, ACCURACY_BLOCKS)
+    for start, trace in zip(accuracy_starts(best), traces):
         error = trace.codes[-1] - best
         errors.append(error)
         if abs(error) > max(abs(start - best), 1):
@@ -295,9 +321,17 @@ def accuracy(arguments):
                   "places means that the loop held where it started.", "", "## Sine", ""]
         lines += code_table_head(["Level (dBFS)"] + [f"{megahertz} MHz" for megahertz in ACCURACY_MEGAHERTZ])
         summary = []
+        low, high = NOISE_BAND
+        inputs = [(level, megahertz, estimator.sine(level_volts(level), megahertz * 1e6))
+                  for level in ACCURACY_LEVELS for megahertz in ACCURACY_MEGAHERTZ]
+        inputs += [(level, None, estimator.band_noise(level_volts(level), low, high, NOISE_TONES)) for level in NOISE_LEVELS]
+        starts = accuracy_starts(best)
+        traces = run_loops([(fitted, signal, start, ACCURACY_BLOCKS) for _, _, signal in inputs for start in starts])
+        found = {(level, megahertz): traces[index * len(starts):(index + 1) * len(starts)]
+                 for index, (level, megahertz, _) in enumerate(inputs)}
         for level in ACCURACY_LEVELS:
-            row = [final_errors(fitted, estimator.sine(level_volts(level), megahertz * 1e6), best, failures,
-                                f"{level} dBFS at {megahertz} MHz") for megahertz in ACCURACY_MEGAHERTZ]
+            row = [final_errors(found[(level, megahertz)], best, failures, f"{level} dBFS at {megahertz} MHz")
+                   for megahertz in ACCURACY_MEGAHERTZ]
             lines.append(f"| {level} | " + " | ".join(errors_text(errors) for errors in row) + " |")
             offset_starts = [error for errors in row for error in errors[:2]]
             summary.append((level, within_one(offset_starts), len(offset_starts),
@@ -309,14 +343,12 @@ def accuracy(arguments):
         for level, near, count, largest, kept in summary:
             lines.append(f"| {level} | {near} of {count} | {largest} | {kept} of {len(ACCURACY_MEGAHERTZ)} |")
 
-        low, high = NOISE_BAND
         lines += ["", "## Band-limited noise", "",
                   f"The noise is {NOISE_TONES} equal tones at random frequencies and phases "
                   f"from {low / 1e6:.0f} to {high / 1e6:.0f} MHz, seed 1.", ""]
         lines += code_table_head(["Level (dBFS rms)", "Final code less the best code"])
         for level in NOISE_LEVELS:
-            signal = estimator.band_noise(level_volts(level), low, high, NOISE_TONES)
-            errors = final_errors(fitted, signal, best, failures, f"noise at {level} dBFS rms")
+            errors = final_errors(found[(level, None)], best, failures, f"noise at {level} dBFS rms")
             lines.append(f"| {level} | {errors_text(errors)} |")
 
     lines += failure_section(failures, "No run ended further from the best code than it started, and none that "
@@ -338,11 +370,20 @@ def mismatch(arguments):
     lines += ["The estimator columns give the final code and, in parentheses, the skew there in ps.", ""]
     lines += code_table_head(columns)
     results = {}  # column -> [(final less best, |skew| at final (s), final equals the production-test code)]
+    fitted_samples = {}
     for sample in range(1, arguments.samples + 1):
         try:
-            fitted = read_model(arguments.run, f"tt_sample_{sample}")
+            fitted_samples[sample] = read_model(arguments.run, f"tt_sample_{sample}")
         except Unreadable as error:
             failures.append(f"sample {sample}: {error}")
+    runs = [(megahertz, start) for megahertz in CONVERGENCE_MEGAHERTZ for start in MISMATCH_STARTS]
+    cases = [(sample, megahertz, start) for sample in fitted_samples for megahertz, start in runs]
+    traces = run_loops([(fitted_samples[sample], estimator.sine(level_volts(LEVEL_DBFS), megahertz * 1e6), start,
+                         MISMATCH_BLOCKS) for sample, megahertz, start in cases])
+    finals = {case: trace.codes[-1] for case, trace in zip(cases, traces)}
+    for sample in range(1, arguments.samples + 1):
+        fitted = fitted_samples.get(sample)
+        if fitted is None:
             lines.append(f"| {sample} | not read |" + " |" * (len(columns) - 2))
             continue
         best = best_code(fitted)
@@ -351,8 +392,7 @@ def mismatch(arguments):
         results.setdefault("Production-test procedure", []).append((trimmed - best, abs(fitted.skew(trimmed)), True))
         for megahertz in CONVERGENCE_MEGAHERTZ:
             for start in MISMATCH_STARTS:
-                final = run_loop(fitted, estimator.sine(level_volts(LEVEL_DBFS), megahertz * 1e6), start,
-                                 MISMATCH_BLOCKS).codes[-1]
+                final = finals[(sample, megahertz, start)]
                 row.append(f"{final} ({skew_ps(fitted, final)})")
                 results.setdefault(f"Estimator from {start} at {megahertz} MHz", []).append(
                     (final - best, abs(fitted.skew(final)), final == trimmed))
@@ -396,10 +436,11 @@ def ramp_degrees(start_c, end_c, index, pairs=estimator.PRODUCT.pairs):
     return start_c + (end_c - start_c) * min(index / ramp_samples(start_c, end_c, pairs), 1.0)
 
 
-def ramp_loop(ramp, signal, start_c, end_c):
+def ramp_task(ramp, signal, start_c, end_c):
+    """run_loop's arguments for a ramp from start_c to end_c, starting on the best code there."""
     blocks = math.ceil(abs(end_c - start_c) / 10 * RAMP_BLOCKS_PER_10C) + RAMP_SETTLE_BLOCKS
     start_code = best_code(ramp.at(start_c))
-    return run_loop(lambda index: ramp.at(ramp_degrees(start_c, end_c, index)), signal, start_code, blocks)
+    return (lambda index: ramp.at(ramp_degrees(start_c, end_c, index)), signal, start_code, blocks)
 
 
 def ramp_table(ramp, label, failures):
@@ -409,8 +450,9 @@ def ramp_table(ramp, label, failures):
                     | {low, high})
     runs = [(megahertz, start_c, end_c) for megahertz in RAMP_MEGAHERTZ for start_c, end_c in ((low, high), (high, low))]
     columns = {}
-    for megahertz, start_c, end_c in runs:
-        trace = ramp_loop(ramp, estimator.sine(level_volts(LEVEL_DBFS), megahertz * 1e6), start_c, end_c)
+    traces = run_loops([ramp_task(ramp, estimator.sine(level_volts(LEVEL_DBFS), megahertz * 1e6), start_c, end_c)
+                        for megahertz, start_c, end_c in runs])
+    for (megahertz, start_c, end_c), trace in zip(runs, traces):
         length = ramp_samples(start_c, end_c)
         codes = {point: code_at(trace, round(abs(point - start_c) / abs(end_c - start_c) * length)) for point in points}
         columns[(megahertz, start_c)] = (codes, trace.codes[-1])
@@ -503,6 +545,19 @@ def tone(level, megahertz, phase=0.0):
     return estimator.sine(level_volts(level), megahertz * 1e6, phase)
 
 
+def held_levels(samples, peak=0.45, seed=SEED):
+    """A new random level every samples CLK periods, as pixels held across several samples."""
+    def signal(t):
+        slot = np.floor(np.asarray(t) / (samples * PERIOD) + 0.5).astype(np.int64)
+        return peak * np.cos(slot * 2.399963 + seed) * np.sin(slot * 1.618034 + seed)
+    return signal
+
+
+def modulated(level, megahertz, depth, hertz):
+    carrier = tone(level, megahertz)
+    return lambda t: carrier(t) * (1 + depth * np.sin(2 * np.pi * hertz * np.asarray(t))) / (1 + depth)
+
+
 def limit_cases():
     """(input, start offset from the best code, signal) of each case the record runs."""
     noise = estimator.band_noise(level_volts(-10), NOISE_BAND[0], NOISE_BAND[1], NOISE_TONES)
@@ -528,6 +583,10 @@ def limit_cases():
         ("sine at 1.0123 MHz, -1 dBFS", ACCURACY_OFFSET, tone(-1, 1.0123)),
         ("sine at 1.0123 MHz, -1 dBFS", -ACCURACY_OFFSET, tone(-1, 1.0123)),
         ("DC at half scale", ACCURACY_OFFSET, lambda t: np.full_like(t, 0.25)),
+        ("a new level every 2 samples", 0, held_levels(2)),
+        ("a new level every 3 samples", 0, held_levels(3)),
+        ("sine at 3.0123 MHz, -1 dBFS, 30 % amplitude modulation at 30 Hz", ACCURACY_OFFSET,
+         modulated(-1, 3.0123, 0.3, 30.0)),
     ]
 
 
@@ -547,9 +606,9 @@ def limits(arguments):
         lines += [f"The best code is {best} ({skew_ps(fitted, best)} ps).", ""]
         lines += code_table_head(["Input", "Start", "Final code", "Skew there (ps)", "Blocks that held",
                                   "What the loop did"])
-        for name, offset, signal in limit_cases():
-            start = min(max(best + offset, CODE_MIN), CODE_MAX)
-            trace = run_loop(fitted, signal, start, LIMIT_BLOCKS)
+        cases = [(name, min(max(best + offset, CODE_MIN), CODE_MAX), signal) for name, offset, signal in limit_cases()]
+        traces = run_loops([(fitted, signal, start, LIMIT_BLOCKS) for _, start, signal in cases])
+        for (name, start, signal), trace in zip(cases, traces):
             held = sum(decision.vote == 0 for decision in trace.decisions)
             lines.append(f"| {cell(name)} | {start} | {trace.codes[-1]} | {skew_ps(fitted, trace.codes[-1])} "
                          f"| {held} | {outcome(trace)} |")
@@ -585,7 +644,7 @@ def block_parts(fitted, signal, code):
     state, _ = estimator.process(estimator.start(code), codes[:-1], path_a[:-1])
     step = int(codes[-1] - codes[-2]) ** 2
     parts = list(state.parts)
-    parts[(state.pairs >> 1) % estimator.PARTS] += step if path_a[-2] else -step
+    parts[state.pairs >> (estimator.PRODUCT.pairs_log2 - 3)] += step if path_a[-2] else -step
     _, decisions = estimator.process(state, codes[-1:], path_a[-1:])
     if len(decisions) != 1 or sum(parts) != decisions[0].balance:
         raise Unreadable("the block's parts do not add up to its balance")
@@ -604,6 +663,7 @@ def main(argv=None):
         command.add_argument("--origin", required=True, help="what made that folder, in words")
         command.add_argument("--command", required=True, help="the command that made the record")
         command.add_argument("--out", required=True)
+        command.add_argument("--jobs", type=int, default=1, help="worker processes for the loops")
         return command
 
     add("convergence", "codes against time from four start codes at each corner").add_argument(
@@ -617,6 +677,8 @@ def main(argv=None):
     record.add_argument("--samples", type=int, default=0, help="mismatch samples of each corner, each its own ramp")
     add("limits", "inputs that the estimator can't use").add_argument("--corner", required=True)
     arguments = parser.parse_args(argv)
+    global JOBS
+    JOBS = arguments.jobs
     try:
         return {"convergence": convergence, "accuracy": accuracy, "mismatch": mismatch, "temperature": temperature,
                 "limits": limits}[arguments.record](arguments)

@@ -139,11 +139,12 @@ def test_record_lists_a_missing_corner_as_a_failure(tmp_path):
 
 
 def test_ramp_degrees():
-    # 100 blocks of 16 pairs for every 10 C
-    assert estimator_records.ramp_samples(-40.0, 85.0, 16) == pytest.approx(20_000)
-    assert estimator_records.ramp_degrees(-40.0, 85.0, 1600, 16) == pytest.approx(-30.0)
-    assert estimator_records.ramp_degrees(85.0, -40.0, 1600, 16) == pytest.approx(75.0)
-    assert estimator_records.ramp_degrees(-40.0, 85.0, 50_000, 16) == pytest.approx(85.0)
+    # 10 blocks of 16 pairs for every 10 C
+    assert estimator_records.RAMP_BLOCKS_PER_10C == 10
+    assert estimator_records.ramp_samples(-40.0, 85.0, 16) == pytest.approx(2_000)
+    assert estimator_records.ramp_degrees(-40.0, 85.0, 160, 16) == pytest.approx(-30.0)
+    assert estimator_records.ramp_degrees(85.0, -40.0, 160, 16) == pytest.approx(75.0)
+    assert estimator_records.ramp_degrees(-40.0, 85.0, 5_000, 16) == pytest.approx(85.0)
 
 
 def test_errors_text_and_count():
