@@ -6,7 +6,7 @@ CONFIG := signoff/outphase_hold.toml
 
 .PHONY: all rtl layout layout-plot check pytest signoff pending test spectrum datasheet-plots crossings crossing-runs mismatch-record model-records model-runs model-mismatch model-comparison comparison-runs schematic-compare \
 	temperature-record temperature-runs temperature-table \
-	estimator-records estimator-convergence estimator-accuracy estimator-limits estimator-mismatch estimator-temperature clean
+	estimator-records estimator-convergence estimator-accuracy estimator-limits estimator-mismatch estimator-temperature estimator-curves clean
 
 all: rtl
 
@@ -225,6 +225,11 @@ estimator-limits: $(if $(ESTIMATOR_RUN),,build/estimator/model.log)
 estimator-mismatch: $(if $(ESTIMATOR_MISMATCH_RUN),,build/estimator/mismatch.log)
 	$(call ESTIMATOR_RECORD,mismatch) --run $(ESTIMATOR_MISMATCH) --samples $(ESTIMATOR_SAMPLES) \
 		--log $(if $(ESTIMATOR_MISMATCH_RUN),$(ESTIMATOR_MISMATCH_RUN).log,build/estimator/mismatch.log)
+
+# The curves are drawn by the same script at tt, from the model of ESTIMATOR_RUN.
+estimator-curves: $(if $(ESTIMATOR_RUN),,build/estimator/model.log)
+	$(PYTHON) scripts/estimator_records.py curves --jobs $(ESTIMATOR_LOOP_JOBS) --origin "$(ESTIMATOR_ORIGIN)" \
+		--command "make $@" --run $(ESTIMATOR_MODEL) --corner tt --out doc
 
 estimator-temperature: $(if $(ESTIMATOR_RAMP_RUN),,build/estimator/ramp.log)
 	$(call ESTIMATOR_RECORD,temperature) --run $(ESTIMATOR_RAMP) --folders $(ESTIMATOR_RAMP_CORNERS) \

@@ -651,6 +651,62 @@ def block_parts(fitted, signal, code):
     return tuple(parts), decisions[0]
 
 
+# CURVES
+
+CURVE_LEVELS = (-40, -35, -30, -25, -20, -15, -10, -5, 0)  # dBFS
+CURVE_MEGAHERTZ = (1.0123, 3.0123, 7.0123, 9.0123, 9.7123)
+
+
+def curves(arguments):
+    """Datasheet curves at one corner: the code against time from four starts, and the final code error
+    against input level from ACCURACY_OFFSET codes above the best."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fitted = read_model(arguments.run, arguments.corner)
+    best = best_code(fitted)
+    out = Path(arguments.out)
+
+    cases = [(megahertz, start) for megahertz in CONVERGENCE_MEGAHERTZ for start in CONVERGENCE_STARTS]
+    traces = run_loops([(fitted, estimator.sine(level_volts(LEVEL_DBFS), megahertz * 1e6), start, CONVERGENCE_BLOCKS)
+                        for megahertz, start in cases])
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    for (megahertz, start), trace in zip(cases, traces):
+        seconds = [0.0] + [(decision.sample + 1) * PERIOD for decision in trace.decisions]
+        axes.step(seconds, trace.codes, where="post", linestyle="-" if megahertz == CONVERGENCE_MEGAHERTZ[0] else "--",
+                  label=f"{megahertz} MHz from {start}")
+    axes.axhline(best, color="grey", linewidth=0.5)
+    axes.set_xlabel("time (s)")
+    axes.set_ylabel("trim code")
+    axes.set_title(f"{arguments.corner}, {LEVEL_DBFS:.0f} dBFS, best code {best}")
+    axes.legend(fontsize="x-small", ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "estimator_convergence.png", dpi=100)
+    plt.close(figure)
+
+    start = best + ACCURACY_OFFSET
+    cases = [(megahertz, level) for megahertz in CURVE_MEGAHERTZ for level in CURVE_LEVELS]
+    traces = run_loops([(fitted, estimator.sine(level_volts(level), megahertz * 1e6), start, ACCURACY_BLOCKS)
+                        for megahertz, level in cases])
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    for megahertz in CURVE_MEGAHERTZ:
+        errors = [trace.codes[-1] - best for (frequency, _), trace in zip(cases, traces) if frequency == megahertz]
+        axes.plot(CURVE_LEVELS, errors, "o-", markersize=3, label=f"{megahertz} MHz")
+    axes.axhspan(-1, 1, color="tab:green", alpha=0.15)
+    axes.set_xlabel("input level (dBFS)")
+    axes.set_ylabel("final code less best code")
+    axes.set_title(f"{arguments.corner}, from code {start} ({ACCURACY_OFFSET} above the best), "
+                   f"{ACCURACY_BLOCKS} blocks")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize="small")
+    figure.tight_layout()
+    figure.savefig(out / "estimator_accuracy.png", dpi=100)
+    plt.close(figure)
+    print(f"wrote {out / 'estimator_convergence.png'} and {out / 'estimator_accuracy.png'}")
+    return 0
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -676,12 +732,13 @@ def main(argv=None):
     record.add_argument("--folders", nargs="+", required=True, help="the run's corner folders, one a temperature")
     record.add_argument("--samples", type=int, default=0, help="mismatch samples of each corner, each its own ramp")
     add("limits", "inputs that the estimator can't use").add_argument("--corner", required=True)
+    add("curves", "datasheet curves, into the folder --out").add_argument("--corner", required=True)
     arguments = parser.parse_args(argv)
     global JOBS
     JOBS = arguments.jobs
     try:
         return {"convergence": convergence, "accuracy": accuracy, "mismatch": mismatch, "temperature": temperature,
-                "limits": limits}[arguments.record](arguments)
+                "limits": limits, "curves": curves}[arguments.record](arguments)
     except Unreadable as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
