@@ -200,6 +200,28 @@ Two long records come from the model, each made once outside CI:
 
 The first runs the model bench at the three corners and writes doc/model_records.md (alias spur against code at each corner with the transistor points at tt, and against fin from 1 to 10 MHz at tt). The second runs the block benches at tt with 30 mismatch samples and compares the model's alias spur after trim with the transistors' record in doc/mismatch_tt.md, writing doc/model_mismatch_tt.md. Both mismatch records were last made on commit b418bef, before the trim delay's units were merged and the equaliser was added. The median alias spur after trim is -85.4 dBc over the 30 model samples and -85.0 dBc over the 10 transistor samples.
 
+## Background skew estimator
+
+rtl/skew_estimator.sv is an optional logic block for the converter's digital side that keeps path B's trim code at its best value in normal operation, and is off by default (doc/skew_estimator.md gives its ports, timing and verification, and the datasheet its figures). It compares the mean square step of A-to-B sample pairs with that of B-to-A pairs over blocks of 2^20 pairs and moves the code one step after two equal votes. It holds when a block carries no skew information: too little activity, a balance inside a dead zone of 15 ppm of the activity or above a ceiling of 0.78 %, or parts of the block that disagree. outphase_hold/estimator.py is its bit-exact reference in integer arithmetic on the codes of an ideal 12-bit column ADC (1 LSB = 1 V/4096, about the hold's own noise), and the note "Statistic of the skew estimator" gives the faults of the first cuts.
+
+| Row | Figure | Limit | Bench |
+|---|---|---|---|
+| estimator_direction | model.estimator_wrong_votes, the reference's votes on the whole circuit's mode-both captures at the model's optimum plus and minus four, repeated over one block, that do not point toward the optimum | 0, at tt | model (no deck of its own) |
+| estimator_bench, estimator_reset | estimator_logic.failures and reset_unknowns: the logic against vectors that the reference writes, every clock, in Icarus | 0 | estimator_logic |
+| estimator_setup, estimator_hold, estimator_routed, estimator_drc, estimator_lvs | the stock OpenROAD flow by benches/flow/flow.py, as for the sequencer | slack at least 0, no violation, DRC or LVS difference | estimator_flow |
+| estimator_area, estimator_power | standard-cell area, power at 20 MHz and tt | 100000 um2, 2 mW | estimator_flow |
+
+The planted fault estimator_part_start (tests/faults/estimator_part_start.patch) leaves bit 0 out of the test for a part's first pair, and the logic bench catches it. The records come from the model, each made once outside CI by a make target that names the run folders it reads:
+
+    make estimator-convergence ESTIMATOR_RUN=FOLDER    # doc/estimator_convergence.md
+    make estimator-accuracy ESTIMATOR_RUN=FOLDER       # doc/estimator_accuracy.md
+    make estimator-limits ESTIMATOR_RUN=FOLDER         # doc/estimator_limits.md
+    make estimator-mismatch ESTIMATOR_MISMATCH_RUN=FOLDER
+    make estimator-temperature ESTIMATOR_RAMP_RUN=FOLDER
+    make estimator-curves ESTIMATOR_RUN=FOLDER         # doc/estimator_convergence.png, doc/estimator_accuracy.png
+
+Without a folder, each target runs the model bench first (estimator/ramp.toml adds the temperatures of the ramp). The records in doc/ read the three corners from the clean-clone CI run of 7328973, the 30 mismatch samples from `make model-mismatch` on commit cc80bea and the ramp's five temperatures from `make build/estimator/ramp.log` on d120338, whose circuits are those of the records' commit. On the model the loop reached within one code of the best code in 0.73 s from codes 8 and 24 and in 1.5 s from 0 and 31 at every corner, then took the best code and its neighbour in turn. From six codes off it ended within one code at 1 to 9.7 MHz from -12 to 0 dBFS, except within about 100 kHz of fs/4, and it held on noise, DC, tones at fs/4 and levels held over two samples. Over the 30 mismatch samples it ended within one code of the best in every run, as the production-test procedure did, and over a ramp from -40 to 85 C it stayed within one code of the best at every point.
+
 ## Sign-off
 
 The project needs `signoff`, installed on the machine, which runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -234,5 +256,7 @@ At tt on one thread, bootstrap takes 2 s, ota_op 1 s and trim about 7 min of CPU
 - doc/model_mismatch_tt.md, the error model over 30 mismatch samples of its block benches at tt, against the transistors (generated)
 - doc/model_comparison.md, the model against the whole circuit at ss_cold and ff_hot (generated)
 - doc/temperature_record.md, the trim code from 27 C against the code chosen at -40 and 85 C, on transistors (generated)
+- doc/skew_estimator.md, the skew estimator's ports, timing, verification and flow
+- doc/estimator_convergence.md, doc/estimator_accuracy.md, doc/estimator_limits.md, doc/estimator_mismatch.md and doc/estimator_temperature.md, the skew estimator on the error model (generated)
 - doc/design_review.rst, the review of the plan and what covers each finding
 - doc/notes/, one note for each design failure met, with its cause and fix

@@ -161,6 +161,73 @@ The path-gain error is the amplitude ratio of the paths less one.
 
 The transistor-level benches carry no noise, so they read the residual skew exactly. On silicon each sample also carries the sampled kT/C and the hold noise, about 240 uV rms at tt in the error model. From the statistics of the sine fit, that moves the residual skew read from one 64-sample capture in mode both by about 3 ps rms, half a trim step, and the model's own procedure read it 3.6 to 4.2 ps off (doc/model_records.md). The code can therefore come out one step from the best one. The alias spur after trim stays below -70 dBc at the next code in the model at every corner, but a tester that needs the best code should average several captures at each code.
 
+## Background skew estimator
+
+The skew estimator keeps path B's trim code at its best value in normal operation. It is a logic block for the converter's digital side (rtl/skew_estimator.sv, doc/skew_estimator.md), off by default. It takes every column ADC code with the path that sampled it, and its trim output drives T[4:0] in place of the register that holds the production-test code. While it is off, its output follows that code.
+
+It compares the mean square step of A-to-B sample pairs with that of B-to-A pairs over blocks of 2^20 pairs (52 ms at 20 MHz). For an input between DC and fs/2 a skew makes one larger than the other, while an offset or gain difference between the paths adds the same to both. Two equal votes in a row move the code one step, so the loop moves at most one step every 105 ms. A block gives no vote when the input carries no skew information:
+
+| Test | Holds when | Inputs it stops |
+|---|---|---|
+| Activity | the mean square step is under 64 LSB^2 | DC, very small or very slow inputs |
+| Dead zone | the balance is at most 15 ppm of the activity (0.4 ps at 2 MHz, 1.7 ps at 9 MHz) | an input near fs/2, a residual inside the dead zone |
+| Spread | the eighths of the block disagree, 2\|S\| at most the sum of \|8 b_i - S\| | random and noise-like inputs, inputs whose power changes within a block |
+| Ceiling | the balance is above 0.78 % of the activity, beyond any skew of the trim range | a tone at fs/4, mirrored tones about fs/4, levels held for an even number of samples |
+
+A step asked for beyond code 0 or 31 is not taken and raises at_limit, which stays high until the estimator is turned off. PHASE must mark the code of path A's sample, after the converter's own latency; a PHASE one sample off reverses the loop and runs the code to a rail.
+
+### What it follows
+
+On transistors the drift is small. With the code chosen at 27 C held fixed, the residual skew moved by at most 3.06 ps (about half a trim step) at -40 and 85 C, over the circuit without mismatch and three mismatch samples (doc/temperature_record.md, whole circuit at tt and 1.8 V). In two of those eight cases the best code moved by one, and the code from 27 C gave away 7.4 and 7.5 dB of alias spur (-77.6 and -80.2 dBc). The drift is about as large as the 3 ps rms that noise puts on one capture's reading in production test, so the estimator's worth lies as much in averaging away that noise as in following temperature.
+
+On the error model (tt, parameters from the clean-clone CI run of 7328973) the loop keeps within one code of the best code over a ramp from -40 to 85 C at 10 C every 0.52 s. Without mismatch and for two mismatch samples its code stayed within one code of the best at every 5 C point, with at most 5.24 ps of skew (doc/estimator_temperature.md). Over the 30 mismatch samples of the model at tt it ended within one code of the best code in every run, against the production-test procedure's 30 of 30 within one code and 25 of 30 on the best code (doc/estimator_mismatch.md).
+
+### Convergence and code error
+
+| Figure | Value | Conditions |
+|---|---|---|
+| Rate | one code per 105 ms | two blocks of 2^20 pairs |
+| Time to within one code of the best, from 8 or 24 | 0.73 s | -1 dBFS at 2.0123 or 9.0123 MHz, tt, ss_cold and ff_hot |
+| Time to within one code of the best, from 0 or 31 | 1.47 to 1.57 s | the same |
+| Final code | the best code and its neighbour in turn | the best code's residual (about 2 ps) lies outside the dead zone |
+| Final code error from 6 codes off, -12 to 0 dBFS | within one code at 1 to 9.7 MHz, except near fs/4 | tt, 24 blocks |
+| Final code error from 6 codes off, -20 dBFS | within one code in 8 of 12 runs | tt, 24 blocks |
+| Final code error from 6 codes off, -40 dBFS | within one code in 1 of 12 runs; the others hold | tt, 24 blocks |
+
+Started on the best code, the loop stayed within one code of it at every level and frequency tried. These figures come from the model (doc/estimator_convergence.md and doc/estimator_accuracy.md, `make estimator-convergence` and `make estimator-accuracy`).
+
+On transistors, the model bench feeds the mode-both captures of the whole circuit at the codes four steps either side of the model's optimum, repeated over one block and quantised to 12 bits, to the estimator's reference. The row estimator_direction requires both votes to point toward the optimum: in the model bench at tt on commit b1e4d7c (`signoff sim signoff/outphase_hold.toml model --corner tt -j 1`, extracted sampler and flip switches) the balance was -240 ppm of the activity at code 11 and +180 ppm at code 19, so the votes were -1 and +1, both toward code 15. The estimator's ceiling and limit flag came after that run and do not act at these balances.
+
+### What it can't follow
+
+| Input | What the loop does (model, tt, doc/estimator_limits.md) |
+|---|---|
+| band-limited noise, 1 to 9 MHz | holds wherever it is; following skew under noise would take about a minute of averaging |
+| a sine within about 100 kHz of fs/4 | holds; exactly at fs/4 the input carries no skew information |
+| tones mirrored about fs/4 | held by the ceiling when strong; a mirror component near -80 dBc biases the code by about one step |
+| an input above fs/2 | the balance reverses and the code runs to a rail, where at_limit rises |
+| a sine near fs/2 (9.9 MHz) | holds about 2 codes (15 ps) off the best |
+| a sine under about -30 dBFS at low frequency | holds |
+| an amplitude that changes within a block (30 % at 30 Hz) | holds |
+
+### Area and power
+
+| Figure | Value | Conditions |
+|---|---|---|
+| Standard-cell area | 59015 um2 (5908 cells, 595 flip-flops) | sky130_fd_sc_hd, stock OpenROAD flow |
+| Power | 1.63 mW | 20 MHz, tt, 1.80 V, activity from a 9.06 MHz sine on the final netlist |
+| Setup and hold slack | 7.79 ns (slow, -40 C), 0.090 ns (fast) | 5 % derate |
+
+Most of the power is clock: the tree and the flip-flops' clock pins take 1.16 mW, since every flip-flop is clocked on every edge. Gating the clock of the parts and of the decision logic would remove most of it.
+
+![Estimator convergence](estimator_convergence.png)
+
+The trim code against time on the model at tt, from codes 0, 8, 24 and 31 at -1 dBFS, drawn by `make estimator-curves`.
+
+![Estimator code error](estimator_accuracy.png)
+
+The final code less the best code after 24 blocks from six codes above the best, against input level, on the model at tt.
+
 ## Curves
 
 The curves are drawn by `make datasheet-plots`, which runs scripts/datasheet_plots.py on the folder of a `signoff run` of signoff/outphase_hold.toml (RUN, by default build/signoff/outphase_hold). The script stops with an error when an input is missing or cannot be read. The curves below were drawn from the folder of the CI run named above.
