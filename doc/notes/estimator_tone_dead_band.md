@@ -10,6 +10,6 @@ The first block from code 22 (40 ps) shows why. Its eight parts range from 12.1e
 
 The square of a step of a sine has a term at twice the input frequency. Pair couples go to the parts in turn, so each part sees the input once every 16 samples. For a tone near a multiple of fs/32 (625 kHz), 2 fin lies near a multiple of fs/16, and that term hardly averages out within a part. The parts then differ by a fixed pattern that does not shrink as the block grows, and the spread test (2|S| > sum |8 b_i - S|), which is there to reject random input, also rejects the skew of a pure tone until the skew is several trim steps. 3.0123 MHz and 8.0123 MHz lie 113 kHz under 5 and 13 times fs/32.
 
-## Status
+## Fix
 
-The reference is unchanged, because the logic is written against it. The records list the effect among the limits of the method. A longer block would narrow the band, since the skew's share of the balance grows with the block and the pattern does not.
+The parts are now consecutive eighths of the block, and a block holds 2^20 pairs. The term at twice the input frequency then turns many times within a part, and the skew's share of a part grows with its 131072 pairs while the residue does not. In the records made again after the change (doc/estimator_accuracy.md and doc/estimator_limits.md, same model), 3.0123 and 8.0123 MHz at -1 dBFS end within one code of the best from six codes either side, and so do 3.125 and 8.125 MHz. Only a sine within about 100 kHz of fs/4 still holds, where the term barely turns from one pair couple to the next.
