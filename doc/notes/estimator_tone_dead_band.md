@@ -12,4 +12,4 @@ The square of a step of a sine has a term at twice the input frequency. Pair cou
 
 ## Fix
 
-The parts are now consecutive eighths of the block, and a block holds 2^20 pairs. The term at twice the input frequency then turns many times within a part, and the skew's share of a part grows with its 131072 pairs while the residue does not. In the records made again after the change (doc/estimator_accuracy.md and doc/estimator_limits.md, same model), 3.0123 and 8.0123 MHz at -1 dBFS end within one code of the best from six codes either side, and so do 3.125 and 8.125 MHz. Only a sine within about 100 kHz of fs/4 still holds, where the term barely turns from one pair couple to the next.
+The parts are now consecutive eighths of the block, and a block holds 2^20 pairs. The term at twice the input frequency then turns many times within a part, and the skew's share of a part grows with its 131072 pairs while the residue does not. In the records made again after the change (doc/estimator_accuracy.md and doc/estimator_limits.md, same model), 3.0123 MHz from -20 to 0 dBFS ends within one code of the best from six codes either side, sines at exactly 3.125 and 8.125 MHz end within one code from code 22, and the first block at 8.0123 MHz from code 22 votes, with a spread of 2.0e8 against a balance of 4.1e9 LSB^2. Only a sine within about 100 kHz of fs/4 still holds, where the term barely turns from one pair couple to the next.
