@@ -8,10 +8,10 @@ sys.path.insert(0, str(ROOT))
 from outphase_hold import spectrum  # noqa: E402
 from outphase_hold.capture import find_capture, split_captures, write_samples  # noqa: E402
 from outphase_hold.constants import CODE_MAX, CODE_MIN, FIN, PERIOD, SPECTRUM_COUNT  # noqa: E402
-from outphase_hold.errors import OutphaseError, ProcedureError  # noqa: E402
-from outphase_hold.procedure import report_figures, residual_check, run_procedure  # noqa: E402
+from outphase_hold.errors import OutphaseError  # noqa: E402
+from outphase_hold.procedure import report_figures, residual_check  # noqa: E402
 from outphase_hold.report import environment, print_figures, run  # noqa: E402
-from whole_circuit import both_schedule, captures_schedule, prepare_sequencer, simulate  # noqa: E402
+from whole_circuit import both_schedule, production_test, simulate  # noqa: E402
 
 CODES_VARIABLE = "FIXED_CODES"
 
@@ -67,22 +67,7 @@ def main():
         code = fixed_code(codes, os.environ.get("SIGNOFF_SEED", ""))
         print(f"temperature {os.environ['SIGNOFF_TEMP']} C, fixed code {code}", file=sys.stderr)
 
-        prepare_sequencer(folder)
-        table = simulate(folder, "spectrum_captures", *captures_schedule())
-        write_samples(table, folder / "captures.csv")
-        report = run_procedure(split_captures(table))
-
-        # The production procedure, as the spectrum bench runs it
-        simulated = set()
-        while report.capture_needed is not None:
-            needed = report.capture_needed
-            if needed in simulated:
-                raise ProcedureError(f"the mode-both deck at code {needed} gave no usable capture")
-            simulated.add(needed)
-            table = table.append(simulate(folder, f"spectrum_both_code{needed}", *both_schedule(needed)),
-                                 SPECTRUM_COUNT)
-            write_samples(table, folder / "captures.csv")
-            report = run_procedure(split_captures(table))
+        table, report, simulated = production_test(folder)
         chosen_skew, chosen = both_figures(table, report.final_code, report.trim.step)
 
         # The fixed code gets its own deck from reset unless the procedure already captured it

@@ -12,7 +12,9 @@ sys.path.insert(0, str(ROOT))
 from outphase_hold import waveform  # noqa: E402
 from outphase_hold.constants import (CODE_HIGH, CODE_LOW, CODE_MID, MIN_PATH_SAMPLES, PERIOD,  # noqa: E402
                                      SETTLING_SAMPLES, SLOT_OFFSET, SPECTRUM_COUNT)
-from outphase_hold.errors import OutphaseError  # noqa: E402
+from outphase_hold.capture import split_captures, write_samples  # noqa: E402
+from outphase_hold.errors import OutphaseError, ProcedureError  # noqa: E402
+from outphase_hold.procedure import run_procedure  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "spectrum_template.sp"
 SEQUENCER = ROOT / "cells" / "sequencer_cosim.spice"
@@ -118,3 +120,27 @@ def simulate(folder, name, steps, last_edge):
         raise OutphaseError(f"{deck.name} stopped at {record.time[-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
     print(f"{deck.name}: {stop * 1e6:.2f} us simulated in {minutes:.1f} CPU min", file=sys.stderr)
     return waveform.sample_waveform(record, vdd=float(os.environ["SIGNOFF_VDD"]))
+
+
+# PRODUCTION TEST
+
+def production_test(folder):
+    """The production-test procedure on the whole circuit: the captures deck, then a mode-both deck
+    from reset at each code the procedure asks for. Returns the samples, the report and the codes
+    simulated in mode both."""
+    prepare_sequencer(folder)
+    table = simulate(folder, "spectrum_captures", *captures_schedule())
+    write_samples(table, folder / "captures.csv")
+    report = run_procedure(split_captures(table))
+
+    simulated = set()
+    while report.capture_needed is not None:
+        code = report.capture_needed
+        if code in simulated:
+            raise ProcedureError(f"the mode-both deck at code {code} gave no usable capture")
+        simulated.add(code)
+        table = table.append(simulate(folder, f"spectrum_both_code{code}", *both_schedule(code)), SPECTRUM_COUNT)
+        write_samples(table, folder / "captures.csv")
+        report = run_procedure(split_captures(table))
+    return table, report, simulated
+

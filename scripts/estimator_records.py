@@ -149,6 +149,15 @@ def read_model(run, folder):
         raise Unreadable(f"{source}: {error}") from None
 
 
+def model_or_failure(run, folder, failures):
+    """The model of one run folder, or None with the reason added to failures."""
+    try:
+        return read_model(run, folder)
+    except Unreadable as error:
+        failures.append(str(error))
+        return None
+
+
 def blend(first, second, weight):
     """Model a fraction weight of the way from first to second, every parameter linear."""
     if first.a_parity != second.a_parity:
@@ -304,11 +313,7 @@ def within_one(errors):
 
 def accuracy(arguments):
     failures = []
-    try:
-        fitted = read_model(arguments.run, arguments.corner)
-    except Unreadable as error:
-        failures.append(str(error))
-        fitted = None
+    fitted = model_or_failure(arguments.run, arguments.corner, failures)
 
     lines = heading(f"Skew estimator accuracy at {arguments.corner}", arguments,
                     f"Each cell gives the final code less the model's best code after {ACCURACY_BLOCKS} blocks of "
@@ -592,11 +597,7 @@ def limit_cases():
 
 def limits(arguments):
     failures = []
-    try:
-        fitted = read_model(arguments.run, arguments.corner)
-    except Unreadable as error:
-        failures.append(str(error))
-        fitted = None
+    fitted = model_or_failure(arguments.run, arguments.corner, failures)
     lines = heading(f"What the skew estimator can't do, at {arguments.corner}", arguments,
                     f"Each input runs {LIMIT_BLOCKS} blocks of {estimator.PRODUCT.pairs} pairs "
                     f"({milliseconds(LIMIT_BLOCKS * estimator.PRODUCT.pairs):.0f} ms) from the start code given, with "
