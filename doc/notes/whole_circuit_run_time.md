@@ -120,3 +120,9 @@ The committed deck is itself 3.7 uV rms from the reference. Every looser setting
 The deck spends 38 of its 55 s in device evaluation, for 505 BSIM4 devices, 625 capacitors and 2818 equations, at 3.3 Newton iterations a point. Replacing the clock generator's two enable flip-flops (60 devices, 12 %) by fixed levels, as an experiment only, cut the CPU time to 50.8 s with the same points. The time of a deck is therefore close to the number of transistors times the number of points, and the points are set by the edges that the accuracy needs.
 
 In the clean-clone CI run of 7328973 the benches of signoff/outphase_hold.toml kept the 8 cores busy for 288 job-minutes in 36.5 min (7.9 cores on average, read from the run folders' file times). The twelve spectrum runs of the locked alias_spur and sfdr rows took 205 of them, 26 min on 8 cores by themselves. A 30 min CI would need the whole-circuit decks at about 60 % of their present cost with every other bench and the faults unchanged, which means a clock generator with a third fewer transistors or a looser accuracy than the figures need. Neither is taken, and ci_time stays open with 37.3 min as its best figure.
+
+## The clean-clone CI run of 5e059bb
+
+With the skew estimator's logic bench and flow added, the clean-clone CI run of commit 5e059bb spent 41.8 min in `make test` and 256 CPU min in all (`/usr/bin/time` around `.ci/run`), and every configuration ended SIGNOFF PASS. signoff starts the benches in the order of their first rows, locked rows first. Every bench of the whole design but the estimator's had ended 28.6 min after the first spectrum run started, and the estimator's flow, started at 28.1 min, ran alone on two of the eight cores until 37.8 min. The faults took 3.7 min after that. The whole-circuit part of this run used less CPU than the runs of 3c908e9 and 7328973 (272 and 295 CPU min, with the estimator now added), so the time of one run still varies by a tenth or more on this machine.
+
+Commit 2c3d93a (after that run, not yet run in CI) moves the estimator's rows to the head of the own rows, so that its flow starts with the sequencer's, at about 26 min in that run, rather than last. The flow itself takes about 10 min, six of them in the detailed router on two threads (note "Run time of the estimator's flow"), and at the end of the run the other six cores were idle. More router threads for that block alone would shorten the tail further, but a routed result that changes with the thread count would also change its slack figures, so it was not tried here.
