@@ -391,7 +391,11 @@ run's model parameters and settling waveforms. The findings and what now covers 
        decks side by side. The clean-clone CI run of 3c908e9 spent 37.3 min in make test (33.3
        min of rows, 3.8 min of faults) and 272 CPU min in all, against 58.4 min on 041e5b6. The twelve
        spectrum runs of the locked rows take 154 of those CPU minutes, so ci_time stays in
-       signoff/pending with its three attempts recorded.
+       signoff/pending with its three attempts recorded. A fourth attempt held settings against a
+       tight reference and found none that keeps the accuracy for less time. With the skew
+       estimator added, the clean-clone CI run of 5e059bb took 41.8 min, its 10 min flow running
+       alone after every other bench had ended at 28.6 min; its rows now come first among the
+       own rows.
      - the README's run time; doc/notes/whole_circuit_run_time.md
 
 Review of the skew estimator

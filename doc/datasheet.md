@@ -196,7 +196,7 @@ On the error model (tt, parameters from the clean-clone CI run of 7328973) the l
 
 Started on the best code, the loop stayed within one code of it at every level and frequency tried. These figures come from the model (doc/estimator_convergence.md and doc/estimator_accuracy.md, `make estimator-convergence` and `make estimator-accuracy`).
 
-On transistors, the model bench feeds the mode-both captures of the whole circuit at the codes four steps either side of the model's optimum, repeated over one block and quantised to 12 bits, to the estimator's reference. The row estimator_direction requires both votes to point toward the optimum: in the model bench at tt on commit b1e4d7c (`signoff sim signoff/outphase_hold.toml model --corner tt -j 1`, extracted sampler and flip switches) the balance was -240 ppm of the activity at code 11 and +180 ppm at code 19, so the votes were -1 and +1, both toward code 15. The estimator's ceiling and limit flag came after that run and do not act at these balances.
+On transistors, the model bench feeds the mode-both captures of the whole circuit at the codes four steps either side of the model's optimum, repeated over one block and quantised to 12 bits, to the estimator's reference. The row estimator_direction requires both votes to point toward the optimum: in the clean-clone CI run of 5e059bb (model bench at tt, extracted sampler and flip switches) the balance was -240 ppm of the activity at code 11 and +180 ppm at code 19, so the votes were -1 and +1, both toward code 15, and the row read 0 wrong votes.
 
 ### What it can't follow
 
@@ -211,6 +211,8 @@ On transistors, the model bench feeds the mode-both captures of the whole circui
 | an amplitude that changes within a block (30 % at 30 Hz) | holds |
 
 ### Area and power
+
+The flow figures are from the clean-clone CI run of 5e059bb (estimator_flow), and the cell counts from the same flow on that logic.
 
 | Figure | Value | Conditions |
 |---|---|---|
