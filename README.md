@@ -226,11 +226,11 @@ Without a folder, each target runs the model bench first (estimator/ramp.toml ad
 
 The project needs `signoff`, installed on the machine, which runs every bench at the corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The clean-clone CI run of 5e059bb (`.ci/run` with an empty HOME, beside the project's shared folder) exited 0, and signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml all ended SIGNOFF PASS, the last with 49 of its 49 spec items met and 8 of 8 planted faults caught, the skew estimator's rows and its fault among them. ci_time, the one item in signoff/pending, is not a check of signoff's. The later commits change the order of the own rows in signoff/outphase_hold.toml and the documents only, and were not run in CI. Release runs (`signoff run CONFIG --release`) were last made on commit 6056db3, before the skew estimator, where all three configurations ended SIGNOFF PASS in the CI clone's folder.
+The clean-clone CI run of 5e059bb (`.ci/run` with an empty HOME, beside the project's shared folder) exited 0, and signoff/sampler.toml, signoff/flip_switches.toml and signoff/outphase_hold.toml all ended SIGNOFF PASS, the last with 49 of its 49 spec items met and 8 of 8 planted faults caught, the skew estimator's rows and its fault among them. ci_time, the one item in signoff/pending, is not a check of signoff's. A second clean-clone CI run, of 5735617 (the own rows reordered, and documents), ended the same way, 49 of 49 spec items and 8 of 8 faults. The later commits change documents only. Release runs (`signoff run CONFIG --release`) were last made on commit 6056db3, before the skew estimator, where all three configurations ended SIGNOFF PASS in the CI clone's folder.
 
 ## Run time
 
-The clean-clone CI run of 5e059bb spent 41.8 min of wall time in `make test` on this machine's 8 cores, and 256 CPU min in all (`/usr/bin/time .ci/run`): 37.8 min in the rows of signoff/outphase_hold.toml and 3.7 min in its planted faults, with signoff/sampler.toml and signoff/flip_switches.toml running beside it. Every bench but the skew estimator's had ended at 28.6 min; its 10 min flow started last and ran alone after that, which the row order of c5b0739 now avoids (not yet run in CI). That still misses the 30 minutes CI aims at (ci_time in signoff/pending); the run of 3c908e9 took 37.3 min before the estimator, and that of 041e5b6 58.4 min.
+The clean-clone CI run of 5e059bb spent 41.8 min of wall time in `make test` on this machine's 8 cores, and 256 CPU min in all (`/usr/bin/time .ci/run`): 37.8 min in the rows of signoff/outphase_hold.toml and 3.7 min in its planted faults, with signoff/sampler.toml and signoff/flip_switches.toml running beside it. Every bench but the skew estimator's had ended at 28.6 min; its 10 min flow started last and ran alone after that, which the row order of c5b0739 brings forward. A second clean-clone CI run, of 5735617 with that order, also ended SIGNOFF PASS on all three configurations, in 47.7 min and 301 CPU min, so the time of one run varies by about a fifth on this machine, and the estimator's flow, started at 32.5 min, still ended its rows at 43.1 min. That still misses the 30 minutes CI aims at (ci_time in signoff/pending); the run of 3c908e9 took 37.3 min before the estimator, and that of 041e5b6 58.4 min.
 
 - The faults took 27.3 min on 70407cf, because each trim fault reran the 8 CPU min trim deck at three corners in turn. trim_bits_swapped now reruns the trim delay bench (about 1 CPU min a corner), whose rows judge the trim delay alone, driven and loaded as in the clock generator. trim_unit_wide reruns the model bench at ff_hot alone, where a row judges the model's trim table. The model bench takes that table from the trim delay bench and runs its four block decks side by side, so it takes 4 to 5 min of wall time at ff_hot.
 - Each bit of the trim delay's load units, and its current source, is one device with m and mult, which took two thirds of the trim delay's transistors and about a fifth of every whole-circuit deck's time away with its figures unchanged (note "Run time of the whole-circuit decks").

@@ -126,3 +126,5 @@ In the clean-clone CI run of 7328973 the benches of signoff/outphase_hold.toml k
 With the skew estimator's logic bench and flow added, the clean-clone CI run of commit 5e059bb spent 41.8 min in `make test` and 256 CPU min in all (`/usr/bin/time` around `.ci/run`), and every configuration ended SIGNOFF PASS. signoff starts the benches in the order of their first rows, locked rows first. Every bench of the whole design but the estimator's had ended 28.6 min after the first spectrum run started, and the estimator's flow, started at 28.1 min, ran alone on two of the eight cores until 37.8 min. The faults took 3.7 min after that. The whole-circuit part of this run used less CPU than the runs of 3c908e9 and 7328973 (272 and 295 CPU min, with the estimator now added), so the time of one run still varies by a tenth or more on this machine.
 
 Commit c5b0739 (after that run, not yet run in CI) moves the estimator's rows to the head of the own rows, so that its flow starts with the sequencer's, at about 26 min in that run, rather than last. The flow itself takes about 10 min, six of them in the detailed router on two threads (note "Run time of the estimator's flow"), and at the end of the run the other six cores were idle. More router threads for that block alone would shorten the tail further, but a routed result that changes with the thread count would also change its slack figures, so it was not tried here.
+
+A clean-clone CI run of commit 5735617, which has the row order of c5b0739, ended SIGNOFF PASS on all three configurations and took 47.7 min in `make test` and 301 CPU min in all, against 256 CPU min for the same benches on 5e059bb. Its other benches ended 35.0 min after the first spectrum run started, and the estimator's flow, now started at 32.5 min, ran until 43.1 min. The faults took 4.3 min. The same commit's benches thus took 18 % more CPU time in one run than in the other, and the estimator's flow, which follows every bench that a locked row starts, still ends the rows.
