@@ -143,4 +143,3 @@ def production_test(folder):
         write_samples(table, folder / "captures.csv")
         report = run_procedure(split_captures(table))
     return table, report, simulated
-

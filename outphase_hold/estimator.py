@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from .constants import CODE_MAX, CODE_MIN, PERIOD
+from .constants import CODE_MAX, CODE_MIN
 from .errors import EstimatorError
 
 # COLUMN ADC
@@ -75,6 +75,7 @@ class Decision:
     vote: int  # +1 when B samples late, -1 when early, 0 to hold
     code: int  # trim code after the decision
     limit: bool  # a step has been asked for beyond code 0 or 31
+    parts: tuple = ()  # LSB^2, balance of each part of the block
 
 
 @dataclass(frozen=True)
@@ -132,7 +133,7 @@ def decide(state, parts, activity, sample, settings=PRODUCT):
     state = replace(state, code=code, run=run, holding=direction == 0, limit=limit, pairs=0, parts=(0,) * PARTS,
                     activity=0)
     return state, Decision(sample=sample, balance=sum(parts), spread=spread(parts), activity=activity,
-                           vote=direction, code=code, limit=limit)
+                           vote=direction, code=code, limit=limit, parts=tuple(parts))
 
 
 # SAMPLE STREAM
@@ -284,10 +285,6 @@ def band_noise(rms, low, high, tones=256, seed=1):
         return peak * total
 
     return signal
-
-
-def block_seconds(settings=PRODUCT):
-    return settings.pairs * PERIOD
 
 
 # STEADY-STATE RECORDS

@@ -640,16 +640,12 @@ def block_samples(fitted, signal, code, settings=estimator.PRODUCT):
 
 
 def block_parts(fitted, signal, code):
-    """Parts of the first block just before its decision, and the decision."""
+    """Parts of the first block at its decision, and the decision."""
     codes, path_a = block_samples(fitted, signal, code)
-    state, _ = estimator.process(estimator.start(code), codes[:-1], path_a[:-1])
-    step = int(codes[-1] - codes[-2]) ** 2
-    parts = list(state.parts)
-    parts[state.pairs >> (estimator.PRODUCT.pairs_log2 - 3)] += step if path_a[-2] else -step
-    _, decisions = estimator.process(state, codes[-1:], path_a[-1:])
-    if len(decisions) != 1 or sum(parts) != decisions[0].balance:
-        raise Unreadable("the block's parts do not add up to its balance")
-    return tuple(parts), decisions[0]
+    _, decisions = estimator.process(estimator.start(code), codes, path_a)
+    if len(decisions) != 1:
+        raise Unreadable(f"the first block gave {len(decisions)} decisions")
+    return decisions[0].parts, decisions[0]
 
 
 # CURVES
